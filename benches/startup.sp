@@ -1,0 +1,150 @@
+* startup: fatmix bias core with its start-up and the trim DAC, supply ramp, hold, dip to 0.9 V and back
+* Figures (name = number): i_live_ua, i_ref_eq_ua, settle_us, settle_dip_us, i_startup_ua, i_ref_ua,
+* and for the datasheet idd_bias_ua, i_fb_ua, v_b2 and the 50 MHz rail-tone transfers tone_*.
+* Live value (DR-9): an op at the final supply with .nodeset on the core's nodes near the live state
+* gives i_live; the core's own equation, solved with its loop opened on copies of the core (below),
+* gives i_ref_eq (equal to i_live at the corners; in a mismatch sample the copies draw their own
+* mismatch, so it differs by the core's offset, up to about 15%). settle_us: time after the end of the ramp until I_ref stays within 2% of i_live, up to the
+* dip; a core that never comes within 10% of i_live prints the length of the run. settle_dip_us: the
+* same from the end of the dip to the end of the run.
+* Run by hand from benches/: ngspice -b startup.sp (tt, 1.8 V, 27 C). signoff supplies the corner's
+* models, .temp, .param vdd and .param ramp_us (10 and 1000) after these lines.
+.include ../cells/bias.spice
+.include ../cells/trim_dac.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 ramp_us=10
+
+* supply: 0 -> vdd in ramp_us; hold 20 us; down to 0.9 V in 0.1 us; 1 us at 0.9 V; back in 0.1 us;
+* hold 20 us. op, ac and dc take the dc value {vdd} (the final supply); tran follows the pwl from 0 V.
+Vsup vdd 0 dc {vdd} ac 1 pwl(0 0 {ramp_us*1e-6} {vdd} {ramp_us*1e-6+20e-6} {vdd} {ramp_us*1e-6+20.1e-6} 0.9 {ramp_us*1e-6+21.1e-6} 0.9 {ramp_us*1e-6+21.2e-6} {vdd} {ramp_us*1e-6+41.2e-6} {vdd})
+* ramp_us as a node voltage, so that .control can place its windows
+Vpr pr 0 dc {ramp_us}
+
+* the bias block through an ammeter (its supply current), the DAC at code 16
+Vmb vdd vdd_bias 0
+xbias vdd_bias 0 nb pb i_dac v_g1 v_b2 v_lo bias
+xdac trim4 0 0 0 0 i_dac ifb_p ifb_n vdd 0 trim_dac
+Vt4 trim4 0 dc {vdd}
+* DAC outputs held at the port level by sources
+Vfp ifb_p 0 0.45
+Vfn ifb_n 0 0.45
+
+* the macro's loads on the mirror lines: 300 nfet units on nb (tail and follower sinks), 60 pfet
+* units on pb (bleed); their drains sit on sources, which also read a unit's current
+xlnb dln nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=300
+Vln dln 0 0.45
+xlpb dlp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=60
+Vlp dlp 0 0
+
+* the core's equation, the loop opened at nb: a current 2I into a copy of xmr and xmr2 sets V_GS1;
+* sixteen copies of xm2 on a copy of R_B, gate at V_GS1, feed a copy of the diodes xm4a-b; copies of
+* xm3a-b, their drain held at V_GS1 as in the core, return 2 I3(I). The live current solves I3(I) = I
+* (the zero state too, left out by the sweep's start at 1 uA a unit). Sizes as in cells/bias.spice
+* (xmr, xmr2, xm2a-p, xrb, xm3a-b, xm4a-b): change them together. m copies are fine in a bench.
+Ieq 0 geq dc 40u
+xeq1 geq geq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xeq2 peq geq seq 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xeqr seq 0 0 sky130_fd_pr__res_high_po w=2.85 l=25.7
+xeq4 peq peq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xeq3 deq peq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+Eeq deqx 0 geq 0 1
+Vmeq deq deqx 0
+
+* near the live state, for the forced-start op only (tran starts from 0 V, where nothing else exists)
+.nodeset v(nb)=0.83 v(pb)=0.57 v(xbias.ns)=0.12 v(xbias.st)=0
+
+.control
+set num_threads=1
+* ---- forced-start operating point at the final supply: the live value ----
+op
+let ilive = @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id]
+let gm_r = @m.xbias.xmr.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xmr.msky130_fd_pr__nfet_01v8[gds]
+let i_live_ua = ilive*1e6
+print i_live_ua
+set ilive = "$&ilive"
+set gm_r = "$&gm_r"
+let iln = -i(vln)/300
+let ilp = i(vlp)/60
+let ifp = -i(vfp)
+set iln = "$&iln"
+set ilp = "$&ilp"
+set ifp = "$&ifp"
+let idd_bias_ua = i(vmb)*1e6
+let i_fb_ua = -i(vfp)*1e6
+let v_b2 = v(v_b2)
+print idd_bias_ua i_fb_ua v_b2
+let rus = v(pr)
+set rus = "$&rus"
+
+* ---- 20 mV, 50 MHz rail tone: transfer from the supply (ac 1 V) ----
+ac lin 1 50meg 50meg
+let tone_vb2_mv = mag(v(v_b2))*20
+let tone_iref_pct = mag(v(nb))*$gm_r*0.02/$ilive*100
+let tone_nunit_pct = mag(i(vln))/300*0.02/$iln*100
+let tone_punit_pct = mag(i(vlp))/60*0.02/$ilp*100
+let tone_ifb_pct = mag(i(vfp))*0.02/$ifp*100
+print tone_vb2_mv tone_iref_pct tone_nunit_pct tone_punit_pct tone_ifb_pct
+
+* ---- the core's own equation: I2(I) = I, from a sweep of the forced current ----
+save @m.xeq1.msky130_fd_pr__nfet_01v8[id] i(vmeq)
+dc ieq 2u 120u 0.1u
+let i1 = @m.xeq1.msky130_fd_pr__nfet_01v8[id]
+let d = i(vmeq) - i1
+let idx = vector(length(d))
+let k = vecmax((d gt 0)*idx)
+let kl = length(d) - 1
+if (k < kl) and (d[0] > 0)
+  let k1 = k + 1
+  let i_ref_eq_ua = (i1[k] + d[k]*(i1[k1] - i1[k])/(d[k] - d[k1]))/2*1e6
+  print i_ref_eq_ua
+else
+  echo "no crossing of the core's equation in 1 to 60 uA a unit: i_ref_eq_ua not printed"
+end
+
+* ---- supply ramp, hold, dip and hold ----
+let t1 = $rus*1e-6
+let t2 = t1 + 20e-6
+let t3 = t1 + 21.2e-6
+let tstop = t1 + 41.2e-6
+set t1 = "$&t1"
+set t2 = "$&t2"
+set t3 = "$&t3"
+set tstop = "$&tstop"
+save @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id] @m.xbias.xsu1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xsu3.msky130_fd_pr__nfet_01v8[id] i(vmb)
+tran 10n $tstop 0 50n
+let ir = @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id]
+let isu = abs(@m.xbias.xsu1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xsu3.msky130_fd_pr__nfet_01v8[id])
+let err = abs(ir/$ilive - 1)
+let runlen = $tstop*1e6
+* after the ramp, up to the dip
+let w1 = (time ge $t1) and (time le $t2)
+let tl1 = vecmax(w1*(err gt 0.02)*time)
+let near1 = vecmin(err + (1 - w1)*1e9)
+let settle_us = 0
+if tl1 > 0
+  let settle_us = (tl1 - $t1)*1e6
+end
+if near1 > 0.1
+  let settle_us = runlen
+end
+* after the dip, to the end of the run
+let w2 = time ge $t3
+let tl2 = vecmax(w2*(err gt 0.02)*time)
+let near2 = vecmin(err + (1 - w2)*1e9)
+let settle_dip_us = 0
+if tl2 > 0
+  let settle_dip_us = (tl2 - $t3)*1e6
+end
+if near2 > 0.1
+  let settle_dip_us = runlen
+end
+* once started: the last 2 us before the dip and the last 2 us of the run, the larger
+let wa = (time ge ($t2 - 2e-6)) and (time le $t2)
+let wb = time ge ($tstop - 2e-6)
+let isa = mean(wa*isu)/mean(wa)
+let isb = mean(wb*isu)/mean(wb)
+let i_startup_ua = ((isa gt isb)*isa + (isa le isb)*isb)*1e6
+let i_ref_ua = mean(wb*ir)/mean(wb)*1e6
+print settle_us settle_dip_us i_startup_ua i_ref_ua
+.endc
+.end

@@ -1,0 +1,273 @@
+"""Tests of the production trim procedure (DR-10) and of its spreads printout (DR-4).
+
+Inputs are in tests/cases/, made by tests/cases/make_cases.py; values.csv cases are written here.
+"""
+
+import importlib.util
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from trim import TARGET_AC_OHM, TrimError, choose_code, derive_target, read_sweep, trim_file, write_sweep  # noqa: E402
+from trim import spreads  # noqa: E402
+
+
+def case(name):
+    return CASES / f"{name}.sweep"
+
+
+def run(*args):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", *args], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def test_cases_are_what_the_generator_makes():
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    make_cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(make_cases)
+    made = make_cases.cases()
+    assert sorted(made) == sorted(path.name for path in CASES.glob("*.sweep"))
+    for name, text in made.items():
+        assert (CASES / name).read_text() == text, f"{name} differs from make_cases.py: rerun it"
+
+
+# ---- a good sweep ----
+
+# The cases in tests/cases were written around a target of 117.0 ohm; the design's own target
+# (trim/target.py) follows the circuit, so the cases pass theirs explicitly.
+CASE_TARGET = 117.0
+
+def test_known_sweep():
+    # Worked by hand from known.sweep: values fall with the code; the target 117.0 lies between
+    # code 13 (118.34 ohm) and code 14 (116.62 ohm); distances 118.34 - 117.0 = 1.34 and
+    # 117.0 - 116.62 = 0.38, so code 14. (Code 12, 120.10, is 3.10 off; code 15, 114.96, 2.04.)
+    sweep = read_sweep(case("known"))
+    assert sorted(sweep) == list(range(32))
+    assert sweep[0] == 146.25 and sweep[13] == 118.34 and sweep[14] == 116.62 and sweep[31] == 93.6
+    assert trim_file(case("known"), CASE_TARGET) == 14
+    assert choose_code(sweep, CASE_TARGET) == 14
+
+
+def test_shuffled_rows_give_the_sorted_result():
+    assert [line.split()[0] for line in case("shuffled").read_text().splitlines()[4:8]] != ["0", "1", "2", "3"]
+    assert read_sweep(case("shuffled")) == read_sweep(case("known"))
+    assert trim_file(case("shuffled"), CASE_TARGET) == trim_file(case("known"), CASE_TARGET) == 14
+
+
+@pytest.mark.parametrize("name", ["tie_ascending", "tie_descending"])
+def test_tie_goes_to_the_lower_code_in_either_order(name):
+    # code 13 = 117.86 and code 14 = 116.14: both 0.86 ohm from 117.0
+    sweep = read_sweep(case(name))
+    assert sweep[13] - CASE_TARGET == CASE_TARGET - sweep[14]
+    assert trim_file(case(name), CASE_TARGET) == 13
+
+
+def test_tie_in_memory_either_insertion_order():
+    sweep = read_sweep(case("known"))
+    target = 117.48  # midway between code 13 (118.34) and code 14 (116.62)
+    assert choose_code(sweep, target) == 13
+    assert choose_code(dict(reversed(list(sweep.items()))), target) == 13
+
+
+def test_tie_is_judged_on_the_printed_values():
+    # 124.755 lies 0.965 from code 9 (125.72) and from code 10 (123.79) as printed; binary floats
+    # make code 10 look 1.4e-14 nearer, and would pick it.
+    sweep = read_sweep(case("known"))
+    assert TARGET_AC_OHM != 124.755 and 124.755 - sweep[10] < sweep[9] - 124.755
+    assert choose_code(sweep, 124.755) == 9
+
+
+def test_target_at_the_ends_is_bracketed():
+    sweep = read_sweep(case("known"))
+    assert choose_code(sweep, 146.25) == 0
+    assert choose_code(sweep, 93.6) == 31
+
+
+# ---- bad sweeps: each raises TrimError naming what is wrong ----
+
+@pytest.mark.parametrize("name, words", [
+    ("truncated_no_end", ["truncated", "no end line"]),
+    ("truncated_short", ["truncated", "20 of 32", "missing 20"]),
+    ("garbled_value", ["garbled", "12O.10", ":16:"]),
+    ("garbled_header", ["garbled header", "column line"]),
+    ("after_end", ["after the end line", ":38:"]),
+    ("duplicated", ["code 8", "duplicated", ":14:"]),
+    ("stale", ["stale", "codes 8 and 9", "127.71"]),
+    ("nan", ["code 20", "not finite"]),
+    ("inf", ["code 20", "not finite"]),
+    ("zero", ["code 5", "not positive"]),
+    ("negative", ["code 5", "not positive"]),
+    ("out_of_range", ["code 32", "outside 0..31"]),
+    ("unbracketed_high", ["not bracketed", "below the smallest"]),
+    ("unbracketed_low", ["not bracketed", "above the largest"]),
+])
+def test_bad_sweep_is_rejected(name, words):
+    calls = [trim_file] if name.startswith("unbracketed") else [read_sweep, trim_file]
+    for call in calls:
+        with pytest.raises(TrimError) as caught:
+            call(case(name))
+        message = str(caught.value)
+        assert f"{name}.sweep" in message
+        for word in words:
+            assert word in message
+
+
+def test_target_outside_a_good_sweep_is_rejected():
+    for target, side in ((150.0, "above the largest"), (90.0, "below the smallest")):
+        with pytest.raises(TrimError, match=side):
+            trim_file(case("known"), target)
+    for target in (math.nan, math.inf, -117.0, 0.0):
+        with pytest.raises(TrimError, match="target"):
+            trim_file(case("known"), target)
+
+
+def test_missing_file_is_a_trim_error(tmp_path):
+    with pytest.raises(TrimError, match="cannot read"):
+        read_sweep(tmp_path / "absent.sweep")
+
+
+def test_choose_code_checks_a_sweep_given_in_memory():
+    # DR-10: np.argmin would pick a nan; a stale or short sweep must not pass either.
+    sweep = read_sweep(case("known"))
+    for change, word in (({20: math.nan}, "not finite"), ({9: sweep[8]}, "stale"), ({5: -1.0}, "not positive"),
+                         ({32: 90.0}, "outside 0..31")):
+        with pytest.raises(TrimError, match=word):
+            choose_code({**sweep, **change})
+    with pytest.raises(TrimError, match="truncated"):
+        choose_code({code: value for code, value in sweep.items() if code != 7})
+
+
+# ---- writer ----
+
+def test_write_sweep_round_trip(tmp_path):
+    known = read_sweep(case("known"))
+    values = {np.int64(code): np.float64(value * 1.0123456789) for code, value in reversed(known.items())}
+    path = tmp_path / "tt.sweep"
+    write_sweep(path, values, {"corner": "tt", "vdd": 1.8, "temp": 27, "freq_hz": "1e8", "lo": "common-mode"})
+    lines = path.read_text().splitlines()
+    assert lines[:3] == ["# fatmix trim sweep", "# corner=tt vdd=1.8 temp=27 freq_hz=1e8 lo=common-mode", "code re_zin_ohm"]
+    assert lines[-1] == "end" and len(lines) == 36
+    assert read_sweep(path) == {int(code): float(value) for code, value in values.items()}
+    assert not list(tmp_path.glob("*.partial"))
+
+
+def test_write_sweep_refuses_an_incomplete_sweep(tmp_path):
+    with pytest.raises(TrimError, match="truncated"):
+        write_sweep(tmp_path / "short.sweep", {code: 100.0 + code for code in range(31)}, {})
+    with pytest.raises(TrimError, match="single words"):
+        write_sweep(tmp_path / "bad.sweep", {code: 100.0 + code for code in range(32)}, {"lo": "common mode"})
+
+
+# ---- command line ----
+
+def test_cli_prints_the_code():
+    done = run("trim", str(case("known")), "--target", "117.0")
+    assert (done.returncode, done.stdout, done.stderr) == (0, "code = 14\n", "")
+    done = run("trim", str(case("known")), "--target", "117.48")
+    assert (done.returncode, done.stdout) == (0, "code = 13\n")
+
+
+@pytest.mark.parametrize("args, word", [
+    (["stale"], "stale"),
+    (["truncated_no_end"], "truncated"),
+    (["known", "--target", "150"], "not bracketed"),
+    (["known", "--target", "nan"], "target"),
+    (["absent"], "cannot read"),
+    (["known", "--target", "ohm"], "invalid float"),
+    ([], "required"),
+])
+def test_cli_exits_2_on_an_error(args, word):
+    done = run("trim", *([str(case(args[0]))] + args[1:] if args else []))
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert word in done.stderr
+
+
+# ---- target derivation (DR-12) ----
+
+def test_derive_target():
+    # The typical run reads 120.0 ohm (AC, LO static) and 96.0 ohm (LO running) at its code, so the
+    # AC value that reads 100 ohm running is 120.0 x 100 / 96.0 = 125.0 ohm.
+    assert derive_target(120.0, 96.0) == pytest.approx(125.0, rel=1e-15)
+    assert derive_target(117.0, 100.0) == 117.0
+    assert derive_target(110.0, 110.0, nominal=50.0) == 50.0
+    for args in ((math.nan, 96.0), (120.0, math.inf), (0.0, 96.0), (120.0, -96.0), (120.0, 96.0, 0.0), ("120", 96.0)):
+        with pytest.raises(TrimError, match="finite positive"):
+            derive_target(*args)
+
+
+# ---- spreads (DR-4) ----
+
+VALUES = """row,where,value,unit,netlist
+conv_gain,tt,2.1,dB,configured
+zin,tt,101.0,ohm,configured
+zin,ss_hot,104.5,ohm,configured
+zin,ss_cold,108.0,ohm,configured
+zin,ff_cold,96.0,ohm,configured
+zin_mismatch,tt sample 1,99.0,ohm,configured
+zin_mismatch,tt sample 2,102.5,ohm,configured
+zin_mismatch,tt sample 3,100.5,ohm,configured
+zin_untrimmed,tt,97.0,ohm,configured
+zin_untrimmed,ss_hot,112.0,ohm,configured
+zin_untrimmed,ss_cold,115.5,ohm,configured
+zin_untrimmed,ff_cold,86.0,ohm,configured
+zin_untrimmed_mismatch,tt sample 1,95.0,ohm,configured
+zin_untrimmed_mismatch,tt sample 2,91.0,ohm,configured
+zin_untrimmed_mismatch,tt sample 3,104.0,ohm,configured
+"""
+
+
+def test_spreads(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    figures = spreads.summary(spreads.read_values(path))
+    corners, samples = figures["corners"], figures["samples"]
+    # untrimmed corners: 86.0 (ff_cold) .. 115.5 (ss_cold): -14.0% .. +15.5%, 1 of 4 (tt) in 90..110
+    assert corners["untrimmed"]["min_ohm"] == 86.0 and corners["untrimmed"]["min_where"] == "ff_cold"
+    assert corners["untrimmed"]["max_where"] == "ss_cold"
+    assert corners["untrimmed"]["spread_pct"] == pytest.approx(15.5)
+    assert corners["untrimmed"]["in_band"] == 1
+    # trimmed corners: 96.0 .. 108.0: -4.0% .. +8.0%, all 4 in band
+    assert corners["trimmed"]["low_pct"] == pytest.approx(-4.0)
+    assert corners["trimmed"]["spread_pct"] == pytest.approx(8.0)
+    assert corners["trimmed"]["in_band"] == 4
+    # samples: untrimmed 91.0 .. 104.0 (+-9.0%), trimmed 99.0 .. 102.5 (+-2.5%), all in band
+    assert samples["untrimmed"]["spread_pct"] == pytest.approx(9.0)
+    assert samples["trimmed"]["spread_pct"] == pytest.approx(2.5)
+    assert samples["trimmed"]["count"] == 3 and samples["trimmed"]["in_band"] == 3
+    done = run("trim.spreads", str(path))
+    assert done.returncode == 0, done.stderr
+    assert "+-15.5%" in done.stdout and "in band 1 of 4" in done.stdout and "+-2.5%" in done.stdout
+
+
+@pytest.mark.parametrize("change, word", [
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("zin_untrimmed_mismatch,")), "missing row"),
+    (lambda text: text.replace("zin,ss_hot,104.5,", "zin,ss_hot,,"), "unparsed value"),
+    (lambda text: text.replace("zin,ss_hot,104.5,ohm,configured", "zin,ss_hot,104.5"), "unparsed line"),
+    (lambda text: text.replace("zin,ss_hot,104.5,", "zin,ss_hot,nan,"), "not a finite positive"),
+    (lambda text: text.replace("zin,ss_hot,104.5,", "zin,ss_hot,0,"), "not a finite positive"),
+    (lambda text: text.replace("zin_untrimmed,ss_hot,", "zin_untrimmed,ss_hot2,"), "not taken at the same"),
+    (lambda text: text.replace("row,where", "rows,where"), "header"),
+])
+def test_spreads_fail_loudly(tmp_path, change, word):
+    path = tmp_path / "values.csv"
+    path.write_text(change(VALUES))
+    done = run("trim.spreads", str(path))
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert word in done.stderr
+
+
+def test_spreads_missing_file(tmp_path):
+    done = run("trim.spreads", str(tmp_path / "absent.csv"))
+    assert done.returncode != 0 and "cannot read" in done.stderr
+    assert run("trim.spreads").returncode != 0
