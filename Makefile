@@ -24,7 +24,7 @@ $(PY): requirements.txt
 venv: $(PY)
 
 sim: $(PY)
-	signoff sim signoff/fatmix.toml conv zin --corner $(CORNER)
+	signoff sim signoff/fatmix.toml conv zin --corner $(CORNER) --samples 0
 
 stab startup spur: $(PY)
 	signoff sim signoff/fatmix.toml $@ --corner $(CORNER)
@@ -45,6 +45,7 @@ signoff: $(PY)
 
 test: pytest | build
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory spreads
 
 build:
 	mkdir -p build

@@ -359,6 +359,10 @@ def run(kind, folder):
                 worst = max(worst, abs(a) + abs(b))
             figures["wanted_dbm"] = dbm(wanted)
             figures["rejection_db"] = dbm(wanted) - dbm(worst)
+            # what a bench with one fixed tone phase would report (issue 4, case 1): for comparison only
+            for phase in (0.0, 90.0):
+                spurs = max(abs(runs[phase][F_LO - F_TONE]), abs(runs[phase][F_LO + F_TONE]))
+                figures[f"rejection_phase{int(phase)}_db"] = dbm(abs(runs[phase][F_LO + F_IF])) - dbm(spurs)
     finally:
         spice.close()
     return figures

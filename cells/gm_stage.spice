@@ -44,10 +44,11 @@ xrfp2 m2p if_p vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 xrfn1 m2n if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 xrfn2 m2n if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 
-* --- sense path s -> M2 gate: series 1.5 k with 60 fF to vss and M2's gate make a low-pass
-* --- near 1.7 GHz, so 2 f_LO on s (7.4 GHz) hardly reaches M2 (DR-5); the 100 MHz IF passes.
-xrsp s_p x2p vss sky130_fd_pr__res_high_po w=1.41 l=6.5
-xrsn s_n x2n vss sky130_fd_pr__res_high_po w=1.41 l=6.5
+* --- sense path s -> M2 gate: series 1.1 k with 60 fF to vss and M2's gate (through the 1 pF)
+* --- make a low-pass at 1.65 GHz (AC run from s_p to g2p at tt), so 2 f_LO on s (7.4 GHz)
+* --- hardly reaches M2 (DR-5) while the 10 to 510 MHz IF passes. (1.8 k put it at 1.0 GHz.)
+xrsp s_p x2p vss sky130_fd_pr__res_high_po w=1.41 l=3.6
+xrsn s_n x2n vss sky130_fd_pr__res_high_po w=1.41 l=3.6
 xclp x2p vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcln x2n vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * --- 1 pF MIM into M2's gate, biased from v_b2 through 200 k: corner 0.8 MHz, staggered

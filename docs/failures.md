@@ -1,0 +1,70 @@
+# fatmix: design failures
+
+Each design failure met while building fatmix, with its cause and fix. Figures name the run
+that made them: block runs by the block designers in their own run folders (plain ngspice with
+the sign-off tool's corner headers), or `signoff sim` / `signoff run` of signoff/fatmix.toml.
+A row still open also stands in signoff/pending.
+
+## Gm stage and the input match
+
+1. **Re(Zin) too low over the whole trim range.** First whole-circuit run (`signoff sim conv`,
+   tt): with M2 at W = 30 um and no degeneration, the LO-static AC sweep gave 75 to 109 ohm over
+   the 32 codes, against a target above 117 ohm. Cause: the quad's RL' (100 ohm LO static,
+   159 ohm LO running, quad block run) makes (1 + gm1 RL') 2.4 to 3.2, so 1/gm02 alone needs to
+   be near 160 ohm, while M2 at 1.26 mA gives about 110. Fix: M2 widened to 48 um (lower V_GS2,
+   so v_b2 does not rise) with RF, two res_high_po in parallel (about 70 ohm), in its source:
+   R0 = (1/gm02)(1 + RF gm02)/(1 + RL' gm01).
+2. **The LO-running Re(Zin) is 28% under the LO-static AC value, not 15%.** `signoff sim conv`,
+   tt: AC 94.6 ohm read 68.3 ohm with the LO running. Cause: RL' LO running over LO static is
+   1.59 (quad block run), not sqrt(2), and gm1 RL' is 1.4 to 2.2, not near 1 (DR-12's estimate).
+   Fix: the trim target is derived from the typical run (`make trim-target`, three passes):
+   139.4 ohm.
+3. **Trim codes near both ends of the DAC over the corners.** `signoff sim conv`, four corners,
+   first DAC (I_0 0.78 mA, I_lsb 30 uA): the trim picked code 26 at ss and 1 at ff_cold, leaving
+   no room for mismatch. Cause: M2 sits at 26 uA/um, not at the bias reference's density, so gm02
+   per unit of DAC current moves with process more than the constant-gm core corrects. Fix: DAC
+   span widened to I_0 0.66 mA and I_lsb 40 uA (0.66 to 1.90 mA); codes now 6 (ff_cold) to 27
+   (ss). Open: the span still leans on the ss end (see signoff/pending).
+
+## Quad, followers and balun (block runs, quad designer's run folder)
+
+4. **v_lo of 1.0 to 1.1 V does not bias the switches.** At L = 0.15 the switch's V_GS is 0.83 to
+   0.90 V at 0.42 mA (threshold about 0.7 V plus body effect at s = 0.45 V). Switch widths of 8 to
+   32 um only move v_lo between 1.43 and 1.29 V. Fix: the bias block's replica delivers v_lo of
+   1.23 to 1.32 V over the corners; the switch gate peaks near 1.75 V with the LO.
+5. **R_L = 450 ohm dropped 0.47 V at ss_hot.** Cause: resistor corner +14% and 85 C +3.3%. Fix:
+   R_L = 405 ohm (w = 2.85, l = 2.3), the largest that keeps the drop at 0.40 V.
+6. **Follower of W = 40 um left its sink 0.19 V at ss_cold** even at small signal (V_GS 0.95 V at
+   3 mA). Fix: W = 76 um, the smallest that holds 0.2 V at the -15 dBm trough at ss_cold
+   (0.206 V); the op/on node is then 72 fF, slightly over its 70 fF share.
+7. **Sinks with 10 um fingers drew 3.55 mA instead of 3.0.** Cause: narrow-width threshold
+   differs from the 2 um bias unit's. Fix: 2 um fingers, as the unit.
+8. **Compression of the output chain (open).** The quad and followers alone lose 0.6 to 0.9 dB at
+   0.8 mA peak a side (-15 dBm); the follower's class-A limit, not the sink. Raising the sinks
+   to 3.24 mA gained 0.07 dB and cost sink headroom at ss_cold; R_L of 360 ohm gained 0.1 to
+   0.2 dB for 0.7 dB less gain. Left for the link model's input_p1db row (pending).
+
+## Bias block and trim DAC (block runs, bias designer's run folder)
+
+9. **Start-up injector from pb to nb held the core near zero (0.07 uA).** Cause: it stacks the two
+   diodes (2.1 V) across a 1.62 V supply. Fix: the injector pulls pb to vss.
+10. **The nb-gated pull-up let go at nb = 0.6 V at ss_cold** (pfet threshold 1.1 V cold), leaving
+    2.2 us of slow self-start. Fix: the injector to vss (start-up completes during the ramp).
+11. **Recovery after the dip took 2.3 us at ss_cold**: the pb bypass's charge is lost while vdd is
+    low. Fix: a doubled core (2 + 16 units, K = 8): 0.77 us.
+12. **I_ref mismatch sigma 12% with a 1 + 4, K = 4 core** (30 tt_mm samples). Fix: the 2 + 16,
+    K = 8 core, 5.7%, for 40 uA more core current.
+13. **A 0.45 V port level put v_b2 at 1.40 V at ss_hot**, against v_b2 at most vdd - 0.3 V at
+    1.62 V. Fix: the replica's port level is 0.34 V at tt (0.24 V at ss_cold); the DAC sinks keep
+    about 0.2 V there.
+14. **The first i_ref_eq copied only the nfet half of the core** and was 10% off at ss_cold. Fix:
+    a full-loop copy in the startup bench.
+15. **DAC units of W = 1 or 3 um were 3 to 9% off per um** (narrow-width effect). Fix: I_0 units
+    W = 3.1 um, bit units W = 4.13 um.
+16. **In the startup bench the pfet load's drain at 0.9 V was forward-biased while vdd = 0.**
+    Fix: the load drains sit at 0 V.
+
+## Benches
+
+17. **The driver read no LO-only data**: ngspice's wrdata writes the file name as given, with no
+    `.data` added. Fix: the driver names the file in full.
