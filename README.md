@@ -32,36 +32,36 @@ resistance; the trim code sets M2's current and so gm02.
 
 ## Results
 
-Every figure below is from the sign-off run **R1**: `signoff run signoff/fatmix.toml` on commit
-3acab59 (2026-12-20), schematic netlists with estimated wire loads (the core is not drawn yet,
-so nothing here is extracted). Worst over the four corners of the locked limits (tt 1.8 V 27 C;
-ss 1.62 V 85 C and -40 C with high R and C; ff 1.98 V -40 C with low R and C); mismatch rows are
-ten fixed-seed samples at tt, each trimmed on its own.
+Every figure below is from the sign-off run **R2**: `signoff run signoff/fatmix.toml` on commit
+dac7844 (2026-12-20, 7 minutes on 8 cores), schematic netlists with estimated wire loads (the
+core is not drawn yet, so nothing here is extracted). Worst over the four corners of the locked
+limits (tt 1.8 V 27 C; ss 1.62 V 85 C and -40 C with high R and C; ff 1.98 V -40 C with low R
+and C); mismatch rows are ten fixed-seed samples at tt, each trimmed on its own.
 
 | row | limit | worst (where) | range | bench |
 |---|---|---|---|---|
-| conversion gain at 3.8 GHz, -27 dBm IF | at least -5 dB | -0.45 dB (ss_cold) | -0.45 to 0.86 dB | conv |
-| conversion gain at typical (stretch) | at least 0 dB | 0.52 dB (tt) | | conv |
+| conversion gain at 3.8 GHz, -27 dBm IF | at least -5 dB | -0.41 dB (ss_cold) | -0.41 to 0.93 dB | conv |
+| conversion gain at typical (stretch) | at least 0 dB | 0.54 dB (tt) | | conv |
 | supply power at typical | at most 25 mW | 19.9 mW (tt) | | conv |
-| Re(Zin) after trim, LO running | 90 to 110 ohm | 91.2 ohm (ss_cold) | 91.2 to 100.5 ohm | zin |
-| Re(Zin) after trim, mismatch | 90 to 110 ohm | 97.0 ohm (sample 3) | 97.0 to 101.5 ohm | zin |
-| input reflection 10 to 510 MHz (stretch) | at most -10 dB | -10.4 dB (ss) | -12.4 to -10.4 dB | zin |
-| supply-tone spur rejection | at least 30 dB | 35.9 dB (ss_cold) | 35.9 to 40.7 dB | spur |
-| supply-tone spur rejection, mismatch | at least 30 dB | 38.6 dB (sample 5) | 38.6 to 41.3 dB | spur |
+| Re(Zin) after trim, LO running | 90 to 110 ohm | 91.8 ohm (ss_cold) | 91.8 to 100.9 ohm | zin |
+| Re(Zin) after trim, mismatch | 90 to 110 ohm | 96.8 ohm (sample 3) | 96.8 to 101.3 ohm | zin |
+| input reflection 10 to 510 MHz (stretch) | at most -10 dB | -12.4 dB (ss) | -14.0 to -12.4 dB | zin |
+| supply-tone spur rejection | at least 30 dB | 36.0 dB (ss_cold) | 36.0 to 40.7 dB | spur |
+| supply-tone spur rejection, mismatch | at least 30 dB | 38.7 dB (sample) | 38.7 to 41.4 dB | spur |
 | feedback loop phase margin | at least 45 deg | 180 deg (loop gain under 0 dB) | | stab |
-| feedback loop gain margin | at least 10 dB | 12.7 dB (ff_cold) | 12.7 to 42.8 dB | stab |
+| feedback loop gain margin | at least 10 dB | 12.7 dB (ff_cold) | 12.7 to 39.5 dB | stab |
 | bias start-up, 10 us and 1 ms ramps | at most 5 us | 0 us | | startup |
 | gain flatness, input P1dB, model against transistors | | not measured: the link model is not built | | (pending) |
 | trim logic and its flow | | not measured: not built | | (pending) |
 
-Trim (R1, `make spreads`): untrimmed (code 16) Re(Zin) over the corners 83.4 to 108.8 ohm,
-trimmed 91.2 to 100.5 ohm; over the mismatch samples 92.5 to 98.3 ohm untrimmed, 97.0 to
-101.5 ohm trimmed. The codes picked were 5 (ff_cold) to 26 (ss). Trim target 139.4 ohm
-(LO-static AC value), from `make trim-target` on the typical run.
+Trim (R2, `make spreads`): untrimmed (code 16) Re(Zin) over the corners 83.4 to 108.4 ohm,
+trimmed 91.8 to 100.9 ohm; over the mismatch samples 92.3 to 98.1 ohm untrimmed, 96.8 to
+101.3 ohm trimmed. The codes picked were 5 (ff_cold) to 25 (ss). Trim target 139.0 ohm
+(LO-static AC value), from `make trim-target` on the typical run of commit dac7844.
 
-Operating points (R1, conv's table at the trimmed code): op/on 1.31 V at ss_hot, M1 V_DS 0.18 V
-at ss_hot, DAC sink V_DS 0.21 V at ss_cold with code 31, v_b2 0.32 V under the rail at ss_hot;
-supply current at typical 11.0 mA.
+Operating points (R2, conv's table at the trimmed code): op/on 1.31 V at ss_hot, M1 V_DS 0.18 V
+at ss_hot, DAC sink V_DS 0.21 V at ss_cold with code 31, v_b2 0.32 V under the rail at ss_hot,
+M2's least current over the window 0.59 mA (ff_cold); supply current at typical 11.0 mA.
 
 ## Set-up on a fresh machine
 

@@ -18,13 +18,19 @@ A row still open also stands in signoff/pending.
    tt: AC 94.6 ohm read 68.3 ohm with the LO running. Cause: RL' LO running over LO static is
    1.59 (quad block run), not sqrt(2), and gm1 RL' is 1.4 to 2.2, not near 1 (DR-12's estimate).
    Fix: the trim target is derived from the typical run (`make trim-target`, three passes):
-   139.4 ohm.
+   139.4 ohm on commit 3acab59, 139.0 ohm after the sense-path change below.
 3. **Trim codes near both ends of the DAC over the corners.** `signoff sim conv`, four corners,
    first DAC (I_0 0.78 mA, I_lsb 30 uA): the trim picked code 26 at ss and 1 at ff_cold, leaving
    no room for mismatch. Cause: M2 sits at 26 uA/um, not at the bias reference's density, so gm02
    per unit of DAC current moves with process more than the constant-gm core corrects. Fix: DAC
    span widened to I_0 0.66 mA and I_lsb 40 uA (0.66 to 1.90 mA); codes now 6 (ff_cold) to 27
    (ss). Open: the span still leans on the ss end (see signoff/pending).
+
+4a. **The sense-path low-pass fell to 1.0 GHz once M2 was widened.** AC run from s_p to M2's
+   gate at tt (lead's run folder): with 1.8 k in series, M2's larger gate (through the 1 pF) and
+   the 60 fF to vss put the pole at 1.03 GHz, under the plan's 1.5 to 2 GHz (it costs phase at
+   510 MHz IF). Fix: 1.1 k in series: 1.66 GHz. The worst input reflection over 10 to 510 MHz
+   went from -10.4 dB (R1) to -12.4 dB (R2).
 
 ## Quad, followers and balun (block runs, quad designer's run folder)
 
