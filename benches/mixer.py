@@ -1,7 +1,7 @@
 """Whole-circuit bench driver for fatmix: the conv, zin and spur benches.
 
 One ngspice session per run (so a mismatch sample stays the same sample throughout,
-architecture "Benches", DR-11), driven through ngspice's pipe mode:
+"fatmix: architecture and budgets", section Benches; DR-11), driven through ngspice's pipe mode:
 
   (a) trim: at 1.8 V and 27 C, LO held at its common mode, an AC sweep of all 32 codes
       gives Re(Zin) at 100 MHz; the production trim procedure (trim/) picks the code;
@@ -38,7 +38,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from trim import procedure as trim  # noqa: E402  (the production trim procedure)
 
-# ---- bench conditions (specification; architecture "Benches") ----
+# ---- bench conditions ("fatmix: specification"; "fatmix: architecture and budgets", Benches) ----
 F_LO = 3.7e9
 F_IF = 100e6
 F_TONE = 50e6
@@ -343,7 +343,7 @@ def run(kind, folder):
                 figures["re_zin_untrimmed_ohm"] = (v_port / i_port).real
         else:
             # spur: the tone at 0 and 90 degrees; each spur is A e^{jp} + B e^{-jp}, so the worst tone
-            # phase gives |A| + |B| (issue 4, case 1)
+            # phase gives |A| + |B| (second review of the plan, case 1: one fixed tone phase)
             runs = {}
             for phase in (0.0, 90.0):
                 t, d, stop = transient(params | {"tone": TONE_V, "tphase": phase}, WINDOW[kind], f"run{int(phase)}")
@@ -359,7 +359,7 @@ def run(kind, folder):
                 worst = max(worst, abs(a) + abs(b))
             figures["wanted_dbm"] = dbm(wanted)
             figures["rejection_db"] = dbm(wanted) - dbm(worst)
-            # what a bench with one fixed tone phase would report (issue 4, case 1): for comparison only
+            # what a bench with one fixed tone phase would report (second review of the plan, case 1): for comparison only
             for phase in (0.0, 90.0):
                 spurs = max(abs(runs[phase][F_LO - F_TONE]), abs(runs[phase][F_LO + F_TONE]))
                 figures[f"rejection_phase{int(phase)}_db"] = dbm(abs(runs[phase][F_LO + F_IF])) - dbm(spurs)

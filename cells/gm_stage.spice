@@ -5,7 +5,7 @@
 * s through a series resistor and a MIM cap, so the port sees, per side,
 *   R0 = (1/gm02) (1 + RF gm02) / (1 + RL' gm01),
 * with RL' the quad's input resistance and RF M2's source resistor. M2's current is set by the trim DAC's sinks at the
-* port (I_fb), so the trim code sets gm02 and with it R0 (architecture: Gm stage, DR-1, DR-5).
+* port (I_fb), so the trim code sets gm02 and with it R0 ("fatmix: architecture and budgets", Gm stage; DR-1, DR-5).
 * The port's common mode is v_b2 - V_GS2, about 0.45 V; M1's gates are MIM-coupled from
 * the port and biased at v_g1 (a replica in the bias block), so no V_GS stack has to fit
 * under 1.62 V (DR-1).

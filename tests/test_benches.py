@@ -41,7 +41,7 @@ def test_dbm_of_a_sine_in_50_ohm():
 
 def test_spur_two_phase_solution_finds_the_worst_phase():
     """Each spur is A e^{jp} + B e^{-jp}; runs at p = 0 and 90 degrees recover |A| + |B|,
-    the sum at the worst tone phase, even where they cancel at p = 0 (issue 4, case 1)."""
+    the sum at the worst tone phase, even where they cancel at p = 0 (second review of the plan, case 1)."""
     a, b = 1e-3 * np.exp(0.3j), 1e-3 * np.exp(0.3j + 1j * np.pi)  # opposed at p = 0
     s0 = a + b
     s90 = a * 1j + b * -1j

@@ -111,7 +111,9 @@ def test_target_at_the_ends_is_bracketed():
     ("unbracketed_low", ["not bracketed", "above the largest"]),
 ])
 def test_bad_sweep_is_rejected(name, words):
-    calls = [trim_file] if name.startswith("unbracketed") else [read_sweep, trim_file]
+    calls = [lambda path: trim_file(path, CASE_TARGET)]
+    if not name.startswith("unbracketed"):
+        calls.insert(0, read_sweep)
     for call in calls:
         with pytest.raises(TrimError) as caught:
             call(case(name))

@@ -2,7 +2,7 @@
 
 In production, and in the whole-circuit benches, an AC sweep of all 32 codes at 1.8 V and 27 C,
 with the LO held at its common mode, gives Re(Zin) at 100 MHz for each code. The trim DAC raises
-M2's current with the code, so Re(Zin) falls as the code rises (architecture.md, "Trim DAC").
+M2's current with the code, so Re(Zin) falls as the code rises ("fatmix: architecture and budgets", section Trim DAC).
 The procedure returns the code whose value lies nearest TARGET_AC_OHM, the LO-static value that
 reads 100 ohm once the LO runs.
 

@@ -21,6 +21,6 @@ built yet or an aim of the plan is not met; the pending row is named).
 | DR-9 | a dead bias core or a failed operating point would pass | startup: settle against the live value from a forced-start op, ramps of 10 us and 1 ms and a dip to 0.9 V, start-up current once started; every whole-circuit run prints i_ref_ua at t = 0 against its live value (forced-start op) and fails off by 10%; a transient-fallback operating point or an ngspice error fails the run; planted fault startup_injector_open | R2: settle 0 us at every corner and ramp; i_startup 0.009 uA at tt; the planted fault fails bias_startup (faults check passed) | covered |
 | DR-10 | the trim reader accepted stale or unbracketed sweeps | tests/test_trim.py on tests/cases: known, shuffled, ties in both orders, truncated, garbled, duplicated, stale, nan, inf, zero, negative, out of range, unbracketed above and below, after-end content, the CLI's exit codes | all pass in CI (pytest) | covered |
 | DR-11 | plain decks cannot trim a corner or a sample | conv, zin and spur are command benches sharing benches/mixer.py: one ngspice session per run (pipe mode) trims at 1.8 V and 27 C and keeps the sample; each prints its code | R2: codes 13 (tt), 25 (ss), 5 (ff_cold), and one per mismatch sample | covered |
-| DR-12 | the trim taken LO static, the row LO running | the target is derived by `make trim-target` from the typical run (trim/target.py, generated); zin prints re_zin_ac_ohm beside re_zin_ohm | the LO-running value is 28% under the AC value, not 15% (docs/failures.md); target 139.0 ohm; at the corners the trimmed value lands at -8.2% to +0.9%, not within the plan's +-2% | open as an aim of the plan: the temperature term dominates (DR-4); the row holds |
+| DR-12 | the trim taken LO static, the row LO running | the target is derived by `make trim-target` from the typical run (trim/target.py, generated); zin prints re_zin_ac_ohm beside re_zin_ohm | the LO-running value is 28% under the AC value, not 15% (design failures note, entry 2); target 139.0 ohm; at the corners the trimmed value lands at -8.2% to +0.9%, not within the plan's +-2% | open as an aim of the plan: the temperature term dominates (DR-4); the row holds |
 | S-1 | one fixed tone phase can cancel the supply spurs | spur runs the tone at 0 and 90 degrees, solves each spur for its two products and takes the sum of their magnitudes (rejection_db); it also prints what one fixed phase gives (stretch row spur_fixed_phase); tests/test_benches.py checks the solution on opposed products | R2: fixed phase 0 gives 40.9 dB at tt and 36.2 dB at ss_cold, the worst phase 40.7 and 36.0 dB: the case holds in form, but here one product dominates, so the difference is 0.2 dB | fixed |
 | S-2 | no configuration holds the extracted core to the gain, Zin and spur limits | none yet: the core is not drawn | the rule (a kind analog configuration for fatmix_core running conv, zin and spur with the extracted core inside fatmix at every corner and mismatch sample, under the same locked limits) stands in the pending row | open (pending: core_extracted_config) |
