@@ -61,7 +61,8 @@ trimmed 91.8 to 100.9 ohm; over the mismatch samples 92.3 to 98.1 ohm untrimmed,
 
 Operating points (R2, conv's table at the trimmed code): op/on 1.31 V at ss_hot, M1 V_DS 0.18 V
 at ss_hot, DAC sink V_DS 0.21 V at ss_cold with code 31, v_b2 0.32 V under the rail at ss_hot,
-M2's least current over the window 0.59 mA (ff_cold); supply current at typical 11.0 mA.
+M2's least current over the window 0.59 mA (ff_cold, -27 dBm; 0.37 mA in the spur bench at -20 dBm);
+supply current at typical 11.0 mA.
 
 ## Set-up on a fresh machine
 
