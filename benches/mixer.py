@@ -123,10 +123,7 @@ def deck_text(header, netlist, kind):
         ".ic " + " ".join(f"v({node})={{ic{n}}}" for n, node in enumerate(SLOW_NODES)),
         ".end",
     ]
-    text = "\n".join(lines) + "\n"
-    if kind != "spur":
-        text = text.replace(" {tone} ", " 0 ")
-    return text
+    return "\n".join(lines) + "\n"
 
 
 # ---- ngspice in pipe mode ----
@@ -213,6 +210,11 @@ def phasor(t, y, f, t0, t1, points=None):
     grid = t0 + (t1 - t0) * np.arange(n) / n
     yy = np.interp(grid, t, y)
     return 2.0 / n * np.sum(yy * np.exp(-2j * np.pi * f * (grid - t0)))
+
+
+def re_zin(t, d, t0, t1):
+    """Differential Re(Zin) at the IF from the port's voltage and current phasors."""
+    return (phasor(t, d["if_p"] - d["if_n"], F_IF, t0, t1) / phasor(t, -d["i_if"], F_IF, t0, t1)).real
 
 
 def window_mean(t, y, t0, t1):
@@ -328,19 +330,14 @@ def run(kind, folder):
             figures["lsb_db"] = dbm(abs(out_lsb)) - p_if
             figures["lo_leak_dbm"] = dbm(abs(out_lo))
             figures["pdc_mw"] = 1e3 * vdd * -window_mean(t, d["i_sup"], t0, stop)
-            v_port = phasor(t, d["if_p"] - d["if_n"], F_IF, t0, stop)
-            i_port = phasor(t, -d["i_if"], F_IF, t0, stop)
-            figures["re_zin_ohm"] = (v_port / i_port).real
+            figures["re_zin_ohm"] = re_zin(t, d, t0, stop)
             if kind == "conv":
-                op_table(spice, code, vdd, params)
+                figures |= op_table(spice, vdd, params)
             if kind == "zin":
                 # untrimmed: the same measurement at code 16
                 params16 = measured(UNTRIMMED_CODE, "_untrimmed")
                 t, d, stop = transient(params16, WINDOW[kind], "run16")
-                t0 = stop - WINDOW[kind]
-                v_port = phasor(t, d["if_p"] - d["if_n"], F_IF, t0, stop)
-                i_port = phasor(t, -d["i_if"], F_IF, t0, stop)
-                figures["re_zin_untrimmed_ohm"] = (v_port / i_port).real
+                figures["re_zin_untrimmed_ohm"] = re_zin(t, d, stop - WINDOW[kind], stop)
         else:
             # spur: the tone at 0 and 90 degrees; each spur is A e^{jp} + B e^{-jp}, so the worst tone
             # phase gives |A| + |B| (second review of the plan, case 1: one fixed tone phase)
@@ -368,8 +365,8 @@ def run(kind, folder):
     return figures
 
 
-def op_table(spice, code, vdd, params):
-    """The plan's headroom line at this corner (DR-1, DR-3): printed as figures of conv."""
+def op_table(spice, vdd, params):
+    """The plan's headroom line at this corner (DR-1, DR-3), as figures of conv."""
     set_params(spice, **params | {"loamp": 0.0, "ifamp": 0.0})
     spice.cmd("op")
     names = {
@@ -377,16 +374,12 @@ def op_table(spice, code, vdd, params):
         "sink_vds_v": "v(rf_p)", "dac_vds_v": "v(if_p)", "v_b2_v": "v(x1.v_b2)", "v_g1_v": "v(x1.v_g1)",
         "v_lo_v": "v(x1.v_lo)", "m1_vds_v": f"v({CORE}.s_p)-v({GM}.tail)",
     }
-    for (name, _), value in zip(names.items(), spice.values(*names.values())):
-        FIGURES_EXTRA[name] = value
+    table = dict(zip(names, spice.values(*names.values())))
     alter_code(spice, 31, vdd)
     spice.cmd("op")
-    port31, b2 = spice.values("v(if_p)", "v(x1.v_b2)")
-    FIGURES_EXTRA["port_cm_code31_v"] = port31
-    FIGURES_EXTRA["v_b2_headroom_v"] = vdd - b2
-
-
-FIGURES_EXTRA = {}
+    table["port_cm_code31_v"], b2 = spice.values("v(if_p)", "v(x1.v_b2)")
+    table["v_b2_headroom_v"] = vdd - b2
+    return table
 
 
 def live_iref(folder, header, netlist, params):
@@ -421,11 +414,11 @@ def main(argv):
     except (BenchError, trim.TrimError) as error:
         print(f"{kind}: no figures: {error}", file=sys.stderr)
         return 1
-    for name, value in {**figures, **FIGURES_EXTRA}.items():
+    for name, value in figures.items():
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             print(f"{kind}: no figures: {name} is not a finite number ({value})", file=sys.stderr)
             return 1
-    for name, value in {**figures, **FIGURES_EXTRA}.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -111,7 +111,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     probed = folder / "cells_probed.spice"
     probed.write_text(probed_netlist(Path(netlist).read_text()))
-    worst = None
+    found = []
     for code in CODES:
         path = folder / f"stab{code}.sp"
         path.write_text(deck(header, probed, code, vdd))
@@ -128,8 +128,8 @@ def main():
             return 1
         pm, gm, peak = margins(f, t)
         print(f"code {code}: pm {pm:.1f} deg, gm {gm:.1f} dB, |T| peak {peak:.1f} dB", file=sys.stderr)
-        if worst is None or pm < worst[0] or gm < worst[1]:
-            worst = (min(pm, worst[0]) if worst else pm, min(gm, worst[1]) if worst else gm, max(peak, worst[2]) if worst else peak)
+        found.append((pm, gm, peak))
+    worst = (min(f[0] for f in found), min(f[1] for f in found), max(f[2] for f in found))
     print(f"phase_margin_deg = {worst[0]:.4g}")
     print(f"gain_margin_db = {worst[1]:.4g}")
     print(f"return_ratio_peak_db = {worst[2]:.4g}")
