@@ -1,18 +1,17 @@
-# fatmix: make targets named by intent.
-#   make sim          the whole mixer at typical: trim, then conversion gain, power and Re(Zin)
-#   make test         what CI runs: the Python tests, then `signoff run` on each configuration
-#   make stab|startup|spur   one bench at typical, while designing
-#   make spreads      untrimmed and trimmed Re(Zin) spreads from the last whole sign-off run
-#   make trim-target  re-derive the trim target (trim/target.py) from the typical zin run
+# ----------------------------------------------------------------------------------------------
+# Makefile: fatmix targets by intent
+# ----------------------------------------------------------------------------------------------
 # Only SIGNOFF PASS from `signoff run` is signed off.
 
-SHELL := /bin/bash
-VENV := .venv
-PY := $(VENV)/bin/python
+SHELL   := /bin/bash
+VENV    := .venv
+PY      := $(VENV)/bin/python
+KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER ?= tt
+CORNER  ?= tt
+JOBS    ?= 8
 
-.PHONY: all venv sim test pytest signoff stab startup spur spreads trim-target clean
+.PHONY: all venv sim test pytest layout signoff stab startup spur compress spreads trim-target crossings clean
 
 all: sim
 
@@ -23,18 +22,26 @@ $(PY): requirements.txt
 
 venv: $(PY)
 
-sim: $(PY)
+# ---- design ----
+sim: $(PY) layout
 	signoff sim signoff/fatmix.toml conv zin --corner $(CORNER) --samples 0
 
-stab startup spur: $(PY)
+stab startup spur compress: $(PY) layout
 	signoff sim signoff/fatmix.toml $@ --corner $(CORNER)
 
+# ---- layout ----
+layout: build/layout/fatmix_core.gds
+
+build/layout/fatmix_core.gds: layout/*.py
+	$(KLAYOUT) layout/core.py
+
+# ---- what CI runs ----
 pytest: $(PY)
 	$(PY) -m pytest -q tests
 
-# signoff: every configuration, whole. FAIL or ERROR fails; PASS or OPEN passes (OPEN: all that
-# failed is on signoff/pending, which is printed first).
-signoff: $(PY)
+# every configuration whole; FAIL or ERROR fails, PASS or OPEN passes (OPEN: all that failed is
+# on signoff/pending, printed first)
+signoff: $(PY) layout | build
 	@echo "== signoff/pending (figures not yet met, and parts not built) =="; cat signoff/pending; echo
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config =="; \
@@ -53,13 +60,19 @@ build:
 spreads: $(PY)
 	$(PY) -m trim.spreads build/signoff/fatmix/spec/values.csv
 
-# Each pass runs the typical zin bench and re-derives the target; the code moves with the target,
-# so three passes are run and the last result is kept.
-trim-target: $(PY) | build
-	for pass in 1 2 3; do \
-	  signoff sim signoff/fatmix.toml zin --corner tt --samples 0 > build/trim-target.log || true; \
-	  $(PY) -m trim.derive build/signoff/fatmix.sim.zin/spec/zin/tt/command.log || exit 1; \
+# ---- trim target ----
+# Each pass runs zin at every corner and sample and rescales the target so that the trimmed
+# spread centres on 100 ohm; codes move in steps, so two passes are run and the second is kept.
+trim-target: $(PY) layout | build
+	for pass in 1 2; do \
+	  signoff sim signoff/fatmix.toml zin -j $(JOBS) > build/trim-target.log || true; \
+	  $(PY) -m trim.derive build/signoff/fatmix.sim.zin/spec/values.csv || exit 1; \
 	done
+
+# ---- crossings of the ranges (outside CI, results in doc/) ----
+CROSSINGS := ss_fastrc_hiv_cold,ff_slowrc_lowv_hot,sf_cold,sf_hot,fs_cold,fs_hot
+crossings: $(PY) layout
+	signoff sim sweeps/crossings.toml zin conv stab startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

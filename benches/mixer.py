@@ -1,30 +1,6 @@
-"""Whole-circuit bench driver for fatmix: the conv, zin and spur benches.
-
-One ngspice session per run (so a mismatch sample stays the same sample throughout,
-"fatmix: architecture and budgets", section Benches; DR-11), driven through ngspice's pipe mode:
-
-  (a) trim: at 1.8 V and 27 C, LO held at its common mode, an AC sweep of all 32 codes
-      gives Re(Zin) at 100 MHz; the production trim procedure (trim/) picks the code;
-  (b) LO-running steady state: at the corner's supply and temperature, an operating
-      point, then a short LO-only transient; the shift of the quad's source nodes sets
-      .ic on the slow coupling nodes (M2's gates, the port) so that the measured run
-      starts where the LO-running circuit settles (DR-2);
-  (c) the measured transient: 10 ns of settling, then a window of whole periods of
-      50 MHz (conv, zin: 20 ns; spur: 40 ns, run at two tone phases), with a floating
-      100 ohm differential IF source and the balun model into 50 ohm.
-
-Spectra are DFTs over the window, whose length is a whole number of periods of every
-tone involved (LO 3.7 GHz, IF 100 MHz, supply tone 50 MHz), so no window is needed.
-
-The run fails (exit 1, a message on stderr, no figure) on any ngspice error, an operating
-point reached only through the transient fallback, a reference current off its live
-value by more than 10% at t = 0, a drift of M2's current or of the port's common mode of
-more than 1% across the window, or a measure that found nothing (DR-9, DR-2).
-
-Usage (from the project's root, under the sign-off tool, which sets SIGNOFF_*):
-    python3 benches/mixer.py conv|zin|spur
-"""
-
+# ----------------------------------------------------------------------------------------------
+# mixer.py: whole-circuit driver of the conv, zin and spur benches
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import re
@@ -36,31 +12,32 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from trim import procedure as trim  # noqa: E402  (the production trim procedure)
+from trim import procedure as trim  # noqa: E402
 
-# ---- bench conditions ("fatmix: specification"; "fatmix: architecture and budgets", Benches) ----
-F_LO = 3.7e9
-F_IF = 100e6
-F_TONE = 50e6
-LO_EMF_PEAK = 0.447          # -3 dBm available per side from 50 ohm: 2*sqrt(2*50*0.5 mW)
-R_SOURCE = 100.0             # floating differential IF source
-R_LOAD = 50.0                # behind the balun
-P_IF_DBM = {"conv": -27.0, "zin": -27.0, "spur": -20.0}
-TONE_V = 0.020               # supply tone, spur bench only
-SETTLE = 10e-9
-WINDOW = {"conv": 20e-9, "zin": 20e-9, "spur": 40e-9}
-T_STEP = 2e-12               # largest time step: 135 points a LO period
-LO_ONLY = 40 / F_LO          # LO-only run for the steady state: 40 LO periods
-TRIM_VDD, TRIM_TEMP = 1.8, 27.0
-UNTRIMMED_CODE = 16
-CODES = range(32)
+USAGE = "usage: python3 benches/mixer.py conv|zin|spur|compress   (under signoff, which sets SIGNOFF_*)"
 
-# ---- probes (hierarchical names of the top instance x1 = fatmix) ----
+# ---- bench conditions ----------------------------------------------------------------------
+F_LO         = 3.7e9
+F_IF         = 100e6
+F_TONE       = 50e6
+LO_EMF_PEAK  = 0.447          # -3 dBm available per side from 50 ohm
+R_SOURCE     = 100.0          # floating differential IF source
+R_LOAD       = 50.0           # behind the balun
+P_IF_DBM     = {"conv": -27.0, "zin": -27.0, "spur": -20.0, "compress": -15.0}
+P_SMALL_DBM  = -27.0
+TONE_V       = 0.020
+SETTLE       = 10e-9
+WINDOW       = {"conv": 20e-9, "zin": 20e-9, "spur": 40e-9, "compress": 20e-9}
+T_STEP       = 2e-12
+LO_ONLY      = 40 / F_LO
+TRIM_VDD     = 1.8
+TRIM_TEMP    = 27.0
+UNTRIMMED    = 16
+CODES        = range(32)
+RF_COPY_V    = 0.05           # across the copies of RF, near M2's own drop
+
 CORE = "x1.xcore"
-GM = f"{CORE}.xgm"
 PROBE_IREF = "@m.x1.xbias.xmr.msky130_fd_pr__nfet_01v8[id]"
-PROBE_M2 = {side: f"@m.{GM}.xm2{side}.msky130_fd_pr__nfet_01v8[id]" for side in "pn"}
-SLOW_NODES = [f"{GM}.g2p", f"{GM}.g2n", "if_p", "if_n"]
 
 
 class BenchError(Exception):
@@ -75,13 +52,12 @@ def env(name, default=None):
 
 
 def dbm(amplitude_v, r=R_LOAD):
-    """Power in dBm of a sine of this peak amplitude across r."""
     power = amplitude_v ** 2 / (2 * r)
     return 10 * math.log10(power / 1e-3) if power > 0 else -math.inf
 
 
 def if_emf(p_dbm):
-    """Peak EMF of a source of R_SOURCE that makes p_dbm available."""
+    """Peak EMF of an R_SOURCE source that makes p_dbm available."""
     return math.sqrt(8 * R_SOURCE * 1e-3 * 10 ** (p_dbm / 10))
 
 
@@ -89,44 +65,113 @@ def bits(code):
     return {f"b{k}": (code >> k) & 1 for k in range(5)}
 
 
-# ---- the deck ----
+# ---- the core's inner nets -----------------------------------------------------------------
 
-def deck_text(header, netlist, kind):
+class Core:
+    """Inner nets of fatmix_core by their schematic names. The schematic keeps the blocks as
+    instances (x1.xcore.xgm.g2p); the extraction is flat and joins instance and net with an
+    underscore (x1.xcore.xgm_g2p), and keeps only the nets that the layout labels."""
+
+    def __init__(self, netlist_text):
+        self.text = netlist_text
+        self.body = self.subckt("fatmix_core")
+        self.extracted = not re.search(r"(?im)^x\S*\s.*\sgm_stage\s*$", self.body)
+
+    def subckt(self, name):
+        found = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)^\.ends", self.text)
+        if not found:
+            raise BenchError(f"the netlist has no .subckt {name}")
+        return found[1]
+
+    def local(self, name, block=None):
+        """The net's name inside fatmix_core (extracted) or inside its block (schematic)."""
+        if block is None or not self.extracted:
+            return name
+        return f"{block}_{name}"
+
+    def net(self, name, block=None):
+        if block is None:
+            return f"{CORE}.{name}"
+        if not self.extracted:
+            return f"{CORE}.{block}.{name}"
+        local = self.local(name, block)
+        if not re.search(rf"(?i)(?<![\w.]){re.escape(local)}(?![\w.])", self.body):
+            raise BenchError(f"the extracted core has no net {local}: label {block}/{name} in the layout")
+        return f"{CORE}.{local}"
+
+    def rf_copies(self, side):
+        """Copies of M2's source resistors (RF) of one side, placed between rfcopy_<side> and 0."""
+        ends = {self.local(f"m2{side}", "xgm").lower(), f"if_{side}"}
+        text = self.body if self.extracted else self.subckt("gm_stage")
+        copies = []
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) < 5 or words[0][0] not in "xX" or {w.lower() for w in words[1:3]} != ends:
+                continue
+            model = next((k for k, w in enumerate(words) if "res_high_po" in w), None)
+            if model is not None:
+                copies.append(f"{words[0]}_copy{side} rfcopy_{side} 0 0 " + " ".join(words[model:]))
+        if not copies:
+            raise BenchError(f"no res_high_po between m2{side} and if_{side} in the core")
+        return copies
+
+
+def slow_nodes(core):
+    """The slow coupling nodes that .ic sets: M2's gates and the port."""
+    return [core.net("g2p", "xgm"), core.net("g2n", "xgm"), "if_p", "if_n"]
+
+
+# ---- the deck ------------------------------------------------------------------------------
+
+def other_blocks(core):
+    """The bias block and trim DAC from their own files where the netlist lacks them (the core's
+    own configuration lists fatmix_core alone)."""
+    return [f'.include "{ROOT}/cells/{name}.spice"' for name in ("bias", "trim_dac")
+            if not re.search(rf"(?im)^\.subckt\s+{name}\b", core.text)]
+
+
+def deck_text(header, netlist, kind, core):
     tone = TONE_V if kind == "spur" else 0.0
+    slow = slow_nodes(core)
     lines = [
         f"* fatmix whole-circuit bench: {kind}",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        *other_blocks(core),
         f'.include "{ROOT}/cells/fatmix.spice"',
         f'.include "{ROOT}/benches/balun.spice"',
         ".param vsup=1.8 ifamp=0 loamp=0 tone=0 tphase=0 "
         + " ".join(f"b{k}=0" for k in range(5)) + " "
-        + " ".join(f"ic{n}=0" for n in range(len(SLOW_NODES))),
-        "* rail: the supply (with the CPU's tone in the spur bench) through 0.5 ohm and 1 nH",
+        + " ".join(f"ic{n}=0" for n in range(len(slow))),
+        "* rail through 0.5 ohm and 1 nH",
         "vsupply rail 0 dc {vsup} sin({vsup} {tone} %g 0 0 {tphase})" % F_TONE,
         "rrail rail rail1 0.5",
         "lrail rail1 vdd 1n",
         "x1 vdd 0 if_p if_n lo_p lo_n rf_p rf_n t4 t3 t2 t1 t0 fatmix",
         *[f"vt{k} t{k} 0 dc {{b{k}*vsup}}" for k in range(4, -1, -1)],
-        "* IF: floating 100 ohm differential source (an ideal balun, as the reference design was measured)",
+        "* IF: floating 100 ohm differential source",
         "vif ifa ifb dc 0 ac 1 sin(0 {ifamp} %g)" % F_IF,
         "rifp ifa if_p 50",
         "rifn ifb if_n 50",
-        "* LO: -3 dBm available per side from 50 ohm, antiphase",
+        "* LO: 50 ohm a side, antiphase",
         "vlop lop0 0 dc 0 sin(0 {loamp} %g)" % F_LO,
         "rlop lop0 lo_p 50",
         "vlon lon0 0 dc 0 sin(0 {-loamp} %g)" % F_LO,
         "rlon lon0 lo_n 50",
-        "* output: the balun model into 50 ohm",
+        "* balun into 50 ohm",
         "xbal rf_p rf_n out balun",
         "rload out 0 50",
-        ".ic " + " ".join(f"v({node})={{ic{n}}}" for n, node in enumerate(SLOW_NODES)),
+        "* RF copies: M2's current is its drop over RF",
+        *core.rf_copies("p"), *core.rf_copies("n"),
+        f"vrfcopyp rfcopy_p 0 dc {RF_COPY_V}",
+        f"vrfcopyn rfcopy_n 0 dc {RF_COPY_V}",
+        ".ic " + " ".join(f"v({node})={{ic{n}}}" for n, node in enumerate(slow)),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-# ---- ngspice in pipe mode ----
+# ---- ngspice in pipe mode ------------------------------------------------------------------
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|is not a valid|undefined parameter|unable to open|can't find|singular matrix")
@@ -142,7 +187,7 @@ class Ngspice:
         self.cmd("echo started")
 
     def cmd(self, *commands, check=True):
-        """Send commands; return what ngspice printed for them. Errors raise BenchError."""
+        """Send commands and return what ngspice printed for them."""
         self.count += 1
         marker = f"@@done{self.count}@@"
         for command in commands:
@@ -163,11 +208,11 @@ class Ngspice:
             line = text[bad.start():].split("\n")[0]
             raise BenchError(f"ngspice: {line.strip()} (during: {'; '.join(commands)})")
         if FALLBACK.search(text):
-            raise BenchError("an operating point converged only through ngspice's transient fallback (DR-9)")
+            raise BenchError("an operating point converged only through ngspice's transient fallback")
         return text
 
     def values(self, *expressions):
-        """Print real expressions and read them back, in order."""
+        """Print real or complex expressions and read them back, in order."""
         text = self.cmd("print " + " ".join(expressions))
         found = re.findall(r"(?m)^\s*\S.*?\s=\s([-+0-9.eE]+(?:,[-+0-9.eE]+)?)\s*$", text)
         if len(found) != len(expressions):
@@ -204,8 +249,10 @@ def read_wrdata(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
+# ---- measures ------------------------------------------------------------------------------
+
 def phasor(t, y, f, t0, t1, points=None):
-    """Complex amplitude (peak) of frequency f in y over [t0, t1], a whole number of its periods."""
+    """Peak complex amplitude of f in y over [t0, t1], a whole number of its periods."""
     n = points or int(round((t1 - t0) / 0.5e-12))
     grid = t0 + (t1 - t0) * np.arange(n) / n
     yy = np.interp(grid, t, y)
@@ -213,7 +260,6 @@ def phasor(t, y, f, t0, t1, points=None):
 
 
 def re_zin(t, d, t0, t1):
-    """Differential Re(Zin) at the IF from the port's voltage and current phasors."""
     return (phasor(t, d["if_p"] - d["if_n"], F_IF, t0, t1) / phasor(t, -d["i_if"], F_IF, t0, t1)).real
 
 
@@ -223,19 +269,34 @@ def window_mean(t, y, t0, t1):
     return float(np.mean(np.interp(grid, t, y)))
 
 
-# ---- the run ----
+def worst_reflection_db(spice):
+    """Largest |S11| against 100 ohm from 10 to 510 MHz at the present operating point."""
+    spice.cmd("op", "ac lin 51 10meg 510meg")
+    text = spice.cmd("let zz = v(if_p,if_n)/(-i(vif))",
+                     "let gam = mag((zz - 100)/(zz + 100))", "print vecmax(gam)")
+    found = re.search(r"=\s*([-+0-9.eE]+)", text.split("vecmax")[-1])
+    if not found:
+        raise BenchError(f"could not read the reflection from ngspice: {text.strip()[-200:]}")
+    return 20 * math.log10(float(found[1]))
+
+
+# ---- the run -------------------------------------------------------------------------------
 
 def run(kind, folder):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
     corner = env("SIGNOFF_CORNER", "tt")
+    core = Core(Path(netlist).read_text())
+    slow = slow_nodes(core)
+    sense = [core.net("x2p", "xgm"), core.net("x2n", "xgm")]
+    m2_source = [core.net("m2p", "xgm"), core.net("m2n", "xgm")]
     figures = {}
     deck = folder / f"{kind}.sp"
-    deck.write_text(deck_text(header, netlist, kind))
+    deck.write_text(deck_text(header, netlist, kind, core))
 
     spice = Ngspice(deck, folder)
     try:
-        # (a) production trim: 1.8 V, 27 C, LO at its common mode (the LO sources sit at 0 V DC)
+        # production trim at 1.8 V and 27 C, LO at its common mode
         spice.cmd(f"option temp={TRIM_TEMP}", f"alter vsupply dc={TRIM_VDD}")
         sweep = {}
         for code in CODES:
@@ -250,113 +311,116 @@ def run(kind, folder):
         code = trim.trim_file(sweep_file)
         figures["code"] = code
         figures["re_zin_ac_ohm"] = sweep[code]
-        figures["re_zin_ac_untrimmed_ohm"] = sweep[UNTRIMMED_CODE]
-        if kind == "zin":
-            # input reflection against 100 ohm from 10 to 510 MHz, trimmed, LO at common mode
-            alter_code(spice, code, TRIM_VDD)
-            spice.cmd("op", "ac lin 51 10meg 510meg")
-            text = spice.cmd("let zz = v(if_p,if_n)/(-i(vif))",
-                             "let gam = mag((zz - 100)/(zz + 100))", "print vecmax(gam)")
-            gmax = float(re.search(r"=\s*([-+0-9.eE]+)", text.split("vecmax")[-1])[1])
-            figures["s11_db"] = 20 * math.log10(gmax)
+        figures["re_zin_ac_untrimmed_ohm"] = sweep[UNTRIMMED]
 
         def measured(code_now, label):
-            """Steps (b) and (c) at the corner for one trim code; returns the transient's phasors."""
-            loamp = LO_EMF_PEAK
+            """The corner's operating point and LO-running steady state at one code; returns the
+            parameters of the measured transient."""
             base = dict(vsup=vdd, ifamp=0.0, loamp=0.0, tone=0.0, tphase=0.0, **bits(code_now))
-            base |= {f"ic{n}": 0.0 for n in range(len(SLOW_NODES))}
-            # static operating point at the corner: the .ic must not act here, so read the op first
+            base |= {f"ic{n}": 0.0 for n in range(len(slow))}
+
+            # static point at the corner, read before .ic can act
             set_params(spice, **base)
             spice.cmd("op")
-            static = spice.values(*[f"v({node})" for node in SLOW_NODES],
-                                  f"v({GM}.x2p)", f"v({GM}.x2n)", f"v({CORE}.s_p)", f"v({CORE}.s_n)")
-            ics = dict(zip([f"ic{n}" for n in range(len(SLOW_NODES))], static[:4]))
-            # (b) LO-only run from the static point, to find the mean shift of the sense nodes
-            set_params(spice, **(base | ics | {"loamp": loamp}))
-            spice.cmd(f"save v({GM}.x2p) v({GM}.x2n)", f"tran {T_STEP:g} {LO_ONLY:g} 0 {T_STEP:g}")
-            spice.cmd(f"wrdata {folder}/lo_only.data v({GM}.x2p) v({GM}.x2n)")
-            t, (x2p, x2n) = read_wrdata(folder / "lo_only.data", 2)
-            t1 = LO_ONLY
-            t0 = t1 - 20 / F_LO
-            shift_p = window_mean(t, x2p, t0, t1) - static[4]
-            shift_n = window_mean(t, x2n, t0, t1) - static[5]
-            figures[f"s_shift_lo_mv{label}"] = 1e3 * (shift_p + shift_n) / 2
+            static = spice.values(*[f"v({node})" for node in slow], *[f"v({node})" for node in sense])
+            ics = dict(zip([f"ic{n}" for n in range(len(slow))], static[:4]))
+            rf = [RF_COPY_V / abs(x) for x in spice.values("i(vrfcopyp)", "i(vrfcopyn)")]
+            spice.cmd(f"ac lin 1 {F_IF:g} {F_IF:g}")
+            z, = spice.values("v(if_p,if_n)/(-i(vif))")
+            figures[f"re_zin_ac_corner{label}_ohm"] = complex(z).real
+            if kind == "zin" and not label:
+                figures["s11_db"] = worst_reflection_db(spice)
+
+            # LO-only run: the mean shift of the sense nodes sets M2's gates
+            set_params(spice, **(base | ics | {"loamp": LO_EMF_PEAK}))
+            spice.cmd(f"save v({sense[0]}) v({sense[1]})", f"tran {T_STEP:g} {LO_ONLY:g} 0 {T_STEP:g}")
+            spice.cmd(f"wrdata {folder}/lo_only.data v({sense[0]}) v({sense[1]})")
+            t, (xp, xn) = read_wrdata(folder / "lo_only.data", 2)
+            t0 = LO_ONLY - 20 / F_LO
+            shift_p = window_mean(t, xp, t0, LO_ONLY) - static[4]
+            shift_n = window_mean(t, xn, t0, LO_ONLY) - static[5]
+            figures[f"sense_shift_lo{label}_mv"] = 1e3 * (shift_p + shift_n) / 2
             ics["ic0"] = static[0] - shift_p
             ics["ic1"] = static[1] - shift_n
-            return base | ics | {"loamp": loamp, "ifamp": if_emf(P_IF_DBM[kind])}
+            return base | ics | {"loamp": LO_EMF_PEAK, "ifamp": if_emf(P_IF_DBM[kind])}, rf
 
-        def transient(params, window, name):
+        def transient(params, name):
             set_params(spice, **params)
-            vectors = ["v(out)", "v(if_p)", "v(if_n)", "i(vif)", "i(vsupply)", PROBE_M2["p"], PROBE_M2["n"], PROBE_IREF]
-            stop = SETTLE + window
+            vectors = ["v(out)", "v(if_p)", "v(if_n)", "i(vif)", "i(vsupply)",
+                       f"v({m2_source[0]})", f"v({m2_source[1]})", PROBE_IREF]
+            stop = SETTLE + WINDOW[kind]
             spice.cmd("save " + " ".join(vectors), f"tran {T_STEP:g} {stop:g} 0 {T_STEP:g}")
             spice.cmd(f"wrdata {folder}/{name}.data " + " ".join(vectors))
             t, data = read_wrdata(folder / f"{name}.data", len(vectors))
-            return t, dict(zip(["out", "if_p", "if_n", "i_if", "i_sup", "m2p", "m2n", "iref"], data)), stop
+            return t, dict(zip(["out", "if_p", "if_n", "i_if", "i_sup", "m2p_v", "m2n_v", "iref"], data)), stop
 
-        def checks(t, d, stop, params):
-            """DR-9 and DR-2 checks and the figures every whole-circuit run prints."""
+        def checks(t, d, stop, params, rf):
+            """Bias alive at t = 0 and the window settled; the figures every run prints."""
             t0 = stop - WINDOW[kind]
             iref0 = abs(d["iref"][0])
             figures["i_ref_ua"] = 1e6 * iref0
-            live = live_iref(folder, header, netlist, params)
+            live = live_iref(folder, header, netlist, params, core)
             figures["i_live_ua"] = 1e6 * live
             if live <= 0 or abs(iref0 / live - 1) > 0.10:
                 raise BenchError(f"the bias core's I_ref at t = 0 is {1e6 * iref0:.3g} uA, off its live value "
-                                 f"{1e6 * live:.3g} uA by more than 10% (DR-9)")
+                                 f"{1e6 * live:.3g} uA by more than 10%")
+            m2p = (d["m2p_v"] - d["if_p"]) / rf[0]
+            m2n = (d["m2n_v"] - d["if_n"]) / rf[1]
             half = t0 + WINDOW[kind] / 2
-            m2 = (d["m2p"] + d["m2n"]) / 2
             cm = (d["if_p"] + d["if_n"]) / 2
-            for label, y in (("m2_drift_pct", m2), ("port_cm_drift_pct", cm)):
+            for label, y in (("m2_drift_pct", (m2p + m2n) / 2), ("port_cm_drift_pct", cm)):
                 first, second = window_mean(t, y, t0, half), window_mean(t, y, half, stop)
                 figures[label] = 100 * abs(second - first) / abs(window_mean(t, y, t0, stop))
-            sel = t >= t0
-            figures["m2_min_ma"] = 1e3 * float(min(d["m2p"][sel].min(), d["m2n"][sel].min()))
+            inside = t >= t0
+            figures["m2_min_ma"] = 1e3 * float(min(m2p[inside].min(), m2n[inside].min()))
+            figures["m2_mean_ma"] = 1e3 * window_mean(t, (m2p + m2n) / 2, t0, stop)
             figures["port_cm_v"] = window_mean(t, cm, t0, stop)
             if figures["m2_drift_pct"] > 1 or figures["port_cm_drift_pct"] > 1:
                 raise BenchError(f"unsettled: M2's current drifts {figures['m2_drift_pct']:.2f}% and the port's common "
-                                 f"mode {figures['port_cm_drift_pct']:.2f}% across the window (limit 1%, DR-2)")
+                                 f"mode {figures['port_cm_drift_pct']:.2f}% across the window (limit 1%)")
             return t0
 
-        params = measured(code, "")
+        params, rf = measured(code, "")
         if kind in ("conv", "zin"):
-            t, d, stop = transient(params, WINDOW[kind], "run")
-            t0 = checks(t, d, stop, params)
+            t, d, stop = transient(params, "run")
+            t0 = checks(t, d, stop, params, rf)
             p_if = P_IF_DBM[kind]
-            out_usb = phasor(t, d["out"], F_LO + F_IF, t0, stop)
-            out_lsb = phasor(t, d["out"], F_LO - F_IF, t0, stop)
-            out_lo = phasor(t, d["out"], F_LO, t0, stop)
-            figures["gain_db"] = dbm(abs(out_usb)) - p_if
-            figures["lsb_db"] = dbm(abs(out_lsb)) - p_if
-            figures["lo_leak_dbm"] = dbm(abs(out_lo))
+            figures["gain_db"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop))) - p_if
+            figures["lsb_db"] = dbm(abs(phasor(t, d["out"], F_LO - F_IF, t0, stop))) - p_if
+            figures["lo_leak_dbm"] = dbm(abs(phasor(t, d["out"], F_LO, t0, stop)))
             figures["pdc_mw"] = 1e3 * vdd * -window_mean(t, d["i_sup"], t0, stop)
             figures["re_zin_ohm"] = re_zin(t, d, t0, stop)
             if kind == "conv":
-                figures |= op_table(spice, vdd, params)
+                figures |= op_table(spice, vdd, params, core)
             if kind == "zin":
-                # untrimmed: the same measurement at code 16
-                params16 = measured(UNTRIMMED_CODE, "_untrimmed")
-                t, d, stop = transient(params16, WINDOW[kind], "run16")
+                params16, _ = measured(UNTRIMMED, "_untrimmed")
+                t, d, stop = transient(params16, "run16")
                 figures["re_zin_untrimmed_ohm"] = re_zin(t, d, stop - WINDOW[kind], stop)
+        elif kind == "compress":
+            t, d, stop = transient(params | {"ifamp": if_emf(P_SMALL_DBM)}, "small")
+            t0 = stop - WINDOW[kind]
+            small = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop))) - P_SMALL_DBM
+            t, d, stop = transient(params, "large")
+            t0 = checks(t, d, stop, params, rf)
+            figures["gain_small_db"] = small
+            figures["gain_db"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop))) - P_IF_DBM[kind]
+            figures["compression_db"] = small - figures["gain_db"]
         else:
-            # spur: the tone at 0 and 90 degrees; each spur is A e^{jp} + B e^{-jp}, so the worst tone
-            # phase gives |A| + |B| (second review of the plan, case 1: one fixed tone phase)
+            # tone at 0 and 90 degrees: each spur is A e^{jp} + B e^{-jp}, worst phase |A| + |B|
             runs = {}
             for phase in (0.0, 90.0):
-                t, d, stop = transient(params | {"tone": TONE_V, "tphase": phase}, WINDOW[kind], f"run{int(phase)}")
+                t, d, stop = transient(params | {"tone": TONE_V, "tphase": phase}, f"run{int(phase)}")
                 if phase == 0.0:
-                    t0 = checks(t, d, stop, params)
+                    t0 = checks(t, d, stop, params, rf)
                 runs[phase] = {f: phasor(t, d["out"], f, t0, stop) for f in (F_LO + F_IF, F_LO - F_TONE, F_LO + F_TONE)}
             wanted = abs(runs[0.0][F_LO + F_IF] + runs[90.0][F_LO + F_IF]) / 2
             worst = 0.0
             for f, label in ((F_LO - F_TONE, "spur_3650_dbm"), (F_LO + F_TONE, "spur_3750_dbm")):
-                s0, s90 = runs[0.0][f], runs[90.0][f]
-                a, b = (s0 - 1j * s90) / 2, (s0 + 1j * s90) / 2
+                a, b = spur_products(runs[0.0][f], runs[90.0][f])
                 figures[label] = dbm(abs(a) + abs(b))
                 worst = max(worst, abs(a) + abs(b))
             figures["wanted_dbm"] = dbm(wanted)
             figures["rejection_db"] = dbm(wanted) - dbm(worst)
-            # what a bench with one fixed tone phase would report (second review of the plan, case 1): for comparison only
             for phase in (0.0, 90.0):
                 spurs = max(abs(runs[phase][F_LO - F_TONE]), abs(runs[phase][F_LO + F_TONE]))
                 figures[f"rejection_phase{int(phase)}_db"] = dbm(abs(runs[phase][F_LO + F_IF])) - dbm(spurs)
@@ -365,16 +429,29 @@ def run(kind, folder):
     return figures
 
 
-def op_table(spice, vdd, params):
-    """The plan's headroom line at this corner (DR-1, DR-3), as figures of conv."""
+def spur_products(at0, at90):
+    """The two products A, B of a spur A e^{jp} + B e^{-jp} from runs at p = 0 and 90 degrees."""
+    return (at0 - 1j * at90) / 2, (at0 + 1j * at90) / 2
+
+
+def op_table(spice, vdd, params, core):
+    """Headroom at this corner, LO and IF off."""
     set_params(spice, **params | {"loamp": 0.0, "ifamp": 0.0})
     spice.cmd("op")
     names = {
-        "op_v": f"v({CORE}.op)", "s_v": f"v({CORE}.s_p)", "tail_v": f"v({GM}.tail)",
-        "sink_vds_v": "v(rf_p)", "dac_vds_v": "v(if_p)", "v_b2_v": "v(x1.v_b2)", "v_g1_v": "v(x1.v_g1)",
-        "v_lo_v": "v(x1.v_lo)", "m1_vds_v": f"v({CORE}.s_p)-v({GM}.tail)",
+        "op_v":       f"v({core.net('op')})",
+        "s_v":        f"v({core.net('s_p')})",
+        "m1_drain_v": f"v({core.net('d1p', 'xgm')})",
+        "tail_v":     f"v({core.net('tail', 'xgm')})",
+        "sink_vds_v": "v(rf_p)",
+        "dac_vds_v":  "v(if_p)",
+        "v_b2_v":     "v(x1.v_b2)",
+        "v_g1_v":     "v(x1.v_g1)",
+        "v_cas_v":    "v(x1.v_cas)",
     }
     table = dict(zip(names, spice.values(*names.values())))
+    table["m1_vds_v"] = table["m1_drain_v"] - table["tail_v"]
+    table["cascode_vds_v"] = table["s_v"] - table["m1_drain_v"]
     alter_code(spice, 31, vdd)
     spice.cmd("op")
     table["port_cm_code31_v"], b2 = spice.values("v(if_p)", "v(x1.v_b2)")
@@ -382,11 +459,11 @@ def op_table(spice, vdd, params):
     return table
 
 
-def live_iref(folder, header, netlist, params):
-    """The core's live value: an operating point forced towards the running state (.nodeset on the
-    bias core's nodes), in a session of its own with the same models, seed and netlist (DR-9)."""
+def live_iref(folder, header, netlist, params, core):
+    """The bias core's live value: an operating point pushed towards the running state, in a
+    session of its own with the same models, seed and netlist."""
     deck = folder / "live.sp"
-    text = deck_text(header, netlist, "live").replace(".end\n", "")
+    text = deck_text(header, netlist, "live", core).replace(".end\n", "")
     values = " ".join(f"{k}={v:.12g}" for k, v in params.items() if not k.startswith("ic"))
     text += f".param {values}\n" + LIVE_NODESET + "\n.control\nop\nprint " + PROBE_IREF + "\n.endc\n.end\n"
     text = text.replace(".ic ", "* (no .ic here) ")
@@ -399,13 +476,12 @@ def live_iref(folder, header, netlist, params):
     return abs(float(found[1]))
 
 
-# .nodeset towards the running state of the bias core (node names from cells/bias.spice)
 LIVE_NODESET = ".nodeset v(x1.nb)=0.7"
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in WINDOW:
-        print(__doc__.strip().split("\n")[-1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     kind = argv[1]
     folder = Path(env("SIGNOFF_DIR", os.getcwd())).resolve()

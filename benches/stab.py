@@ -1,22 +1,9 @@
-"""stab: return ratio of the gm stage's local feedback loop (M1 -> s -> M2's gate -> port).
-
-The loop is broken at M2's gates by Middlebrook's double injection: a copy of the netlist
-gets a series voltage probe between the sense path and each M2 gate and a shunt current
-probe at the gate (both sides, in antiphase, for the differential loop). Two AC runs give
-    Tv = -v_y / v_x   (voltage injected; x = M2's gate side, y = the sense-path side)
-    Ti =  i_y / i_x   (current injected into x; i_y flows on into the sense path)
-and the return ratio T = (Tv Ti - 1) / (Tv + Ti + 2), exact for a single loop.
-The whole macro runs (bias, DAC, LO held at its common mode through 50 ohm, 100 ohm
-differential at the IF port, i.e. 50 ohm per side) at codes 0, 16 and 31; the worst margins
-are printed. AC from 100 kHz (below the coupling corners) to 20 GHz.
-
-phase_margin_deg: 180 + phase(T) where |T| falls through 1; 180 where |T| never reaches 1.
-gain_margin_db: -20 log10 |T| where the phase of T crosses -180 degrees; where it never
-crosses, the least of -20 log10 |T| over the sweep, which is a lower bound of the margin.
-
-Usage (under the sign-off tool): python3 benches/stab.py
-"""
-
+# ----------------------------------------------------------------------------------------------
+# stab.py: return ratio of the gm stage's feedback loop
+# ----------------------------------------------------------------------------------------------
+# Middlebrook's double injection at M2's gates: a series voltage probe between the sense path
+# (y) and the gates (x), and a shunt current probe at x, both sides in antiphase.
+#   Tv = -v_y / v_x,  Ti = i_y / i_x,  T = (Tv Ti - 1) / (Tv + Ti + 2)
 import math
 import os
 import re
@@ -27,37 +14,68 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from mixer import BenchError, Core  # noqa: E402
+
 CODES = (0, 16, 31)
-GATE_LINE = re.compile(r"(?im)^(x\S*m2([pn]))\s+(\S+)\s+(\S+)\s+")
+UNITS = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
 
 
-def probed_netlist(text):
-    """The netlist with the probes at M2's gates, inside the gm_stage subcircuit."""
-    head = re.search(r"(?im)^\.subckt\s+gm_stage\b.*$", text)
+def schematic_m2_width():
+    """Total width of one M2 in the schematic, which the probed devices must add up to."""
+    text = (ROOT / "cells" / "gm_stage.spice").read_text()
+    found = re.search(r"(?im)^xm2p\s.*\bw=([\d.]+)", text)
+    if not found:
+        raise BenchError("cells/gm_stage.spice has no xm2p with a width")
+    return float(found[1])
+
+
+def width_um(words):
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() == "w":
+            number = re.fullmatch(r"([\d.eE+-]+)([a-zA-Z]?)", value)
+            if number and number[2].lower() in UNITS:
+                return float(number[1]) * UNITS[number[2].lower()]
+    raise BenchError(f"no width in device line: {' '.join(words)}")
+
+
+def probed_netlist(text, core, expected_width):
+    """The netlist with probes between the sense path and every device gated by g2p or g2n."""
+    name = "fatmix_core" if core.extracted else "gm_stage"
+    head = re.search(rf"(?im)^\.subckt\s+{name}\b.*$", text)
     end = re.search(r"(?im)^\.ends\b.*$", text[head.end():]) if head else None
     if not head or not end:
-        raise SystemExit("stab: the netlist has no .subckt gm_stage")
+        raise BenchError(f"the netlist has no .subckt {name}")
     body = text[head.end():head.end() + end.start()]
-    found = 0
+    gates = {side: core.local(f"g2{side}", "xgm").lower() for side in "pn"}
+    width = {"p": 0.0, "n": 0.0}
+    lines = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xXmM" and "fet" in line.lower():
+            side = next((s for s, gate in gates.items() if words[2].lower() == gate), None)
+            if side:
+                width[side] += width_um(words)
+                words[2] = f"{gates[side]}_m"
+                line = " ".join(words)
+        lines.append(line)
+    for side in "pn":
+        if abs(width[side] / expected_width - 1) > 0.01:
+            raise BenchError(f"the devices gated by {gates[side]} add up to {width[side]:.4g} um, "
+                             f"not M2's {expected_width:.4g} um: a probe would miss part of the loop")
+    probes = [
+        "* stab probes: series voltage and shunt current at M2's gates",
+        f"vzp {gates['p']}_m {gates['p']} dc 0 ac {{vinj}}", f"izp 0 {gates['p']}_m dc 0 ac {{iinj}}",
+        f"vzn {gates['n']}_m {gates['n']} dc 0 ac {{-vinj}}", f"izn 0 {gates['n']}_m dc 0 ac {{-iinj}}",
+    ]
+    return text[:head.end()] + "\n" + "\n".join(probes + lines) + "\n" + text[head.end() + end.start():]
 
-    def cut(match):
-        nonlocal found
-        found += 1
-        name, side, drain, gate = match[1], match[2].lower(), match[3], match[4]
-        return f"{name} {drain} {gate}_m "
 
-    body = GATE_LINE.sub(cut, body)
-    if found != 2:
-        raise SystemExit(f"stab: found {found} M2 devices in gm_stage, expected 2 (xm2p, xm2n)")
-    probes = "\n".join([
-        "* stab probes (bench copy only): series voltage and shunt current at M2's gates",
-        "vzp g2p_m g2p dc 0 ac {vinj}", "izp 0 g2p_m dc 0 ac {iinj}",
-        "vzn g2n_m g2n dc 0 ac {-vinj}", "izn 0 g2n_m dc 0 ac {-iinj}", ""])
-    return text[:head.end()] + "\n" + probes + body.lstrip("\n") + text[head.end() + end.start():]
-
-
-def deck(header, netlist, code, vdd):
+def deck(header, netlist, code, vdd, core):
     b = [(code >> k) & 1 for k in range(5)]
+    block = "x1.xcore" if core.extracted else "x1.xcore.xgm"
+    gate = core.net("g2p", "xgm")
     return "\n".join([
         "* fatmix stab: gm stage return ratio",
         f'.include "{header}"',
@@ -73,11 +91,11 @@ def deck(header, netlist, code, vdd):
         ".control",
         "op",
         "ac dec 50 100k 20g",
-        "let tv = -v(x1.xcore.xgm.g2p)/v(x1.xcore.xgm.g2p_m)",
+        f"let tv = -v({gate})/v({gate}_m)",
         "alterparam vinj=0", "alterparam iinj=1", "reset",
         "op",
         "ac dec 50 100k 20g",
-        "let iy = i(v.x1.xcore.xgm.vzp)",
+        f"let iy = i(v.{block}.vzp)",
         "let ti = iy/(1 - iy)",
         "let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)",
         "wrdata stab.data real(t) imag(t)",
@@ -86,6 +104,8 @@ def deck(header, netlist, code, vdd):
 
 
 def margins(f, t):
+    """Phase margin where |T| falls through 1 (180 if never) and gain margin where the phase
+    crosses -180 degrees (if never, the least of -20 log |T|, a lower bound)."""
     mag = np.abs(t)
     phase = np.unwrap(np.angle(t)) * 180 / np.pi
     pm = 180.0
@@ -107,17 +127,23 @@ def margins(f, t):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    probed = folder / "cells_probed.spice"
-    probed.write_text(probed_netlist(Path(netlist).read_text()))
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        text = Path(netlist).read_text()
+        core = Core(text)
+        probed = folder / "cells_probed.spice"
+        probed.write_text(probed_netlist(text, core, schematic_m2_width()))
+    except (KeyError, BenchError) as error:
+        print(f"stab: no figures: {error}", file=sys.stderr)
+        return 1
     found = []
     for code in CODES:
         path = folder / f"stab{code}.sp"
-        path.write_text(deck(header, probed, code, vdd))
+        path.write_text(deck(header, probed, code, vdd, core))
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=900)
         (folder / f"stab{code}.log").write_text(done.stdout + done.stderr)
-        if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|transient op|singular", done.stdout):
+        if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|transient op|singular|no such vector", done.stdout):
             print(f"stab: ngspice failed at code {code}; see {folder}/stab{code}.log", file=sys.stderr)
             return 1
         data = np.loadtxt(folder / "stab.data")
@@ -129,10 +155,9 @@ def main():
         pm, gm, peak = margins(f, t)
         print(f"code {code}: pm {pm:.1f} deg, gm {gm:.1f} dB, |T| peak {peak:.1f} dB", file=sys.stderr)
         found.append((pm, gm, peak))
-    worst = (min(f[0] for f in found), min(f[1] for f in found), max(f[2] for f in found))
-    print(f"phase_margin_deg = {worst[0]:.4g}")
-    print(f"gain_margin_db = {worst[1]:.4g}")
-    print(f"return_ratio_peak_db = {worst[2]:.4g}")
+    print(f"phase_margin_deg = {min(x[0] for x in found):.4g}")
+    print(f"gain_margin_db = {min(x[1] for x in found):.4g}")
+    print(f"return_ratio_peak_db = {max(x[2] for x in found):.4g}")
     return 0
 
 

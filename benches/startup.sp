@@ -11,7 +11,7 @@
 * models, .temp, .param vdd and .param ramp_us (10 and 1000) after these lines.
 .include ../cells/bias.spice
 .include ../cells/trim_dac.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 ramp_us=10
 
 * supply: 0 -> vdd in ramp_us; hold 20 us; down to 0.9 V in 0.1 us; 1 us at 0.9 V; back in 0.1 us;
@@ -29,11 +29,11 @@ Vt4 trim4 0 dc {vdd}
 Vfp ifb_p 0 0.45
 Vfn ifb_n 0 0.45
 
-* the macro's loads on the mirror lines: 300 nfet units on nb (tail and follower sinks), 60 pfet
+* the macro's loads on the mirror lines: 440 nfet units on nb (tail 140, follower sinks 300), 56 pfet
 * units on pb (bleed); their drains sit on sources, which also read a unit's current
-xlnb dln nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=300
+xlnb dln nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=440
 Vln dln 0 0.45
-xlpb dlp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=60
+xlpb dlp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=56
 Vlp dlp 0 0
 
 * the core's equation, the loop opened at nb: a current 2I into a copy of xmr and xmr2 sets V_GS1;
@@ -63,8 +63,8 @@ let i_live_ua = ilive*1e6
 print i_live_ua
 set ilive = "$&ilive"
 set gm_r = "$&gm_r"
-let iln = -i(vln)/300
-let ilp = i(vlp)/60
+let iln = -i(vln)/440
+let ilp = i(vlp)/56
 let ifp = -i(vfp)
 set iln = "$&iln"
 set ilp = "$&ilp"
@@ -80,8 +80,8 @@ set rus = "$&rus"
 ac lin 1 50meg 50meg
 let tone_vb2_mv = mag(v(v_b2))*20
 let tone_iref_pct = mag(v(nb))*$gm_r*0.02/$ilive*100
-let tone_nunit_pct = mag(i(vln))/300*0.02/$iln*100
-let tone_punit_pct = mag(i(vlp))/60*0.02/$ilp*100
+let tone_nunit_pct = mag(i(vln))/440*0.02/$iln*100
+let tone_punit_pct = mag(i(vlp))/56*0.02/$ilp*100
 let tone_ifb_pct = mag(i(vfp))*0.02/$ifp*100
 print tone_vb2_mv tone_iref_pct tone_nunit_pct tone_punit_pct tone_ifb_pct
 

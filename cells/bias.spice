@@ -25,7 +25,7 @@
 * draws 0.06 nA (ss_cold) to 30 nA (ff_cold), at most 0.15% of I_ref. After a dip to 0.9 V the caps hold
 * nb near 0.6 V and the core climbs back by itself in under 0.8 us (st kicks only at ff_cold).
 * Sizes: W and L in um. Supply current about 192 uA at tt (core 80, i_dac 20, replicas 92.5).
-.subckt bias vdd vss nb pb i_dac v_g1 v_b2 v_lo
+.subckt bias vdd vss nb pb i_dac v_g1 v_b2 v_cas
 
 * ---- constant-gm core ----
 * Every core device is a unit of the macro (nfet W=2 L=0.5, pfet W=4 L=0.5, 20 uA each), drawn as a
@@ -87,7 +87,7 @@ xmd i_dac pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xpg1a v_g1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=0.5 ad=1.19 as=1.19 pd=8.78 ps=8.78
 xpg1b v_g1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=0.5 ad=1.19 as=1.19 pd=8.78 ps=8.78
 * xrg1: replica of M1, W=2 L=0.15, body at vss
-xrg1 v_g1 v_g1 tg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrg1 v_g1 v_g1 tg1 vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15
 * xrt1: replica tail node, 6.3 kOhm x 40 uA = 0.25 V at tt
 xrt1 tg1 vss vss sky130_fd_pr__res_high_po w=1.41 l=26.0
 xcg1 v_g1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
@@ -95,16 +95,16 @@ xcg1 v_g1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * v_b2: pfet W=8.86 (two fingers of 4.43, 2.1 pfet units after its lower V_SD) gives 42 uA
 xpb2 v_b2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8.86 l=0.5 nf=2 ad=1.29 as=2.57 pd=9.44 ps=18.9
 * xrb2: replica of M2, W=1 L=0.15 at 42 uA, body on its own source (deep n-well device in the product)
-xrb2 v_b2 v_b2 tb2 tb2 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb2 v_b2 v_b2 tb2 tb2 sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.22 as=1.22 pd=9 ps=9
 * xrt2: replica port node, 8.0 kOhm x 42 uA = 0.34 V at tt, 0.35 V at ss_hot (v_b2 <= 1.32 V there)
-xrt2 tb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=33.6
+xrt2 tb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=37.6
 xcb2 v_b2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * v_lo: pfet W=1.99 (0.5 unit, widened for its V_SD) gives 10.5 uA into the switch replica
-xplo v_lo pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.99 l=0.5 ad=0.57 as=0.57 pd=4.52 ps=4.52
+xplo v_cas pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=0.5 ad=1.19 as=1.19 pd=8.78 ps=8.78
 * xrlo: replica of a quad switch with the LO static, W=1 L=0.15, body at vss
-xrlo v_lo v_lo tlo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrlo v_cas v_cas tlo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * xrt3: replica s-node, 43 kOhm x 10.5 uA = 0.45 V at tt (w=0.69 halves its length)
-xrt3 tlo vss vss sky130_fd_pr__res_high_po w=0.69 l=89.9
-xclo v_lo vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xrt3 tlo vss vss sky130_fd_pr__res_high_po w=0.69 l=52.3
+xclo v_cas vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 .ends bias

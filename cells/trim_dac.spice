@@ -42,6 +42,8 @@ xu0p18 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=
 xu0p19 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0p20 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0p21 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0p22 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0p23 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 * bit 0 (trim0): 1 unit on g0
 xb0p0 ifb_p g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
 * bit 1 (trim1): 2 units on g1
@@ -101,6 +103,8 @@ xu0n18 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=
 xu0n19 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0n20 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0n21 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0n22 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0n23 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 * bit 0 (trim0): 1 unit on g0
 xb0n0 ifb_n g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
 * bit 1 (trim1): 2 units on g1

@@ -1,8 +1,6 @@
-"""Tests of the production trim procedure (DR-10) and of its spreads printout (DR-4).
-
-Inputs are in tests/cases/, made by tests/cases/make_cases.py; values.csv cases are written here.
-"""
-
+# ----------------------------------------------------------------------------------------------
+# test_trim.py: production trim and its spreads printout
+# ----------------------------------------------------------------------------------------------
 import importlib.util
 import math
 import os
@@ -13,7 +11,7 @@ import sys
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
@@ -40,16 +38,16 @@ def test_cases_are_what_the_generator_makes():
         assert (CASES / name).read_text() == text, f"{name} differs from make_cases.py: rerun it"
 
 
-# ---- a good sweep ----
+# ---- good sweeps -----------------------------------------------------------------------------
 
-# The cases in tests/cases were written around a target of 117.0 ohm; the design's own target
-# (trim/target.py) follows the circuit, so the cases pass theirs explicitly.
+# The cases are built around 117.0 ohm. The design's own target follows the circuit, so every
+# case passes this one.
 CASE_TARGET = 117.0
 
+
 def test_known_sweep():
-    # Worked by hand from known.sweep: values fall with the code; the target 117.0 lies between
-    # code 13 (118.34 ohm) and code 14 (116.62 ohm); distances 118.34 - 117.0 = 1.34 and
-    # 117.0 - 116.62 = 0.38, so code 14. (Code 12, 120.10, is 3.10 off; code 15, 114.96, 2.04.)
+    # 117.0 lies between code 13 (118.34 ohm, 1.34 off) and code 14 (116.62 ohm, 0.38 off).
+    # Code 12 (120.10) is 3.10 off and code 15 (114.96) is 2.04 off.
     sweep = read_sweep(case("known"))
     assert sorted(sweep) == list(range(32))
     assert sweep[0] == 146.25 and sweep[13] == 118.34 and sweep[14] == 116.62 and sweep[31] == 93.6
@@ -58,7 +56,7 @@ def test_known_sweep():
 
 
 def test_shuffled_rows_give_the_sorted_result():
-    assert [line.split()[0] for line in case("shuffled").read_text().splitlines()[4:8]] != ["0", "1", "2", "3"]
+    assert [line.split()[0] for line in case("shuffled").read_text().splitlines()[7:11]] != ["0", "1", "2", "3"]
     assert read_sweep(case("shuffled")) == read_sweep(case("known"))
     assert trim_file(case("shuffled"), CASE_TARGET) == trim_file(case("known"), CASE_TARGET) == 14
 
@@ -79,8 +77,8 @@ def test_tie_in_memory_either_insertion_order():
 
 
 def test_tie_is_judged_on_the_printed_values():
-    # 124.755 lies 0.965 from code 9 (125.72) and from code 10 (123.79) as printed; binary floats
-    # make code 10 look 1.4e-14 nearer, and would pick it.
+    # 124.755 lies 0.965 from code 9 (125.72) and from code 10 (123.79) as printed. Binary floats
+    # make code 10 look 1.4e-14 nearer and would pick it.
     sweep = read_sweep(case("known"))
     assert TARGET_AC_OHM != 124.755 and 124.755 - sweep[10] < sweep[9] - 124.755
     assert choose_code(sweep, 124.755) == 9
@@ -92,23 +90,23 @@ def test_target_at_the_ends_is_bracketed():
     assert choose_code(sweep, 93.6) == 31
 
 
-# ---- bad sweeps: each raises TrimError naming what is wrong ----
+# ---- bad sweeps ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, words", [
-    ("truncated_no_end", ["truncated", "no end line"]),
-    ("truncated_short", ["truncated", "20 of 32", "missing 20"]),
-    ("garbled_value", ["garbled", "12O.10", ":16:"]),
-    ("garbled_header", ["garbled header", "column line"]),
-    ("after_end", ["after the end line", ":38:"]),
-    ("duplicated", ["code 8", "duplicated", ":14:"]),
-    ("stale", ["stale", "codes 8 and 9", "127.71"]),
-    ("nan", ["code 20", "not finite"]),
-    ("inf", ["code 20", "not finite"]),
-    ("zero", ["code 5", "not positive"]),
-    ("negative", ["code 5", "not positive"]),
-    ("out_of_range", ["code 32", "outside 0..31"]),
-    ("unbracketed_high", ["not bracketed", "below the smallest"]),
-    ("unbracketed_low", ["not bracketed", "above the largest"]),
+    ("truncated_no_end",  ["truncated", "no end line"]),
+    ("truncated_short",   ["truncated", "20 of 32", "missing 20"]),
+    ("garbled_value",     ["garbled", "12O.10", ":19:"]),
+    ("garbled_header",    ["garbled header", "column line"]),
+    ("after_end",         ["after the end line", ":41:"]),
+    ("duplicated",        ["code 8", "duplicated", ":17:"]),
+    ("stale",             ["stale", "codes 8 and 9", "127.71"]),
+    ("nan",               ["code 20", "not finite"]),
+    ("inf",               ["code 20", "not finite"]),
+    ("zero",              ["code 5", "not positive"]),
+    ("negative",          ["code 5", "not positive"]),
+    ("out_of_range",      ["code 32", "outside 0..31"]),
+    ("unbracketed_high",  ["not bracketed", "below the smallest"]),
+    ("unbracketed_low",   ["not bracketed", "above the largest"]),
 ])
 def test_bad_sweep_is_rejected(name, words):
     calls = [lambda path: trim_file(path, CASE_TARGET)]
@@ -138,7 +136,7 @@ def test_missing_file_is_a_trim_error(tmp_path):
 
 
 def test_choose_code_checks_a_sweep_given_in_memory():
-    # DR-10: np.argmin would pick a nan; a stale or short sweep must not pass either.
+    # a sweep in memory gets the same checks as a file
     sweep = read_sweep(case("known"))
     for change, word in (({20: math.nan}, "not finite"), ({9: sweep[8]}, "stale"), ({5: -1.0}, "not positive"),
                          ({32: 90.0}, "outside 0..31")):
@@ -148,7 +146,7 @@ def test_choose_code_checks_a_sweep_given_in_memory():
         choose_code({code: value for code, value in sweep.items() if code != 7})
 
 
-# ---- writer ----
+# ---- writer ----------------------------------------------------------------------------------
 
 def test_write_sweep_round_trip(tmp_path):
     known = read_sweep(case("known"))
@@ -169,7 +167,7 @@ def test_write_sweep_refuses_an_incomplete_sweep(tmp_path):
         write_sweep(tmp_path / "bad.sweep", {code: 100.0 + code for code in range(32)}, {"lo": "common mode"})
 
 
-# ---- command line ----
+# ---- command line ----------------------------------------------------------------------------
 
 def test_cli_prints_the_code():
     done = run("trim", str(case("known")), "--target", "117.0")
@@ -179,13 +177,13 @@ def test_cli_prints_the_code():
 
 
 @pytest.mark.parametrize("args, word", [
-    (["stale"], "stale"),
-    (["truncated_no_end"], "truncated"),
-    (["known", "--target", "150"], "not bracketed"),
-    (["known", "--target", "nan"], "target"),
-    (["absent"], "cannot read"),
-    (["known", "--target", "ohm"], "invalid float"),
-    ([], "required"),
+    (["stale"],                      "stale"),
+    (["truncated_no_end"],           "truncated"),
+    (["known", "--target", "150"],   "not bracketed"),
+    (["known", "--target", "nan"],   "target"),
+    (["absent"],                     "cannot read"),
+    (["known", "--target", "ohm"],   "invalid float"),
+    ([],                             "required"),
 ])
 def test_cli_exits_2_on_an_error(args, word):
     done = run("trim", *([str(case(args[0]))] + args[1:] if args else []))
@@ -194,11 +192,10 @@ def test_cli_exits_2_on_an_error(args, word):
     assert word in done.stderr
 
 
-# ---- target derivation (DR-12) ----
+# ---- target derivation -----------------------------------------------------------------------
 
 def test_derive_target():
-    # The typical run reads 120.0 ohm (AC, LO static) and 96.0 ohm (LO running) at its code, so the
-    # AC value that reads 100 ohm running is 120.0 x 100 / 96.0 = 125.0 ohm.
+    # 120.0 ohm with the LO static and 96.0 ohm running give 120.0 x 100 / 96.0 = 125.0 ohm
     assert derive_target(120.0, 96.0) == pytest.approx(125.0, rel=1e-15)
     assert derive_target(117.0, 100.0) == 117.0
     assert derive_target(110.0, 110.0, nominal=50.0) == 50.0
@@ -207,7 +204,7 @@ def test_derive_target():
             derive_target(*args)
 
 
-# ---- spreads (DR-4) ----
+# ---- spreads ---------------------------------------------------------------------------------
 
 VALUES = """row,where,value,unit,netlist
 conv_gain,tt,2.1,dB,configured
@@ -233,16 +230,16 @@ def test_spreads(tmp_path):
     path.write_text(VALUES)
     figures = spreads.summary(spreads.read_values(path))
     corners, samples = figures["corners"], figures["samples"]
-    # untrimmed corners: 86.0 (ff_cold) .. 115.5 (ss_cold): -14.0% .. +15.5%, 1 of 4 (tt) in 90..110
+    # untrimmed corners 86.0 (ff_cold) to 115.5 (ss_cold), -14.0% to +15.5%, only tt in band
     assert corners["untrimmed"]["min_ohm"] == 86.0 and corners["untrimmed"]["min_where"] == "ff_cold"
     assert corners["untrimmed"]["max_where"] == "ss_cold"
     assert corners["untrimmed"]["spread_pct"] == pytest.approx(15.5)
     assert corners["untrimmed"]["in_band"] == 1
-    # trimmed corners: 96.0 .. 108.0: -4.0% .. +8.0%, all 4 in band
+    # trimmed corners 96.0 to 108.0, -4.0% to +8.0%, all in band
     assert corners["trimmed"]["low_pct"] == pytest.approx(-4.0)
     assert corners["trimmed"]["spread_pct"] == pytest.approx(8.0)
     assert corners["trimmed"]["in_band"] == 4
-    # samples: untrimmed 91.0 .. 104.0 (+-9.0%), trimmed 99.0 .. 102.5 (+-2.5%), all in band
+    # samples untrimmed 91.0 to 104.0 (+-9.0%), trimmed 99.0 to 102.5 (+-2.5%), all in band
     assert samples["untrimmed"]["spread_pct"] == pytest.approx(9.0)
     assert samples["trimmed"]["spread_pct"] == pytest.approx(2.5)
     assert samples["trimmed"]["count"] == 3 and samples["trimmed"]["in_band"] == 3
@@ -273,3 +270,29 @@ def test_spreads_missing_file(tmp_path):
     done = run("trim.spreads", str(tmp_path / "absent.csv"))
     assert done.returncode != 0 and "cannot read" in done.stderr
     assert run("trim.spreads").returncode != 0
+
+
+# ---- centring the target ----------------------------------------------------------------------
+
+def test_centre_target_moves_the_spread_onto_nominal():
+    from trim import centre_target
+    assert centre_target(100.0, [96.0, 106.0]) == pytest.approx(100.0 * 100.0 / 101.0, rel=1e-12)
+    assert centre_target(100.0, [106.0, 96.0, 100.0]) == pytest.approx(100.0 * 100.0 / 101.0, rel=1e-12)
+    assert centre_target(140.0, [90.0, 100.0]) == pytest.approx(140.0 * 100.0 / 95.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("args", [(100.0, []), (100.0, [96.0, float("nan")]), (0.0, [96.0]),
+                                  (100.0, [-1.0, 96.0]), ("100", [96.0])])
+def test_centre_target_refuses_bad_input(args):
+    from trim import centre_target
+    with pytest.raises(TrimError):
+        centre_target(*args)
+
+
+def test_derive_refuses_a_run_without_samples(tmp_path):
+    from trim import derive, spreads
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nzin,tt,97.2,ohm,schematic\n")
+    with pytest.raises((TrimError, spreads.ValuesError)):
+        derive.trimmed_values(values)
+    assert derive.main(["derive", str(values)]) == 2

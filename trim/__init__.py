@@ -1,8 +1,10 @@
-"""fatmix production trim: reads the 32-code AC sweep of Re(Zin) and returns the code (DR-10)."""
-
+# ----------------------------------------------------------------------------------------------
+# __init__.py: fatmix production trim
+# ----------------------------------------------------------------------------------------------
 from .procedure import (
     TARGET_AC_OHM,
     TrimError,
+    centre_target,
     check_sweep,
     choose_code,
     derive_target,
@@ -11,5 +13,5 @@ from .procedure import (
     write_sweep,
 )
 
-__all__ = ["TARGET_AC_OHM", "TrimError", "check_sweep", "choose_code", "derive_target", "read_sweep",
+__all__ = ["TARGET_AC_OHM", "TrimError", "centre_target", "check_sweep", "choose_code", "derive_target", "read_sweep",
            "trim_file", "write_sweep"]

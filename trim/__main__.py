@@ -1,5 +1,6 @@
-"""python -m trim FILE [--target OHM]: print 'code = N' and exit 0, or print the error and exit 2."""
-
+# ----------------------------------------------------------------------------------------------
+# __main__.py: command line of the production trim
+# ----------------------------------------------------------------------------------------------
 import argparse
 import sys
 
@@ -9,10 +10,12 @@ from .procedure import TARGET_AC_OHM, TrimError, trim_file
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m trim", description="fatmix production trim: the code "
                                      "whose LO-static Re(Zin) at 100 MHz lies nearest the target.")
-    parser.add_argument("sweep", metavar="FILE", help="sweep file written by the bench driver (format in trim/procedure.py)")
+    parser.add_argument("sweep", metavar="FILE", help="sweep file written by the bench driver")
     parser.add_argument("--target", metavar="OHM", type=float, default=TARGET_AC_OHM,
                         help=f"LO-static AC target in ohm (default TARGET_AC_OHM = {TARGET_AC_OHM:g})")
-    args = parser.parse_args(argv)  # a usage error exits 2 as well
+
+    # argparse exits 2 on a usage error, the same code as a rejected sweep
+    args = parser.parse_args(argv)
     try:
         code = trim_file(args.sweep, args.target)
     except TrimError as error:

@@ -1,67 +1,49 @@
-"""fatmix production trim: pick the 5-bit code that matches the input to 100 ohm (DR-10, DR-12).
-
-In production, and in the whole-circuit benches, an AC sweep of all 32 codes at 1.8 V and 27 C,
-with the LO held at its common mode, gives Re(Zin) at 100 MHz for each code. The trim DAC raises
-M2's current with the code, so Re(Zin) falls as the code rises ("fatmix: architecture and budgets", section Trim DAC).
-The procedure returns the code whose value lies nearest TARGET_AC_OHM, the LO-static value that
-reads 100 ohm once the LO runs.
-
-Sweep file format (the whole-circuit bench driver writes it with write_sweep):
-
-    # fatmix trim sweep
-    # corner=tt vdd=1.8 temp=27 freq_hz=1e8 lo=common-mode
-    code re_zin_ohm
-    17 101.234
-    3 88.1
-    ...
-    end
-
-- Lines starting with '#' are comments, allowed only before the column line. Blank lines are
-  allowed there too.
-- The column line `code re_zin_ohm` is required.
-- Then one row per code: an integer code 0..31 and Re(Zin) in ohm (a decimal number), separated by
-  blanks. Rows come in any order; each code appears exactly once; every value is finite and
-  positive.
-- The line `end` closes the sweep. A file without it is truncated. Nothing but blank lines may
-  follow it.
-- No two codes may carry exactly the same value as printed: a failed AC run in the 32-code loop
-  leaves the previous value behind, so identical rows mean a stale sweep. write_sweep prints every
-  value with full precision, so distinct measured values never print alike.
-
-Every rejection raises TrimError, whose message names the file and the line or code.
-"""
-
+# ----------------------------------------------------------------------------------------------
+# procedure.py: production trim of the input match
+# ----------------------------------------------------------------------------------------------
+# Sweep file, as write_sweep writes it and read_sweep requires it:
+#
+#     # fatmix trim sweep
+#     # corner=tt vdd=1.8 temp=27 freq_hz=1e8 lo=common-mode
+#     code re_zin_ohm
+#     17 101.234
+#     3 88.1
+#     ...
+#     end
+#
+# Comments and blank lines may come only before the column line, which is required. Each row holds
+# an integer code and Re(Zin) in ohm. The rows may come in any order, but every code 0 to 31 must
+# appear exactly once with a finite, positive value. A file without the end line is truncated, and
+# only blank lines may follow that line. No two codes may print the same value, because a failed
+# AC run leaves the previous value behind.
 import math
 import numbers
 import os
 import re
 from decimal import Decimal
 
-CODES = range(32)
-COLUMNS = ("code", "re_zin_ohm")
+# Re-derive the target with make trim-target after any change to the circuit.
+from .target import TARGET_AC_OHM
 
-# LO-static AC value of differential Re(Zin) at 100 MHz that gives 100 ohm with the LO running
-# (DR-12: with the LO static both switches of a pair conduct, so RL' is lower than with the LO
-# running and the running Re(Zin) reads under the AC value). It is derived by `make trim-target`
-# from the typical run (trim/derive.py, which writes trim/target.py) and must be re-derived
-# whenever the circuit changes.
-from .target import TARGET_AC_OHM  # noqa: E402
+CODES    = range(32)
+COLUMNS  = ("code", "re_zin_ohm")
 
 _INTEGER = re.compile(r"[+-]?\d+")
-_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|[+-]?(?:nan|inf|infinity)", re.IGNORECASE)
-_TOKEN = re.compile(r"[^\s=#]+")
+_NUMBER  = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|[+-]?(?:nan|inf|infinity)", re.IGNORECASE)
+_TOKEN   = re.compile(r"[^\s=#]+")
 
 
 class TrimError(ValueError):
-    """A sweep, target or input that the trim procedure rejects."""
+    pass
 
+
+# ---- checks ----------------------------------------------------------------------------------
 
 def _is_real(value):
     return isinstance(value, numbers.Real) and not isinstance(value, bool)
 
 
 def _check_value(where, code, value):
-    """Refuse a value that no working AC run gives: not a real number, not finite, not positive."""
     if not _is_real(value):
         raise TrimError(f"{where}: code {code}: value {value!r} is not a number (garbled)")
     value = float(value)
@@ -88,7 +70,6 @@ def _check_complete(where, sweep):
 
 
 def _check_stale(where, sweep, line_of=None):
-    """Two codes with exactly the same value: one of them kept a failed run's predecessor."""
     first = {}
     for code in sorted(sweep):
         value = sweep[code]
@@ -104,8 +85,6 @@ def _list(codes):
 
 
 def check_sweep(sweep, where="sweep"):
-    """Return a clean copy {code: float} of a sweep, or raise TrimError: every code 0..31 exactly
-    once, each value finite and positive, no two values identical."""
     if not isinstance(sweep, dict):
         raise TrimError(f"{where}: a sweep is a dict of code to Re(Zin), not {type(sweep).__name__}")
     clean = {}
@@ -119,8 +98,9 @@ def check_sweep(sweep, where="sweep"):
     return clean
 
 
+# ---- reader ----------------------------------------------------------------------------------
+
 def read_sweep(path):
-    """Read a sweep file (format in the module's docstring) into {code: Re(Zin) in ohm}."""
     try:
         with open(path, encoding="utf-8") as stream:
             lines = stream.read().splitlines()
@@ -168,28 +148,28 @@ def read_sweep(path):
     return sweep
 
 
+# ---- choice of the code ----------------------------------------------------------------------
+
 def _exact(value):
-    """A float as the decimal it prints as, so that a tie a reader sees in the file is a tie here."""
     return Decimal(repr(float(value)))
 
 
 def choose_code(sweep, target=TARGET_AC_OHM):
-    """The code whose Re(Zin) lies nearest target; an exact tie goes to the lower code.
-
-    Distances are taken in decimal on the values as printed (116.9 and 117.1 tie around 117.0,
-    which binary arithmetic would not), and codes are visited in rising order with a strict
-    comparison, so the order of rows in the file never matters. The target must lie within the
-    sweep's values (ends included); otherwise the part is beyond the trim's reach and TrimError is
-    raised rather than returning code 0 or 31.
-    """
     sweep = check_sweep(sweep)
     if not _is_real(target) or not math.isfinite(target) or target <= 0:
         raise TrimError(f"trim target {target!r} is not a finite positive number of ohm")
+
+    # A target outside the sweep is refused rather than given code 0 or 31, because the part is
+    # then beyond the trim's reach.
     low, high = min(sweep.values()), max(sweep.values())
     if not low <= target <= high:
         side = "below the smallest" if target < low else "above the largest"
         raise TrimError(f"target {target:g} ohm is not bracketed by the sweep: it lies {side} value "
                         f"({low:g} to {high:g} ohm); the part is beyond the trim's reach")
+
+    # Distances are taken in decimal on the values as printed, because binary floats split ties
+    # that the file shows (116.9 and 117.1 around 117.0). Codes are visited in rising order with a
+    # strict comparison, so a tie goes to the lower code whatever the order of the rows.
     aim = _exact(target)
     best, best_distance = None, None
     for code in sorted(sweep):
@@ -200,7 +180,6 @@ def choose_code(sweep, target=TARGET_AC_OHM):
 
 
 def trim_file(path, target=TARGET_AC_OHM):
-    """Read a sweep file and return its code."""
     sweep = read_sweep(path)
     try:
         return choose_code(sweep, target)
@@ -208,27 +187,36 @@ def trim_file(path, target=TARGET_AC_OHM):
         raise TrimError(f"{path}: {error}") from None
 
 
-def derive_target(re_zin_ac_ohm, re_zin_running_ohm, nominal=100.0):
-    """The LO-static AC target that maps to nominal with the LO running (DR-12).
+# ---- target ----------------------------------------------------------------------------------
 
-    Both values are taken at the same code at the typical corner: re_zin_ac_ohm from the AC run with
-    the LO at its common mode, re_zin_running_ohm from the transient with the LO running. Re(Zin)
-    scales with the code's gm02 alike in both, so target = re_zin_ac_ohm * nominal / re_zin_running_ohm.
-    """
-    for name, value in (("re_zin_ac_ohm", re_zin_ac_ohm), ("re_zin_running_ohm", re_zin_running_ohm), ("nominal", nominal)):
+def derive_target(re_zin_ac_ohm, re_zin_running_ohm, nominal=100.0):
+    # Both values are taken at one code at the typical corner, the first with the LO at its common
+    # mode and the second with the LO running. With the LO static both switches of a pair conduct,
+    # which lowers RL' and raises Re(Zin). Re(Zin) scales with the code's gm02 alike in both states.
+    for name, value in (("re_zin_ac_ohm", re_zin_ac_ohm), ("re_zin_running_ohm", re_zin_running_ohm),
+                        ("nominal", nominal)):
         if not _is_real(value) or not math.isfinite(value) or value <= 0:
             raise TrimError(f"derive_target: {name} = {value!r} is not a finite positive number of ohm")
     return float(re_zin_ac_ohm) * float(nominal) / float(re_zin_running_ohm)
 
 
-def write_sweep(path, values, header):
-    """Write a sweep file: the title, the header's key=value pairs, the column line, one row per code
-    in rising order with full precision, and the end line. The file is written whole or not at all.
+def centre_target(target, trimmed, nominal=100.0):
+    # Every part's LO-running value moves in proportion to the target it was trimmed to, so scaling
+    # the target by nominal over the middle of the trimmed spread centres that spread on nominal.
+    values = list(trimmed)
+    if not values:
+        raise TrimError("centre_target: no trimmed values")
+    for name, value in [("target", target), ("nominal", nominal)] + [("trimmed value", v) for v in values]:
+        if not _is_real(value) or not math.isfinite(value) or value <= 0:
+            raise TrimError(f"centre_target: {name} = {value!r} is not a finite positive number of ohm")
+    middle = (min(values) + max(values)) / 2
+    return float(target) * float(nominal) / middle
 
-    values is {code: Re(Zin) in ohm} for codes 0..31; it is written as given (a nan stays nan, for
-    read_sweep to reject), but its codes must be complete. header is e.g.
-    {"corner": "tt", "vdd": 1.8, "temp": 27, "freq_hz": 1e8, "lo": "common-mode"}.
-    """
+
+# ---- writer ----------------------------------------------------------------------------------
+
+def write_sweep(path, values, header):
+    # a nan is written as it is, for read_sweep to reject
     rows = {}
     for code, value in values.items():
         code = _check_code(f"{path}", code)
@@ -238,18 +226,23 @@ def write_sweep(path, values, header):
             raise TrimError(f"{path}: code {code}: value {value!r} is not a number")
         rows[code] = float(value)
     _check_complete(path, rows)
+
     pairs = []
     for key, value in header.items():
         key, value = str(key), str(value)
         if not _TOKEN.fullmatch(key) or not _TOKEN.fullmatch(value):
             raise TrimError(f"{path}: header entry {key}={value} must be single words without '=' or '#'")
         pairs.append(f"{key}={value}")
+
+    # repr keeps every digit, so distinct values never print alike
     lines = ["# fatmix trim sweep"]
     if pairs:
         lines.append("# " + " ".join(pairs))
     lines.append(" ".join(COLUMNS))
     lines += [f"{code} {rows[code]!r}" for code in sorted(rows)]
     lines.append("end")
+
+    # whole file or none
     partial = f"{path}.partial"
     with open(partial, "w", encoding="utf-8") as stream:
         stream.write("\n".join(lines) + "\n")

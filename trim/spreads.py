@@ -1,39 +1,26 @@
-"""python -m trim.spreads VALUES_CSV: Re(Zin) spreads before and after trim (DR-4).
-
-Reads the sign-off tool's spec/values.csv (columns row, where, value, unit, netlist; `where` is a
-corner such as "tt" or a sample such as "tt sample 3"). The rows used are
-
-    zin                      trimmed Re(Zin), one value per corner
-    zin_mismatch             trimmed Re(Zin), one value per mismatch sample
-    zin_untrimmed            untrimmed (code 16) Re(Zin), per corner
-    zin_untrimmed_mismatch   untrimmed (code 16) Re(Zin), per sample
-
-and prints, for corners and for samples, untrimmed and trimmed: least and greatest value, the
-spread as % around 100 ohm, and how many lie within 90..110 ohm. A missing file, a missing row, a
-line that does not parse or untrimmed and trimmed values taken at different places is an error
-(exit 2), never a silent zero.
-"""
-
+# ----------------------------------------------------------------------------------------------
+# spreads.py: Re(Zin) spreads before and after trim
+# ----------------------------------------------------------------------------------------------
 import csv
 import math
 import sys
 
 NOMINAL_OHM = 100.0
-BAND_OHM = (90.0, 110.0)
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
+BAND_OHM    = (90.0, 110.0)
+COLUMNS     = ["row", "where", "value", "unit", "netlist"]
+
+# rows of the sign-off tool's values.csv, untrimmed (code 16) then trimmed
 ROWS = {
-    "corners": ("zin_untrimmed", "zin"),
+    "corners": ("zin_untrimmed",          "zin"),
     "samples": ("zin_untrimmed_mismatch", "zin_mismatch"),
 }
 
 
 class ValuesError(ValueError):
-    """A values.csv that cannot give the spreads."""
+    pass
 
 
 def read_values(path, wanted=tuple(name for pair in ROWS.values() for name in pair)):
-    """{row: {where: ohm}} for the wanted rows of a values.csv; every line is checked for its shape,
-    the wanted rows' values for being finite positive ohm."""
     try:
         with open(path, newline="", encoding="utf-8") as stream:
             lines = list(csv.reader(stream))
@@ -66,8 +53,6 @@ def read_values(path, wanted=tuple(name for pair in ROWS.values() for name in pa
 
 
 def summary(values):
-    """{'corners'|'samples': {'untrimmed'|'trimmed': figures}} with least, greatest (and where),
-    the lower and upper deviation and the worst one in % of 100 ohm, and the count within 90..110."""
     result = {}
     for group, (untrimmed, trimmed) in ROWS.items():
         if set(values[untrimmed]) != set(values[trimmed]):
@@ -85,6 +70,7 @@ def summary(values):
                 "min_ohm": found[low], "min_where": low, "max_ohm": found[high], "max_where": high,
                 "low_pct": below, "high_pct": above, "spread_pct": max(abs(below), abs(above)),
                 "in_band": sum(BAND_OHM[0] <= value <= BAND_OHM[1] for value in found.values()),
+                "margin_ohm": min(found[low] - BAND_OHM[0], BAND_OHM[1] - found[high]),
             }
     return result
 
@@ -99,7 +85,7 @@ def report(values, source):
                 f"  {state + (' (code 16)' if state == 'untrimmed' else ''):19s} "
                 f"min {figures['min_ohm']:7.2f} ({figures['min_where']})  max {figures['max_ohm']:7.2f} ({figures['max_where']})  "
                 f"spread {figures['low_pct']:+.1f}% .. {figures['high_pct']:+.1f}%, +-{figures['spread_pct']:.1f}%  "
-                f"in band {figures['in_band']} of {figures['count']}")
+                f"in band {figures['in_band']} of {figures['count']}, worst margin {figures['margin_ohm']:+.2f} ohm")
     return "\n".join(lines)
 
 

@@ -74,3 +74,41 @@ A row still open also stands in signoff/pending.
 
 17. **The driver read no LO-only data**: ngspice's wrdata writes the file name as given, with no
     `.data` added. Fix: the driver names the file in full.
+
+## Input match over the ranges (second cut)
+
+The runs named D1 to D7 below are design runs of `signoff sim signoff/fatmix.toml` on the working
+tree while the change was made (schematic, five corners, each in its own output folder); the
+figures that sign the design come from the whole run named in the README.
+
+18. **The trimmed match left its window where the ranges cross (attempt 1 of the input match at
+    ff_hot).** Run R2 and the crossing runs of the first cut: 116.1 ohm at ff_hot (fast devices,
+    1.62 V, 85 C, slow passives) and 90.7 ohm at slow devices, 1.98 V, -40 C, fast passives.
+    Cause, split with the LO-static value at the corner: the LO-running to LO-static ratio ran from
+    0.67 (ss) to 0.77 (ff_hot), because M2 sensed the quad's sources, whose resistance the LO sets
+    and the static trim cannot see; and the LO-static value drifted -3% to +9% from its 27 C,
+    1.8 V trim, because M2 (48/0.15 at 27 uA/um) did not track the constant-gm core and the core's
+    current falls about 6% from 1.8 V to 1.62 V. Fix: a cascode pair between M1 and the quad
+    (70/0.15, gates at v_cas from a replica), M2 sensing M1's drain, the switch gates biased at
+    vdd, and M2 moved to the bias unit's length and density (130/0.5 at 10 uA/um). Ratio 0.96 to
+    1.01 and drift -1.7% to +5.2% over the five corners; trimmed Re(Zin) 96.5 to 105.4 ohm with a
+    target of 100 ohm not yet centred (D7).
+19. **M2 at L = 0.5 lost transconductance.** D2: 86/0.5 at 15 uA/um gave gm02 10.3 mS against
+    13.3 mS for 48/0.15, and the LO-static Re(Zin) at code 16 rose from 117 to 164 ohm, beyond the
+    DAC's reach. Fix: 130/0.5 (the unit's density), a 3 pF coupling cap into M2's gate so that the
+    gate's 0.6 pF does not divide the sensed swing, and RF cut to about 10 ohm.
+20. **One res_high_po cannot make 10 ohm.** A 5.73 um wide resistor has about 80 ohm of end
+    contacts whatever its length (121 ohm at l = 0.6, 160 ohm at l = 1.2, high corner). Fix: RF is
+    twelve 5.73/0.6 resistors in parallel a side.
+21. **The port turned inductive with the larger M2.** D4: with the 1.1 kohm sense resistor, M2's
+    larger gate put the sense pole near 200 MHz; Re(Zin) rose from 100 ohm at 100 MHz to 148 ohm
+    +107j at 510 MHz and the worst input reflection was -6.2 dB. Fix: 140 ohm (5.73/1.2): Re(Zin)
+    101 + 10j ohm at 510 MHz and the reflection -20.5 to -27.5 dB over the corners (D7).
+22. **The return ratio rose above -10 dB.** D5: with M1 at 140 um the loop's return ratio sat at
+    -9.2 dB in band (code 31, tt), under the 10 dB gain margin row (the loop never reaches -180
+    degrees, so the margin is the in-band return ratio). A smaller coupling cap moved it by only
+    0.5 dB. Fix: M1 at 80 um: -10.3 dB worst (tt, code 31), -13.1 dB at code 0 (D7). M1's
+    narrower width costs about 1.2 dB of conversion gain.
+23. **The DAC sinks had 5 mV of margin at code 31, ss_cold.** D6: the port rested at 0.205 V
+    there. Fix: the v_b2 replica's level raised from 0.34 to 0.38 V (8.0 to 9.0 kohm): 0.231 V
+    (D7), with v_b2 still at least 0.41 V under vdd.
