@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= 8
 
-.PHONY: all venv sim test pytest layout signoff stab startup spur compress spreads trim-target crossings clean
+.PHONY: all venv sim test pytest gds layout layout-png signoff stab startup spur compress spreads trim-target crossings clean
 
 all: sim
 
@@ -30,10 +30,22 @@ stab startup spur compress: $(PY) layout
 	signoff sim signoff/fatmix.toml $@ --corner $(CORNER)
 
 # ---- layout ----
-layout: build/layout/fatmix_core.gds
+# gds draws the core; layout also extracts it (Magic, through signoff) and merges its parallel
+# fingers into the netlist that the benches simulate.
+EXTRACTED := build/extracted/fatmix_core.reduced.spice
+
+gds: build/layout/fatmix_core.gds
+layout: $(EXTRACTED)
 
 build/layout/fatmix_core.gds: layout/*.py
 	$(KLAYOUT) layout/core.py
+
+$(EXTRACTED): $(PY) build/layout/fatmix_core.gds $(wildcard cells/*.spice) layout/reduce.py layout/extract.toml
+	signoff extract layout/extract.toml fatmix_core
+	$(PY) layout/reduce.py build/extracted/fatmix_core.spice $@
+
+layout-png: build/layout/fatmix_core.gds
+	$(KLAYOUT) layout/plot.py
 
 # ---- what CI runs ----
 pytest: $(PY)

@@ -31,12 +31,24 @@ def schematic_m2_width():
 
 
 def width_um(words):
+    """A transistor line's total width: w, times m where the line multiplies."""
+    multiplier = 1
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() == "m":
+            multiplier = int(float(value))
+    return multiplier * finger_width_um(words)
+
+
+def finger_width_um(words):
     for word in words:
         key, _, value = word.partition("=")
         if key.lower() == "w":
             number = re.fullmatch(r"([\d.eE+-]+)([a-zA-Z]?)", value)
             if number and number[2].lower() in UNITS:
-                return float(number[1]) * UNITS[number[2].lower()]
+                width = float(number[1]) * UNITS[number[2].lower()]
+                # a bare number under a nanometre is in metres
+                return width * 1e6 if width < 1e-3 else width
     raise BenchError(f"no width in device line: {' '.join(words)}")
 
 

@@ -1,48 +1,48 @@
-* startup: fatmix bias core with its start-up and the trim DAC, supply ramp, hold, dip to 0.9 V and back
-* Figures (name = number): i_live_ua, i_ref_eq_ua, settle_us, settle_dip_us, i_startup_ua, i_ref_ua,
-* and for the datasheet idd_bias_ua, i_fb_ua, v_b2 and the 50 MHz rail-tone transfers tone_*.
-* Live value (DR-9): an op at the final supply with .nodeset on the core's nodes near the live state
-* gives i_live; the core's own equation, solved with its loop opened on copies of the core (below),
-* gives i_ref_eq (equal to i_live at the corners; in a mismatch sample the copies draw their own
-* mismatch, so it differs by the core's offset, up to about 15%). settle_us: time after the end of the ramp until I_ref stays within 2% of i_live, up to the
-* dip; a core that never comes within 10% of i_live prints the length of the run. settle_dip_us: the
-* same from the end of the dip to the end of the run.
-* Run by hand from benches/: ngspice -b startup.sp (tt, 1.8 V, 27 C). signoff supplies the corner's
-* models, .temp, .param vdd and .param ramp_us (10 and 1000) after these lines.
+fatmix bias start-up testbench
+* ----------------------------------------------------------------------------------------------
+* startup: bias start-up, supply dip and rail tone
+* ----------------------------------------------------------------------------------------------
+
+* tt, 1.8 V and 27 C when run by hand from benches/. signoff puts the corner's models,
+* temperature, vdd and ramp_us (10 and 1000 us) in their place.
 .include ../cells/bias.spice
 .include ../cells/trim_dac.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 ramp_us=10
 
-* supply: 0 -> vdd in ramp_us; hold 20 us; down to 0.9 V in 0.1 us; 1 us at 0.9 V; back in 0.1 us;
-* hold 20 us. op, ac and dc take the dc value {vdd} (the final supply); tran follows the pwl from 0 V.
+* ---- supply ----
+* Ramp from 0 V in ramp_us, 20 us hold, 1 us dip to 0.9 V, 20 us hold. op, ac and dc take the
+* final supply, tran follows the pwl.
 Vsup vdd 0 dc {vdd} ac 1 pwl(0 0 {ramp_us*1e-6} {vdd} {ramp_us*1e-6+20e-6} {vdd} {ramp_us*1e-6+20.1e-6} 0.9 {ramp_us*1e-6+21.1e-6} 0.9 {ramp_us*1e-6+21.2e-6} {vdd} {ramp_us*1e-6+41.2e-6} {vdd})
 * ramp_us as a node voltage, so that .control can place its windows
 Vpr pr 0 dc {ramp_us}
 
-* the bias block through an ammeter (its supply current), the DAC at code 16
+* ---- bias block and trim DAC ----
+* bias supply through an ammeter. Node v_lo carries the v_cas output.
 Vmb vdd vdd_bias 0
 xbias vdd_bias 0 nb pb i_dac v_g1 v_b2 v_lo bias
+* DAC at code 16, outputs held by sources
 xdac trim4 0 0 0 0 i_dac ifb_p ifb_n vdd 0 trim_dac
 Vt4 trim4 0 dc {vdd}
-* DAC outputs held at the port level by sources
 Vfp ifb_p 0 0.45
 Vfn ifb_n 0 0.45
 
-* the macro's loads on the mirror lines: 440 nfet units on nb (tail 140, follower sinks 300), 56 pfet
-* units on pb (bleed); their drains sit on sources, which also read a unit's current
+* ---- mirror loads of the macro ----
+* 440 nfet units on nb (tail 140, follower sinks 300) and 56 pfet units on pb (bleed), with their
+* drains on sources that read a unit's current. The pfet drains sit at 0 V, because a higher level
+* forward-biases them while vdd is down.
 xlnb dln nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=440
 Vln dln 0 0.45
 xlpb dlp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=56
 Vlp dlp 0 0
 
-* the core's equation, the loop opened at nb: a current 2I into a copy of xmr and xmr2 sets V_GS1;
-* sixteen copies of xm2 on a copy of R_B, gate at V_GS1, feed a copy of the diodes xm4a-b; copies of
-* xm3a-b, their drain held at V_GS1 as in the core, return 2 I3(I). The live current solves I3(I) = I
-* (the zero state too, left out by the sweep's start at 1 uA a unit). Sizes as in cells/bias.spice
-* (xmr, xmr2, xm2a-p, xrb, xm3a-b, xm4a-b): change them together. m copies are fine in a bench.
+* ---- core's equation, loop opened at nb ----
+* A forced 2I into copies of xmr and xmr2 sets V_GS1. Sixteen copies of xm2 on a copy of R_B feed
+* copies of xm4a-b, and copies of xm3a-b with their drain held at V_GS1 return 2 I3(I). The live
+* current solves I3(I) = I. The zero state solves it too, so the sweep starts at 1 uA a unit.
+* Sizes must follow xmr, xmr2, xm2a-p, xrb, xm3a-b and xm4a-b in cells/bias.spice.
 Ieq 0 geq dc 40u
-xeq1 geq geq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xeq1 geq geq 0   0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xeq2 peq geq seq 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 xeqr seq 0 0 sky130_fd_pr__res_high_po w=2.85 l=25.7
 xeq4 peq peq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
@@ -50,12 +50,12 @@ xeq3 deq peq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 Eeq deqx 0 geq 0 1
 Vmeq deq deqx 0
 
-* near the live state, for the forced-start op only (tran starts from 0 V, where nothing else exists)
+* live state for the forced-start op only (tran starts from 0 V)
 .nodeset v(nb)=0.83 v(pb)=0.57 v(xbias.ns)=0.12 v(xbias.st)=0
 
 .control
 set num_threads=1
-* ---- forced-start operating point at the final supply: the live value ----
+* ---- live value, a forced-start op at the final supply ----
 op
 let ilive = @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id]
 let gm_r = @m.xbias.xmr.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xmr.msky130_fd_pr__nfet_01v8[gds]
@@ -76,7 +76,8 @@ print idd_bias_ua i_fb_ua v_b2
 let rus = v(pr)
 set rus = "$&rus"
 
-* ---- 20 mV, 50 MHz rail tone: transfer from the supply (ac 1 V) ----
+* ---- 20 mV, 50 MHz rail tone ----
+* transfers from the supply's ac 1 V, scaled to 20 mV
 ac lin 1 50meg 50meg
 let tone_vb2_mv = mag(v(v_b2))*20
 let tone_iref_pct = mag(v(nb))*$gm_r*0.02/$ilive*100
@@ -85,7 +86,9 @@ let tone_punit_pct = mag(i(vlp))/56*0.02/$ilp*100
 let tone_ifb_pct = mag(i(vfp))*0.02/$ifp*100
 print tone_vb2_mv tone_iref_pct tone_nunit_pct tone_punit_pct tone_ifb_pct
 
-* ---- the core's own equation: I2(I) = I, from a sweep of the forced current ----
+* ---- core's equation, from a sweep of the forced current ----
+* i_ref_eq equals i_live at the corners. In a mismatch sample the copies carry their own
+* mismatch, so the two differ by the core's offset (up to about 15%).
 save @m.xeq1.msky130_fd_pr__nfet_01v8[id] i(vmeq)
 dc ieq 2u 120u 0.1u
 let i1 = @m.xeq1.msky130_fd_pr__nfet_01v8[id]
@@ -116,7 +119,8 @@ let ir = @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id]
 let isu = abs(@m.xbias.xsu1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xsu3.msky130_fd_pr__nfet_01v8[id])
 let err = abs(ir/$ilive - 1)
 let runlen = $tstop*1e6
-* after the ramp, up to the dip
+* settle_us, from the end of the ramp until I_ref stays within 2% of i_live, up to the dip.
+* A core that never comes within 10% of i_live gives the run's length.
 let w1 = (time ge $t1) and (time le $t2)
 let tl1 = vecmax(w1*(err gt 0.02)*time)
 let near1 = vecmin(err + (1 - w1)*1e9)
@@ -127,7 +131,7 @@ end
 if near1 > 0.1
   let settle_us = runlen
 end
-* after the dip, to the end of the run
+* settle_dip_us, the same from the end of the dip to the end of the run
 let w2 = time ge $t3
 let tl2 = vecmax(w2*(err gt 0.02)*time)
 let near2 = vecmin(err + (1 - w2)*1e9)
@@ -138,7 +142,7 @@ end
 if near2 > 0.1
   let settle_dip_us = runlen
 end
-* once started: the last 2 us before the dip and the last 2 us of the run, the larger
+* start-up current once live, the larger of the last 2 us before the dip and of the run
 let wa = (time ge ($t2 - 2e-6)) and (time le $t2)
 let wb = time ge ($tstop - 2e-6)
 let isa = mean(wa*isu)/mean(wa)

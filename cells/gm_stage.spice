@@ -6,15 +6,16 @@
 .subckt gm_stage if_p if_n s_p s_n v_g1 v_b2 v_cas nb pb vdd vss
 
 * ---- input pair M1 ----
-* 1.4 mA a side at 17.5 uA/um; 80 um keeps the loop gain of the match under -10 dB
-xm1p d1p g1p tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=85.8 ps=96.5
-xm1n d1n g1n tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=85.8 ps=96.5
+* 1.4 mA a side at 20 uA/um; 70 um keeps the loop's return ratio under -10 dB at every crossing
+xm1p d1p g1p tail vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.1 ps=84.6
+xm1n d1n g1n tail vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.1 ps=84.6
 
 * ---- cascode ----
 * Sets M1's load, and so RL' of the match, to 1/(gm + gmb) of a constant-gm device instead of the
-* switches' LO-dependent resistance; gates at v_cas hold M1's drain near 0.5 V
-xmcp s_p v_cas d1p vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.1 ps=84.6
-xmcn s_n v_cas d1n vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.1 ps=84.6
+* switches' LO-dependent resistance; gates at v_cas hold M1's drain near 0.5 V. Wider than M1 so
+* that gm1 RL', the loop's gain, stays low
+xmcp s_p v_cas d1p vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=85.8 ps=96.5
+xmcn s_n v_cas d1n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=85.8 ps=96.5
 
 * ---- tail ----
 * 2.8 mA, 140 nb units; V_DS about 0.25 V from the v_g1 replica

@@ -15,8 +15,8 @@ PFET = "sky130_fd_pr__pfet_01v8"
 GRID = 0.005
 
 # ---- devices (fingers a side; the schematic's W is fingers x width) ----
-M1_FINGERS    = 16      # 5 um fingers, one row with the n side, end dummies
-CAS_FINGERS   = 14      # 5 um fingers, end dummies
+M1_FINGERS    = 14      # 5 um fingers, one row with the n side, end dummies
+CAS_FINGERS   = 16      # 5 um fingers, end dummies
 TAIL_FINGERS  = 14      # 2 um fingers a half row, end dummies
 TAIL_ROWS     = 5
 M2_FINGERS    = 26      # 5 um fingers, L = 0.5

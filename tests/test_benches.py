@@ -218,6 +218,18 @@ def test_stab_probes_cut_every_finger_of_the_extraction():
     assert "X900 xgm_x2p xgm_g2p sky130" in out
 
 
+def test_stab_counts_multiplied_instances():
+    text = extracted_core(0, 0).replace(".ends fatmix_core", "\n".join([
+        "XM0 vdd xgm_g2p xgm_m2p xgm_m2p sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 m=26 mult=26",
+        "XM1 vdd xgm_g2n xgm_m2n xgm_m2n sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 m=13 mult=13",
+        "XM2 vdd xgm_g2n xgm_m2n xgm_m2n sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 m=13 mult=13",
+        ".ends fatmix_core"]))
+    out = stab.probed_netlist(text, mixer.Core(text), 130)
+    assert "XM0 vdd xgm_g2p_m xgm_m2p" in out and out.count("xgm_g2n_m xgm_m2n") == 2
+    with pytest.raises(mixer.BenchError):
+        stab.probed_netlist(text.replace("m=26 mult=26", "m=13 mult=13"), mixer.Core(text), 130)
+
+
 @pytest.mark.parametrize("fingers", [(13, 26), (26, 13), (26, 0)])
 def test_stab_refuses_a_loop_with_missing_fingers(fingers):
     text = extracted_core(*fingers)

@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------------------------
-# target.py: trim target from the typical zin run
+# target.py: trim target centred on a whole zin run
 # ----------------------------------------------------------------------------------------------
 # Written by make trim-target (python -m trim.derive); do not edit by hand.
-# LO-static AC value of differential Re(Zin) at 100 MHz that reads 100 ohm with the LO running.
-# From build/signoff/fatmix.sim.zin/spec/zin/tt/command.log: code 13, AC 138.9 ohm, LO running 99.91 ohm.
-TARGET_AC_OHM = 100.0
+# LO-static AC value of differential Re(Zin) at 100 MHz that the trim aims at, scaled so that
+# the trimmed LO-running values of the corners and samples centre on 100 ohm.
+# From build/signoff/fatmix.sim.zin/spec/values.csv: 15 values, 93.22 to 106.97 ohm, trimmed to 99.9097 ohm.
+TARGET_AC_OHM = 99.8195
