@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= 8
 
-.PHONY: all venv sim test pytest gds layout layout-png signoff stab startup spur compress spreads trim-target crossings clean
+.PHONY: all venv sim test pytest gds layout layout-png signoff stab startup spur compress spreads trim-target crossings flatness clean
 
 all: sim
 
@@ -85,6 +85,10 @@ trim-target: $(PY) layout | build
 CROSSINGS := ss_fastrc_hiv_cold,ff_slowrc_lowv_hot,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: $(PY) layout
 	signoff sim sweeps/crossings.toml zin conv stab startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# ---- gain flatness over the IF band (outside CI, results in doc/) ----
+flatness: $(PY) layout
+	signoff sim sweeps/flatness.toml flat --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j $(JOBS) --out build/flatness
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from trim import procedure as trim  # noqa: E402
 
-USAGE = "usage: python3 benches/mixer.py conv|zin|spur|compress   (under signoff, which sets SIGNOFF_*)"
+USAGE = "usage: python3 benches/mixer.py conv|zin|spur|compress|flat   (under signoff, which sets SIGNOFF_*)"
 
 # ---- bench conditions ----------------------------------------------------------------------
 F_LO         = 3.7e9
@@ -23,11 +23,12 @@ F_TONE       = 50e6
 LO_EMF_PEAK  = 0.447          # -3 dBm available per side from 50 ohm
 R_SOURCE     = 100.0          # floating differential IF source
 R_LOAD       = 50.0           # behind the balun
-P_IF_DBM     = {"conv": -27.0, "zin": -27.0, "spur": -20.0, "compress": -15.0}
+P_IF_DBM     = {"conv": -27.0, "zin": -27.0, "spur": -20.0, "compress": -15.0, "flat": -27.0}
 P_SMALL_DBM  = -27.0
 TONE_V       = 0.020
 SETTLE       = 10e-9
-WINDOW       = {"conv": 20e-9, "zin": 20e-9, "spur": 40e-9, "compress": 20e-9}
+WINDOW       = {"conv": 20e-9, "zin": 20e-9, "spur": 40e-9, "compress": 20e-9, "flat": 100e-9}
+F_FLAT       = (10e6, 100e6, 510e6)   # the flat window holds whole periods of each
 T_STEP       = 4e-12          # 68 points a LO period; 2 ps moved the gain 0.02 dB and took twice as long
 LO_ONLY      = 40 / F_LO
 TRIM_VDD     = 1.8
@@ -140,7 +141,7 @@ def deck_text(header, netlist, kind, core):
         *other_blocks(core),
         f'.include "{ROOT}/cells/fatmix.spice"',
         f'.include "{ROOT}/benches/balun.spice"',
-        ".param vsup=1.8 ifamp=0 loamp=0 tone=0 tphase=0 "
+        ".param vsup=1.8 ifamp=0 fif=%g loamp=0 tone=0 tphase=0 " % F_IF
         + " ".join(f"b{k}=0" for k in range(5)) + " "
         + " ".join(f"ic{n}=0" for n in range(len(slow))),
         "* rail through 0.5 ohm and 1 nH",
@@ -150,7 +151,7 @@ def deck_text(header, netlist, kind, core):
         "x1 vdd 0 if_p if_n lo_p lo_n rf_p rf_n t4 t3 t2 t1 t0 fatmix",
         *[f"vt{k} t{k} 0 dc {{b{k}*vsup}}" for k in range(4, -1, -1)],
         "* IF: floating 100 ohm differential source",
-        "vif ifa ifb dc 0 ac 1 sin(0 {ifamp} %g)" % F_IF,
+        "vif ifa ifb dc 0 ac 1 sin(0 {ifamp} {fif})",
         "rifp ifa if_p 50",
         "rifn ifb if_n 50",
         "* LO: 50 ohm a side, antiphase",
@@ -396,6 +397,14 @@ def run(kind, folder):
                 params16, _ = measured(UNTRIMMED, "_untrimmed")
                 t, d, stop = transient(params16, "run16")
                 figures["re_zin_untrimmed_ohm"] = re_zin(t, d, stop - WINDOW[kind], stop)
+        elif kind == "flat":
+            gains = {}
+            for f in F_FLAT:
+                t, d, stop = transient(params | {"fif": f}, f"flat{f / 1e6:.0f}")
+                t0 = checks(t, d, stop, params, rf) if f == F_IF else stop - WINDOW[kind]
+                gains[f] = dbm(abs(phasor(t, d["out"], F_LO + f, t0, stop))) - P_IF_DBM[kind]
+                figures[f"gain_{f / 1e6:.0f}_db"] = gains[f]
+            figures["flatness_db"] = max(gains.values()) - min(gains.values())
         elif kind == "compress":
             t, d, stop = transient(params | {"ifamp": if_emf(P_SMALL_DBM)}, "small")
             t0 = stop - WINDOW[kind]

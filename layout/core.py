@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import follower  # noqa: E402
 import gm_stage  # noqa: E402
 import quad  # noqa: E402
-from devices import LABELS, LAYERS, ROOT, label  # noqa: E402
+from devices import LABELS, LAYERS, label, write  # noqa: E402
 
 GRID = 0.005
 
@@ -179,14 +179,7 @@ def draw(layout):
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, pins = draw(layout)
-    for name, (metal, pin) in pins.items():
-        label(layout, cell, metal, name, pin)
-    out = ROOT / "build" / "layout" / "fatmix_core.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    cell.write(str(out))
-    size = cell.dbbox()
-    print(f"{out}: {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
+    write(*draw(layout))
 
 
 if __name__ == "__main__":

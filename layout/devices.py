@@ -75,3 +75,15 @@ def label(layout, cell, metal, text, box):
     cell.shapes(layout.layer(*LAYERS[metal])).insert(box)
     cell.shapes(layout.layer(*PINS[metal])).insert(box)
     cell.shapes(layout.layer(*LABELS[metal])).insert(db.Text(text, db.Trans(box.center())))
+
+
+def write(cell, pins):
+    """Label the ports and write build/layout/CELL.gds with the cell on top."""
+    layout = cell.layout()
+    for name, (metal, box) in pins.items():
+        label(layout, cell, metal, name, box)
+    out = ROOT / "build" / "layout" / f"{cell.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cell.write(str(out))
+    size = cell.dbbox()
+    print(f"{out}: {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import LAYERS, ROOT, device, label  # noqa: E402
+from devices import LAYERS, device, write  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 GRID = 0.005
@@ -261,14 +261,7 @@ def draw(layout):
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, pins = draw(layout)
-    for name, (metal, box) in pins.items():
-        label(layout, cell, metal, name, box)
-    out = ROOT / "build" / "layout" / "follower.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    cell.write(str(out))
-    size = cell.dbbox()
-    print(f"{out}: {size.width():.2f} x {size.height():.2f} um")
+    write(*draw(layout))
 
 
 if __name__ == "__main__":

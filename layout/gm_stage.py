@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import LABELS, LAYERS, ROOT, device, label  # noqa: E402
+from devices import LABELS, LAYERS, device, write  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -585,14 +585,7 @@ def draw(layout):
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, pins = draw(layout)
-    for name, (metal, pin) in pins.items():
-        label(layout, cell, metal, name, pin)
-    out = ROOT / "build" / "layout" / "gm_stage.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    cell.write(str(out))
-    size = cell.dbbox()
-    print(f"{out}: {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
+    write(*draw(layout))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import ROOT, device, label, layer  # noqa: E402
+from devices import device, label, layer, write  # noqa: E402
 
 # ---- placement (nm) --------------------------------------------------------------------------
 PITCH       = 480      # finger pitch of the generator's 4 x 4 um switch cell
@@ -297,13 +297,12 @@ def draw(layout):
     return top, pins
 
 
-if __name__ == "__main__":
+def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, pins = draw(layout)
-    out = ROOT / "build" / "layout" / "quad.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out), db.SaveLayoutOptions())
-    size = cell.bbox()
-    print(f"{out}: {size.width() / 1000:.2f} x {size.height() / 1000:.2f} um, "
-          f"{size.width() * size.height() / 1e6:.0f} um2")
+    cell, _ = draw(layout)
+    write(cell, {})         # draw labels its own ports
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,234 @@
+fatmix: design review
+=====================
+
+The plan was reviewed before any design work by reviewers who had no part in it (findings DR-1
+to DR-12), again by case (S-1, S-2) and after the first cut (R-1 to R-5). The change of topology
+that this cut makes (a cascode between M1 and the quad, the switch gates biased at the rail, M2 at
+the bias unit's density) was reviewed the same way before it was built (R2-1 to R2-4). Repairs
+asked of this cut are rows F-1 to F-8. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it.
+
+Figures name their run. **R3** is ``make signoff`` (``signoff run`` of signoff/fatmix.toml and
+signoff/fatmix_core.toml) on commit 90229e1 with the core drawn and extracted; **R2** is the first
+cut's schematic run. Design runs D1 to D8 are described in the design failures note.
+
+1. Review of the plan
+---------------------
+
+The table below holds the findings of the first review and of the second review's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - DR-1
+     - M2 as an nfet follower over M1's V_GS stack put v_b2 at 1.7 to 1.9 V at ss_cold, 1.62 V.
+     - high
+     - M1's gates MIM-coupled and biased at v_g1 from a replica; M2 holds the port at about 0.34 V
+       over the DAC sinks; v_b2 from a replica referenced to vss.
+     - conv's operating-point table at every corner (v_b2_headroom_v, port_cm_code31_v), gated by
+       the project rows v_b2_headroom (at least 0.3 V) and dac_sink_vds (at least 0.2 V).
+   * - DR-2
+     - The LO-start step through the coupling caps outlasts the 10 ns settle.
+     - high
+     - A floating differential IF source; every whole-circuit run starts from the LO-running
+       steady state (an LO-only run, then .ic on M2's gates and the port).
+     - Every conv, zin, spur and compress run prints m2_drift_pct and port_cm_drift_pct and fails
+       over 1%. The LO turn-on with a common-mode-loaded source is a long sweep, still pending.
+   * - DR-3
+     - Headroom checked at tt: at ss_hot the quad went triode near -22 dBm.
+     - high
+     - A pfet bleed of 40% of M1's current; the stack written for ss_hot and ss_cold.
+     - conv prints op_v, s_v, m1_vds_v, cascode_vds_v, tail_v at every corner, gated by the
+       project rows m1_vds, cascode_vds and tail_vds (at least 0.15 V each).
+   * - DR-4
+     - The trim budget had no supply term and M2 in weak inversion drifted 7% cold.
+     - high
+     - M2 moved to the bias unit's length and density (130/0.5 at 10 uA/um) so that gm02 follows
+       1/R_B; the trim held at the corner.
+     - zin at every corner and ten mismatch samples; ``make spreads`` in CI.
+   * - DR-5
+     - M2 carried less than the peak IF current and 2 f_LO reached its gate.
+     - high
+     - M2 at 1.3 mA and more at mid code; a series resistor into the sense path.
+     - zin and compress print m2_min_ma; the project row m2_current_large_signal gates it at
+       -15 dBm.
+   * - DR-6
+     - The rail tone reached M2's gates and the bias currents.
+     - high
+     - v_g1, v_b2 and v_cas from replicas decoupled to vss; pb bypassed to vdd.
+     - spur at every corner and ten samples; startup prints the tone's transfer to v_b2 and to
+       the bias currents.
+   * - DR-7
+     - Follower loss and the output node's capacitance could not both hold at ss_hot.
+     - high
+     - Deep n-well followers with body on source; one budget term for both.
+     - conv at every corner on the extracted core (R3).
+   * - DR-8
+     - The follower sinks drop out at -15 dBm at ss_cold, unseen by a model of the gm stage.
+     - medium
+     - Followers and sinks sized for the trough.
+     - compress runs the whole circuit at -27 and -15 dBm at every corner (project row
+       compression_large_signal); the model's own compression is pending with the link model.
+   * - DR-9
+     - A dead bias core or a failed operating point would pass.
+     - high
+     - settle_us against the live value; I_ref at t = 0 against a forced-start operating point;
+       a transient-fallback operating point or an ngspice error fails the run.
+     - startup at every corner and both ramps; the planted fault startup_injector_open.
+   * - DR-10
+     - The trim reader would accept stale or unbracketed sweeps.
+     - medium
+     - The file format and its checks; ties to the lower code whatever the order.
+     - tests/test_trim.py on the cases in tests/cases.
+   * - DR-11
+     - Plain decks cannot trim a corner or a sample.
+     - medium
+     - conv, zin, spur and compress share one driver that trims first in the same ngspice session.
+     - Each run prints its code (project row trim_code).
+   * - DR-12
+     - The trim is taken with the LO static and the row with it running.
+     - high
+     - The trim target is the LO-static value that centres the LO-running spread; with the
+       cascode the two differ by 1 to 3%, not 28%.
+     - zin prints re_zin_ac_ohm, re_zin_ac_corner_ohm and re_zin_ohm; ``make trim-target``.
+   * - S-1
+     - One fixed tone phase can cancel the supply spurs.
+     - medium
+     - The tone at 0 and 90 degrees; each spur solved for its two products.
+     - spur (rejection_db) and the recorded row spur_fixed_phase; tests/test_benches.py.
+   * - S-2
+     - No configuration held the extracted core to gain, Zin and spur.
+     - high
+     - fatmix_core carries its layout and extraction in signoff/fatmix.toml, so every
+       whole-circuit row runs on the extracted core.
+     - R3.
+
+2. Review of the revised plan
+-----------------------------
+
+The table below holds the findings of the review of the revised plan (corners, drawn core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R-1
+     - CI outgrows 30 minutes once the core is extracted.
+     - high
+     - Parallel fingers merged (layout/reduce.py, five times faster) and a 4 ps step (0.017 dB
+       from 2 ps); the untrimmed run is kept.
+     - CI's time on a fresh clone, in the closing note.
+   * - R-2
+     - A pending row waives every corner of that row.
+     - medium
+     - No locked transistor row is pending; a row pended later gets a project row at the corners
+       where it is met.
+     - signoff/pending, printed by CI.
+   * - R-3
+     - The flat extracted core has no devices or blocks for the benches to probe.
+     - high
+     - M2's current from copies of RF; stability probes on every device gated by g2p or g2n with a
+       width check; inner nets by their schematic names (x1.xcore.xgm_g2p); startup's nb load at
+       the macro's 440 units.
+     - Every bench on the extracted core (R3); tests/test_benches.py.
+   * - R-4
+     - The drift fix has little room at 1.62 V.
+     - high
+     - Project rows that gate the window at every corner.
+     - v_b2_headroom, dac_sink_vds, m2_current_large_signal, m1_vds, cascode_vds, tail_vds (R3).
+   * - R-5
+     - Deep n-well junctions in a listed cell fail LVS.
+     - medium
+     - pw2dn at rf_p, rf_n and the port (M2's p-well) and ps2dn to vss, in cells/fatmix.spice.
+     - conv at ss_hot with and without them (design failures note).
+   * - R2-1
+     - With a resistor level for v_cas the cascode would leave saturation at ss, 85 C, 1.62 V.
+     - high
+     - Reason for none: in the design M1's drain rests at 0.48 V at ss_hot with v_cas at 1.39 V
+       (not 0.61 V and 1.57 V, which came from a generic core), the cascode keeps 0.195 V, and the
+       LO-running to LO-static ratio stays at 0.977 to 1.023 over the corners (R3).
+     - conv's cascode_vds_v and m1_vds_v at every corner, gated at 0.15 V; zin's ratio (R3).
+   * - R2-2
+     - The pfet feeding the v_cas replica has 0.22 V at 1.62 V.
+     - medium
+     - Reason for none: the figures that the feed sets (M1's and the cascode's V_DS) are gated at
+       every corner, and v_cas measured 1.29 to 1.39 V over the corners (R3).
+     - conv's v_cas_v, m1_vds_v and cascode_vds_v (R3).
+   * - R2-3
+     - A loop that never reaches 0 dB or -180 degrees gives no margins.
+     - low
+     - Reason for none: the locked row defines the phase margin of such a loop as 180 degrees, and
+       the gain margin falls back to the least of -20 log abs(T), a lower bound.
+     - tests/test_benches.py (a loop that never reaches unity).
+   * - R2-4
+     - The replicas' narrow fingers sit up to 41 mV off their devices.
+     - low
+     - Reason for none: the offsets are inside the V_DS figures gated at every corner.
+     - conv's operating-point table (R3).
+
+3. Repairs of this cut
+----------------------
+
+The table below holds the repairs asked of the cut that draws the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - F-1
+     - The review table was not where the specification names it.
+     - low
+     - One documentation folder, doc/, with this table.
+     - This file.
+   * - F-2
+     - Sources did not follow the Style paragraph.
+     - low
+     - Banners, label comments, no references to the plan in the code.
+     - Read, file by file.
+   * - F-3
+     - The deep n-well junctions were in neither the schematic nor the extraction.
+     - medium
+     - Placed in the top level with the drawn areas.
+     - conv at ss_hot with and without them (design failures note).
+   * - F-4
+     - The trimmed spread sat low in its window (1.8 ohm from the limit).
+     - high
+     - The target centred over the corners and samples of the extracted core (``make
+       trim-target``): 99.82 ohm.
+     - ``make spreads`` in CI prints the worst margin.
+   * - F-5
+     - The benches could not probe the flat extracted core.
+     - high
+     - As R-3.
+     - As R-3.
+   * - F-6
+     - benches/startup.sp named the kit by an absolute path.
+     - low
+     - ``.lib $PDK_ROOT/...`` (ngspice reads the variable).
+     - A hand run of the deck.
+   * - F-7
+     - The trimmed match drifted out of its window where the ranges cross (116.1 ohm).
+     - high
+     - The cascode, M2 at the unit's density and the sized sense path (attempt 1).
+     - zin at the five corners (R3) and at the crossings (``make crossings``).
+   * - F-8
+     - The reflection was taken at the trim's supply and temperature.
+     - low
+     - Taken after trim at the corner's own supply and temperature.
+     - zin's s11_db (R3).

@@ -77,7 +77,7 @@ A row still open also stands in signoff/pending.
 
 ## Input match over the ranges (second cut)
 
-The runs named D1 to D7 below are design runs of `signoff sim signoff/fatmix.toml` on the working
+The runs named D1 to D8 below are design runs of `signoff sim` on the working
 tree while the change was made (schematic, five corners, each in its own output folder); the
 figures that sign the design come from the whole run named in the README.
 
@@ -112,3 +112,36 @@ figures that sign the design come from the whole run named in the README.
 23. **The DAC sinks had 5 mV of margin at code 31, ss_cold.** D6: the port rested at 0.205 V
     there. Fix: the v_b2 replica's level raised from 0.34 to 0.38 V (8.0 to 9.0 kohm): 0.231 V
     (D7), with v_b2 still at least 0.41 V under vdd.
+24. **The loop's return ratio reached -9.6 dB where the ranges cross.** Crossing runs of the
+    schematic (slow devices, 1.98 V, -40 C, fast passives; design run D8 of the corners that
+    sweeps/crossings.toml now holds, before commit 17789ed):
+    -9.63 dB at code 31 with M1 at 80 um and the cascode at 70 um, under the 10 dB gain margin row.
+    Cause: the return ratio goes as gm1/(gm + gmb) of the cascode, highest with slow, cold devices
+    at the high supply. Fix: M1 70 um and the cascode 80 um, which moves it to -10.54 dB there
+    (schematic) at no cost in conversion gain from the cascode, and the DAC's I_0 raised from 24
+    to 27 units (0.81 mA) so that the slow corners, whose R0 rose about 4%, still trim under
+    code 31.
+
+## Extracted core
+
+25. **The extracted core made every whole-circuit transient five times slower.** Magic writes one
+    transistor a gate finger (710 in the core, 440 of them the tail and the follower sinks in
+    2 um fingers). A 3 ns LO run of the extracted core took 32 to 38 s, against 6 s once the
+    parallel fingers are merged. Fix: layout/reduce.py writes each group of parallel fingers as one
+    instance with m and the kit's mult (mismatch over the total area) at the finger's width (the
+    kit's narrow-width terms), and shares the junction areas out so that each junction keeps its
+    total; capacitors are kept whole. The operating point matched the full extraction to eight
+    digits and the 3 ns output to 0.07%. The sign-off tool takes it as the project's extraction
+    (key `extracted`), which it checks against the schematic and Magic's capacitance.
+26. **The time step.** With the extracted core a 2 ps step cost twice a 4 ps one; at tt the 4 ps
+    run moved the conversion gain by 0.017 dB (0.319 to 0.302 dB) and Re(Zin) by 0.005 ohm.
+    The benches run at 4 ps.
+27. **The stability probes counted a merged instance as one finger.** The width check (every
+    device gated by g2p must add up to M2's 130 um) read 5 um. Fix: the width is w times m.
+28. **The trimmed spread on the extracted core keeps 3.0 ohm from its limits, not the 4 ohm aimed
+    at.** R3: 93.2 ohm at ff_cold and 107.0 ohm at ss_hot with the target centred (99.82 ohm);
+    the schematic gave 96.5 to 105.4 ohm. Cause: at ff_cold (1.98 V, -40 C) the LO-static value
+    falls 5.8% from its trim, and at ss_hot (1.62 V, 85 C) it rises 4.5% with a running to static
+    ratio of 1.023, because the cascode has only 0.195 V there with the LO static; about 3% of each
+    is the bias core's current following the supply. Open as an aim: the row is met at every
+    corner, sample and crossing. The next step is a supply-independent reference for the DAC.
