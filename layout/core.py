@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------------------------
 # core.py: mixer core, the three blocks stacked and wired
 # ----------------------------------------------------------------------------------------------
-import math
 import sys
 from pathlib import Path
 
@@ -11,17 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import follower  # noqa: E402
 import gm_stage  # noqa: E402
 import quad  # noqa: E402
-from devices import LABELS, LAYERS, label, write  # noqa: E402
-
-GRID = 0.005
-
-# ---- cuts: size, space, metal enclosure ----
-CUTS = {
-    "via":  (0.15, 0.17, 0.085),
-    "via2": (0.20, 0.20, 0.085),
-    "via3": (0.20, 0.20, 0.09),
-}
-METALS = ["met1", "met2", "met3", "met4"]
+from devices import LABELS, cuts, label, rect, stack, write  # noqa: E402
 
 # ---- floorplan (um, origin at the bottom edge on the axis) ----
 GAP       = 0.3               # wide met1 space, gm stage's vdd strap to the quad's vss strap
@@ -40,45 +29,10 @@ NB_WIDTH  = 0.4
 
 
 # ---- drawing helpers -------------------------------------------------------------------------
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(cell, name, x0, y0, x1, y1):
-    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(box)
-
-
 def both(cell, name, x0, y0, x1, y1):
     """A shape and its mirror about the axis."""
     rect(cell, name, x0, y0, x1, y1)
     rect(cell, name, -x0, y0, -x1, y1)
-
-
-def cuts(cell, name, x0, y0, x1, y1):
-    size, space, margin = CUTS[name]
-    pitch = size + space
-    starts = []
-    for low, high in ((x0 + margin, x1 - margin), (y0 + margin, y1 - margin)):
-        count = int((high - low + space) / pitch + 1e-6)
-        if count < 1:
-            raise ValueError(f"no room for {name} in {x0, y0, x1, y1}")
-        start = math.floor(((low + high) / 2 - (count * pitch - space) / 2) / GRID + 0.5) * GRID
-        starts.append((start, count))
-    (xs, nx), (ys, ny) = starts
-    for i in range(nx):
-        for j in range(ny):
-            rect(cell, name, xs + i * pitch, ys + j * pitch, xs + i * pitch + size, ys + j * pitch + size)
-
-
-def stack(cell, x0, y0, x1, y1, bottom, top):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
-    for index, metal in enumerate(levels):
-        rect(cell, metal, x0, y0, x1, y1)
-        if index < len(levels) - 1:
-            cuts(cell, ["via", "via2", "via3"][METALS.index(metal)], x0, y0, x1, y1)
 
 
 def text(cell, metal, name, x, y):

@@ -2,6 +2,7 @@
 # devices.py: kit device cells from Magic's generators, for klayout.db
 # ----------------------------------------------------------------------------------------------
 import hashlib
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -24,6 +25,57 @@ LAYERS = {
 }
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+GRID = 0.005
+
+# ---- cuts: size, space, metal enclosure ----
+CUTS = {
+    "licon": (0.17, 0.17, 0.12),
+    "mcon":  (0.17, 0.19, 0.06),
+    "via":   (0.15, 0.17, 0.085),
+    "via2":  (0.20, 0.20, 0.085),
+    "via3":  (0.20, 0.20, 0.09),
+}
+STACK = [("li", "mcon"), ("met1", "via"), ("met2", "via2"), ("met3", "via3"), ("met4", None)]
+
+
+# ---- drawing in um ----------------------------------------------------------------------------
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(box)
+
+
+def cuts(cell, name, x0, y0, x1, y1, enclosure=None):
+    """A centred array of cuts in the box, less the metal enclosure."""
+    size, space, margin = CUTS[name]
+    margin = margin if enclosure is None else enclosure
+    pitch = size + space
+    starts = []
+    for low, high in ((x0 + margin, x1 - margin), (y0 + margin, y1 - margin)):
+        count = int((high - low + space) / pitch + 1e-6)
+        if count < 1:
+            raise ValueError(f"no room for {name} in {x0, y0, x1, y1}")
+        start = math.floor(((low + high) / 2 - (count * pitch - space) / 2) / GRID + 0.5) * GRID
+        starts.append((start, count))
+    (xs, nx), (ys, ny) = starts
+    for i in range(nx):
+        for j in range(ny):
+            rect(cell, name, xs + i * pitch, ys + j * pitch, xs + i * pitch + size, ys + j * pitch + size)
+
+
+def stack(cell, x0, y0, x1, y1, bottom, top):
+    """Metal on every level from bottom to top over the box, joined by cut arrays."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    names = [metal for metal, _ in STACK]
+    levels = STACK[names.index(bottom):names.index(top) + 1]
+    for index, (metal, cut) in enumerate(levels):
+        rect(cell, metal, x0, y0, x1, y1)
+        if index < len(levels) - 1:
+            cuts(cell, cut, x0, y0, x1, y1)
 
 
 def _magic_cell(device, params):

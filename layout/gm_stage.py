@@ -1,18 +1,16 @@
 # ----------------------------------------------------------------------------------------------
 # gm_stage.py: feedback transconductance stage and its caps
 # ----------------------------------------------------------------------------------------------
-import math
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import LABELS, LAYERS, device, write  # noqa: E402
+from devices import LABELS, LAYERS, cuts, device, rect, snap, stack, write  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-GRID = 0.005
 
 # ---- devices (fingers a side; the schematic's W is fingers x width) ----
 M1_FINGERS    = 14      # 5 um fingers, one row with the n side, end dummies
@@ -27,16 +25,6 @@ RF_ROWS       = 2
 R1_SEGMENTS   = 4       # 4 x 25 um = 100 um
 R2_SEGMENTS   = 8       # 8 x 25 um = 200 um
 R_SEGMENT     = 25.0
-
-# ---- cuts: size, space, metal enclosure ----
-CUTS = {
-    "licon": (0.17, 0.17, 0.12),
-    "mcon":  (0.17, 0.19, 0.06),
-    "via":   (0.15, 0.17, 0.085),
-    "via2":  (0.20, 0.20, 0.085),
-    "via3":  (0.20, 0.20, 0.09),
-}
-STACK = [("li", "mcon"), ("met1", "via"), ("met2", "via2"), ("met3", "via3"), ("met4", None)]
 
 # ---- floorplan (um, origin at the bottom edge on the axis) ----
 EDGE      = 59.3              # half width
@@ -86,43 +74,6 @@ G2_STACK = (-55.6, 28.8, -53.6, 30.0)
 
 
 # ---- drawing helpers -------------------------------------------------------------------------
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(cell, name, x0, y0, x1, y1):
-    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(box)
-
-
-def cuts(cell, name, x0, y0, x1, y1, enclosure=None):
-    """A centred array of cuts in the box, less the metal enclosure."""
-    size, space, margin = CUTS[name]
-    margin = margin if enclosure is None else enclosure
-    pitch = size + space
-    starts = []
-    for low, high in ((x0 + margin, x1 - margin), (y0 + margin, y1 - margin)):
-        count = int((high - low + space) / pitch + 1e-6)
-        if count < 1:
-            raise ValueError(f"no room for {name} in {x0, y0, x1, y1}")
-        start = math.floor(((low + high) / 2 - (count * pitch - space) / 2) / GRID + 0.5) * GRID
-        starts.append((start, count))
-    (xs, nx), (ys, ny) = starts
-    for i in range(nx):
-        for j in range(ny):
-            rect(cell, name, xs + i * pitch, ys + j * pitch, xs + i * pitch + size, ys + j * pitch + size)
-
-
-def stack(cell, x0, y0, x1, y1, bottom, top):
-    """Metal on every level from bottom to top over the box, joined by cut arrays."""
-    names = [metal for metal, _ in STACK]
-    levels = STACK[names.index(bottom):names.index(top) + 1]
-    for index, (metal, cut) in enumerate(levels):
-        rect(cell, metal, x0, y0, x1, y1)
-        if index < len(levels) - 1:
-            cuts(cell, cut, x0, y0, x1, y1)
-
-
 def tap(cell, kind, x0, y0, x1, y1, keep=0.0):
     """A tap strip with li and met1 over it; `keep` holds cuts back from the strip's ends."""
     rect(cell, "tap", x0, y0, x1, y1)
