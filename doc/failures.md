@@ -142,6 +142,9 @@ figures that sign the design come from the whole run named in the README.
     at.** R3: 93.2 ohm at ff_cold and 107.0 ohm at ss_hot with the target centred (99.82 ohm);
     the schematic gave 96.5 to 105.4 ohm. Cause: at ff_cold (1.98 V, -40 C) the LO-static value
     falls 5.8% from its trim, and at ss_hot (1.62 V, 85 C) it rises 4.5% with a running to static
-    ratio of 1.023, because the cascode has only 0.195 V there with the LO static; about 3% of each
-    is the bias core's current following the supply. Open as an aim: the row is met at every
-    corner, sample and crossing. The next step is a supply-independent reference for the DAC.
+    ratio of 1.023, because the cascode has only 0.195 V there with the LO static. Both cold
+    corners read low whatever the supply (93.9 ohm at 1.62 V, 93.2 ohm at 1.98 V), so most of it is
+    temperature: R0 follows R_B's own drift (about -3% at -40 C and +3% at 85 C) and the rest of
+    M2's; the bias current's supply term (-5% at 1.62 V, +4% at 1.98 V) adds about 1 to 2%. Open as
+    an aim: the row is met at every corner, sample and crossing. The next step is a DAC reference
+    whose current rises with temperature faster than the constant-gm core's.
