@@ -15,7 +15,7 @@ ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from trim import TARGET_AC_OHM, TrimError, choose_code, derive_target, read_sweep, trim_file, write_sweep  # noqa: E402
+from trim import TARGET_AC_OHM, TrimError, choose_code, read_sweep, trim_file, write_sweep  # noqa: E402
 from trim import spreads  # noqa: E402
 
 
@@ -190,18 +190,6 @@ def test_cli_exits_2_on_an_error(args, word):
     assert done.returncode == 2
     assert done.stdout == ""
     assert word in done.stderr
-
-
-# ---- target derivation -----------------------------------------------------------------------
-
-def test_derive_target():
-    # 120.0 ohm with the LO static and 96.0 ohm running give 120.0 x 100 / 96.0 = 125.0 ohm
-    assert derive_target(120.0, 96.0) == pytest.approx(125.0, rel=1e-15)
-    assert derive_target(117.0, 100.0) == 117.0
-    assert derive_target(110.0, 110.0, nominal=50.0) == 50.0
-    for args in ((math.nan, 96.0), (120.0, math.inf), (0.0, 96.0), (120.0, -96.0), (120.0, 96.0, 0.0), ("120", 96.0)):
-        with pytest.raises(TrimError, match="finite positive"):
-            derive_target(*args)
 
 
 # ---- spreads ---------------------------------------------------------------------------------

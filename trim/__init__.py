@@ -7,11 +7,10 @@ from .procedure import (
     centre_target,
     check_sweep,
     choose_code,
-    derive_target,
     read_sweep,
     trim_file,
     write_sweep,
 )
 
-__all__ = ["TARGET_AC_OHM", "TrimError", "centre_target", "check_sweep", "choose_code", "derive_target", "read_sweep",
+__all__ = ["TARGET_AC_OHM", "TrimError", "centre_target", "check_sweep", "choose_code", "read_sweep",
            "trim_file", "write_sweep"]

@@ -189,17 +189,6 @@ def trim_file(path, target=TARGET_AC_OHM):
 
 # ---- target ----------------------------------------------------------------------------------
 
-def derive_target(re_zin_ac_ohm, re_zin_running_ohm, nominal=100.0):
-    # Both values are taken at one code at the typical corner, the first with the LO at its common
-    # mode and the second with the LO running. With the LO static both switches of a pair conduct,
-    # which lowers RL' and raises Re(Zin). Re(Zin) scales with the code's gm02 alike in both states.
-    for name, value in (("re_zin_ac_ohm", re_zin_ac_ohm), ("re_zin_running_ohm", re_zin_running_ohm),
-                        ("nominal", nominal)):
-        if not _is_real(value) or not math.isfinite(value) or value <= 0:
-            raise TrimError(f"derive_target: {name} = {value!r} is not a finite positive number of ohm")
-    return float(re_zin_ac_ohm) * float(nominal) / float(re_zin_running_ohm)
-
-
 def centre_target(target, trimmed, nominal=100.0):
     # Every part's LO-running value moves in proportion to the target it was trimmed to, so scaling
     # the target by nominal over the middle of the trimmed spread centres that spread on nominal.
