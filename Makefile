@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= 8
 
-.PHONY: all venv sim test pytest gds layout layout-png signoff stab startup spur model cosim logic flow spreads trim-target crossings flatness p1db lo-power rf-band spectra lo-turn-on plots clean
+.PHONY: all venv sim test pytest gds layout layout-png signoff stab startup spur model cosim logic flow spreads trim-target crossings flatness p1db lo-power rf-band spectra lo-turn-on wake-full off wake plots clean
 
 all: sim
 
@@ -26,7 +26,7 @@ venv: $(PY)
 sim: $(PY) layout
 	signoff sim signoff/fatmix.toml conv zin --corner $(CORNER) --samples 0
 
-stab startup spur model cosim: $(PY) layout
+stab startup spur model cosim off wake: $(PY) layout
 	signoff sim signoff/fatmix.toml $@ --corner $(CORNER)
 
 # ---- trim register: its bench and reset test, and the stock OpenROAD flow ----
@@ -44,7 +44,7 @@ layout: $(EXTRACTED)
 build/layout/fatmix_core.gds: layout/*.py
 	$(KLAYOUT) layout/core.py
 
-$(EXTRACTED): $(PY) build/layout/fatmix_core.gds $(wildcard cells/*.spice) layout/reduce.py layout/extract.toml
+$(EXTRACTED): build/layout/fatmix_core.gds $(wildcard cells/*.spice) layout/reduce.py layout/extract.toml | $(PY)
 	signoff extract layout/extract.toml fatmix_core
 	$(PY) layout/reduce.py build/extracted/fatmix_core.spice $@
 
@@ -104,16 +104,19 @@ lo-power: $(PY) layout
 rf-band: $(PY) layout
 	signoff sim sweeps/rf_band.toml rf_band --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j $(JOBS) --out build/rf_band
 
+# The typical part lands in spec/spectrum/tt (read by make plots), the samples in tt_sample_N.
 spectra: $(PY) layout
-	signoff sim sweeps/spectrum.toml spectrum --corner tt --samples 0 --out build/spectra_tt
 	signoff sim sweeps/spectrum.toml spectrum --corner tt --samples 10 -j $(JOBS) --out build/spectra
+
+wake-full: $(PY) layout
+	signoff sim sweeps/wake_full.toml wake_full --corner tt --samples 0 --out build/wake_full
 
 lo-turn-on: $(PY) layout
 	signoff sim sweeps/turn_on.toml turn_on --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j $(JOBS) --out build/lo_turn_on
 
 # ---- the datasheet's plots, from a sign-off run and the sweeps ----
 plots: $(PY)
-	$(PY) doc/plots.py --spectrum build/spectra_tt/spec/spectrum/tt/spectrum.csv
+	$(PY) doc/plots.py --spectrum build/spectra/spec/spectrum/tt/spectrum.csv
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# cosim.py: trim register in Icarus driving the trim DAC
+# cosim.py: register in Icarus driving the bias enable and trim DAC
 # ----------------------------------------------------------------------------------------------
 import math
 import os
@@ -16,20 +16,31 @@ EDGE          = 150e-12       # every stimulus edge
 CLOCK_DELAY   = 5e-9          # first rising edge
 RAMP          = 0.5e-6        # supply ramp from 0 V
 RELEASE       = 50            # rst_n released at this clock period (1.015 us)
-# A rising code takes about 1.1 us to come within 0.25 LSB at ss_cold, where the pass devices
-# charge the bit gate lines slowly, so each code is held for 2 us.
-SPACING       = 100           # clock periods from one step to the next (2 us)
 BURST         = 4             # clock cycles after each step
 WINDOW        = 100e-9        # sink current averaged over the last 100 ns of each hold
 PORT_CM       = 0.35          # port common mode, the sinks' V_DS
-R_DRIVE       = 1e3           # output resistance of the cell driving a trim input
+R_DRIVE       = 1e3           # output resistance of the cell driving en or a trim input
 BRIDGE_EDGE   = 100e-12       # rise and fall of the register's outputs
 CLOCK_TO_Q    = 300e-12
 TOLERANCE_LSB = 0.25
+OFF_LIMIT     = 0.01          # of I_0, the most a sink may carry with EN low
+WAKE_LOAD     = 10e-15        # gates of the core's four wake switches on wkb
 
-WRITES = (1, 16, 31)
-CHECKS = (("after_reset", 16), ("write1", 1), ("write16", 16), ("write31", 31))
+# ---- steps -----------------------------------------------------------------------------------
+# Step 0 is the release of rst_n, and steps 1 to 4 are the writes below, each given as (address,
+# data). A check reads the last WINDOW of a step, and code None is the check that the DAC is off.
+TRIM_ADDR = 0
+CTRL_ADDR = 1
+WRITES = ((CTRL_ADDR, 1), (TRIM_ADDR, 1), (TRIM_ADDR, 16), (TRIM_ADDR, 31))
+CHECKS = (("off", None), ("enabled", 16), ("write1", 1), ("write16", 16), ("write31", 31))
 SIDES  = ("p", "n")
+
+# Clock periods from each step to the next. After EN rises the bias core runs its wake pulse and
+# starts, and the sinks come within 0.25 LSB about 1.1 us later at ss_cold, so that step is held
+# for 5 us. A rising code takes about 1.1 us to come within 0.25 LSB at ss_cold, where the pass
+# devices charge the bit gate lines slowly, so every other step is held for 2 us.
+HOLDS = (100, 250, 100, 100, 100)
+
 MODULE = "trim_reg_cosim"
 SOURCES = (ROOT / "benches" / f"{MODULE}.sv", ROOT / "rtl" / "trim_reg.sv")
 
@@ -52,11 +63,12 @@ def expected_current(zero, lsb, code):
     return zero + code * lsb
 
 
-def count_wrong(measured, static, tolerance_lsb=TOLERANCE_LSB):
-    """Checks whose sink current on either side is off its code's current by more than the
-    tolerance; returns the count and the worst error in LSB. measured maps (check, side) to the
-    sink current, static maps side to (I_0, I_lsb)."""
-    wrong, worst = 0, 0.0
+def count_wrong(measured, static, tolerance_lsb=TOLERANCE_LSB, off_limit=OFF_LIMIT):
+    """Checks that fail on either side: a code whose sink current is off I_0 + code x I_lsb by
+    more than the tolerance, or an off check whose sink carries more than off_limit x I_0.
+    Returns the count, the worst code error in LSB and the worst off current as a fraction of
+    I_0. measured maps (check, side) to the sink current, static maps side to (I_0, I_lsb)."""
+    wrong, worst, worst_off = 0, 0.0, 0.0
     for check, code in CHECKS:
         bad = False
         for side in SIDES:
@@ -64,13 +76,19 @@ def count_wrong(measured, static, tolerance_lsb=TOLERANCE_LSB):
             value = measured.get((check, side))
             if value is None or not math.isfinite(value):
                 raise BenchError(f"no sink current for {check} on side {side}")
-            if not (math.isfinite(zero) and math.isfinite(lsb)) or lsb <= 0:
-                raise BenchError(f"side {side}: the static LSB ({lsb:g} A) is not a positive current")
-            error = abs(value - expected_current(zero, lsb, code)) / lsb
-            worst = max(worst, error)
-            bad = bad or error > tolerance_lsb
+            if not (math.isfinite(zero) and math.isfinite(lsb)) or zero <= 0 or lsb <= 0:
+                raise BenchError(f"side {side}: the static I_0 ({zero:g} A) or LSB ({lsb:g} A) "
+                                 "is not a positive current")
+            if code is None:
+                fraction = abs(value) / zero
+                worst_off = max(worst_off, fraction)
+                bad = bad or fraction > off_limit
+            else:
+                error = abs(value - expected_current(zero, lsb, code)) / lsb
+                worst = max(worst, error)
+                bad = bad or error > tolerance_lsb
         wrong += bad
-    return wrong, worst
+    return wrong, worst, worst_off
 
 
 def read_values(text, names):
@@ -125,8 +143,8 @@ def falling(k):
 
 
 def step_edge(j):
-    """Clock period that opens step j: 0 is the release of rst_n, 1 to 3 the writes."""
-    return RELEASE + j * SPACING
+    """Clock period that opens step j: 0 is the release of rst_n, 1 to 4 the writes."""
+    return RELEASE + sum(HOLDS[:j])
 
 
 def hold_end(j):
@@ -145,7 +163,8 @@ def pwl(changes, vdd):
 
 
 def stimulus(vdd):
-    """Analog sources of clk, rst_n, we and wdata[4:0]. rst_n is asserted from power-up.
+    """Analog sources of clk, rst_n, we, addr[1:0] and wdata[4:0]. rst_n is asserted from
+    power-up.
 
     The clock runs in bursts of BURST cycles after each step. It reaches only the register, so a
     clock left running through the holds would add time steps and move no current."""
@@ -155,13 +174,18 @@ def stimulus(vdd):
             clock += [(rising(k), 1), (falling(k), 0)]
     lines = [f"vclk clk 0 {pwl(clock, vdd)}",
              f"vrst rst_n 0 {pwl([(falling(RELEASE), 1)], vdd)}"]
-    write_enable, data = [], {bit: [] for bit in range(5)}
-    for j, code in enumerate(WRITES, start=1):
+    write_enable = []
+    address = {bit: [] for bit in range(2)}
+    data = {bit: [] for bit in range(5)}
+    for j, (where, value) in enumerate(WRITES, start=1):
         start = falling(step_edge(j))
         write_enable += [(start, 1), (start + PERIOD, 0)]
+        for bit in range(2):
+            address[bit].append((start, (where >> bit) & 1))
         for bit in range(5):
-            data[bit].append((start, (code >> bit) & 1))
+            data[bit].append((start, (value >> bit) & 1))
     lines.append(f"vwe we 0 {pwl(write_enable, vdd)}")
+    lines += [f"va{bit} a{bit} 0 {pwl(address[bit], vdd)}" for bit in range(1, -1, -1)]
     lines += [f"vw{bit} w{bit} 0 {pwl(data[bit], vdd)}" for bit in range(4, -1, -1)]
     return lines
 
@@ -176,27 +200,29 @@ def circuit(header, netlist, supply):
         "",
         "* ---- supply, bias block and DAC ----",
         f"vsupply vdd 0 {supply}",
-        "xbias vdd 0 nb pb i_dac v_g1 v_b2 v_cas bias",
+        "xbias vdd 0 en nb nbo pb pbl i_dac v_g1 v_b2 v_cas wkb on bias",
         "xdac trim4 trim3 trim2 trim1 trim0 i_dac if_p if_n vdd 0 trim_dac",
         f"vportp if_p 0 dc {PORT_CM:g}",
         f"vportn if_n 0 dc {PORT_CM:g}",
         "",
         "* ---- mirror loads of the core ----",
-        "* 440 nfet units on nb and 56 pfet units on pb, as in the start-up bench",
-        "xlnb dln nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=440",
+        "* 440 nfet units on nbo and 56 pfet units on pbl (the bleed), as in the start-up bench",
+        "xlnb dln nbo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=440",
         f"vln dln 0 {PORT_CM:g}",
-        "xlpb dlp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=56",
+        "xlpb dlp pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=56",
         "vlp dlp 0 0",
+        f"cwkb wkb 0 {WAKE_LOAD:g}",
     ]
 
 
 def static_deck(header, netlist, vdd):
-    """Operating points of the DAC at codes 0 and 31, trim inputs on plain sources."""
+    """Operating points of the DAC at codes 0 and 31, en and trim inputs on plain sources."""
     return "\n".join([
         "* fatmix cosim: static points of the trim DAC",
         *circuit(header, netlist, f"dc {vdd:g}"),
         "",
-        "* ---- trim inputs ----",
+        "* ---- en and trim inputs ----",
+        f"ven en 0 dc {vdd:g}",
         *[f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(4, -1, -1)],
         "",
         ".control",
@@ -221,28 +247,29 @@ def windows():
 
 
 def cosim_deck(header, netlist, vdd, vvp, order=(4, 3, 2, 1, 0)):
-    """The register in Icarus driving the DAC's trim inputs; order lists the DAC input that
-    each of trim[4:0] reaches."""
+    """The register in Icarus driving the bias block's en and the DAC's trim inputs; order
+    lists the DAC input that each of trim[4:0] reaches."""
     stop = hold_end(len(WRITES))
     meas = [f"meas tran {check}_{side} avg sink_{side} from={start:.9g} to={end:.9g}"
             for (check, side), (start, end) in windows().items()]
     return "\n".join([
-        "* fatmix cosim: trim register driving the trim DAC",
+        "* fatmix cosim: register driving the bias enable and trim DAC",
         *circuit(header, netlist, f"pwl(0 0 {RAMP:g} {vdd:g})"),
         "",
-        "* ---- clk, rst_n, we and wdata ----",
+        "* ---- clk, rst_n, we, addr and wdata ----",
         *stimulus(vdd),
         "",
         "* ---- register ----",
         "* One threshold at mid-supply. A band between in_low and in_high would pass an unknown",
         "* state on every edge, and Verilog takes 0 to x and x to 1 as two rising edges.",
-        "aadc [clk rst_n we w4 w3 w2 w1 w0] [dclk drst dwe dw4 dw3 dw2 dw1 dw0] sense",
+        "aadc [clk rst_n we a1 a0 w4 w3 w2 w1 w0] [dclk drst dwe da1 da0 dw4 dw3 dw2 dw1 dw0] sense",
         f".model sense adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p",
-        "areg [dclk drst dwe dw4 dw3 dw2 dw1 dw0] [q4 q3 q2 q1 q0] register",
+        "areg [dclk drst dwe da1 da0 dw4 dw3 dw2 dw1 dw0] [qen q4 q3 q2 q1 q0] register",
         f'.model register d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={CLOCK_TO_Q:g}',
-        "adrv [q4 q3 q2 q1 q0] [d4 d3 d2 d1 d0] drive",
+        "adrv [qen q4 q3 q2 q1 q0] [den d4 d3 d2 d1 d0] drive",
         f".model drive dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         f"t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
+        f"rdriveen den en {R_DRIVE:g}",
         *[f"rdrive{bit} d{bit} trim{dac} {R_DRIVE:g}" for bit, dac in zip(range(4, -1, -1), order)],
         "",
         ".control",
@@ -313,13 +340,14 @@ def main():
         vvp = compile_register(folder)
         static = static_points(folder, header, netlist, vdd)
         measured = register_run(folder, header, netlist, vdd, vvp)
-        wrong, worst = count_wrong(measured, static)
+        wrong, worst, worst_off = count_wrong(measured, static)
     except (BenchError, subprocess.TimeoutExpired, OSError) as error:
         print(f"cosim: no figures: {error}", file=sys.stderr)
         return 1
 
     print(f"wrong_codes = {wrong}")
     print(f"worst_error_lsb = {worst:.4g}")
+    print(f"off_worst_percent = {worst_off * 100:.4g}")
     for side in SIDES:
         zero, lsb = static[side]
         print(f"zero_{side}_ua = {zero * 1e6:.5g}")

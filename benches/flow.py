@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# flow.py: trim register's stock flow, routed and timed
+# flow.py: register through the stock flow, routed and timed
 # ----------------------------------------------------------------------------------------------
 import math
 import os

@@ -12,6 +12,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import device_voltages  # noqa: E402
 from trim import procedure as trim  # noqa: E402
 
 USAGE = "usage: python3 benches/mixer.py conv|zin|spur|flat   (under signoff, which sets SIGNOFF_*)"
@@ -23,10 +25,10 @@ F_TONE       = 50e6
 LO_EMF_PEAK  = 0.447          # -3 dBm available per side from 50 ohm
 R_SOURCE     = 100.0          # floating differential IF source
 R_LOAD       = 50.0           # behind the balun
-P_IF_DBM     = {"conv": -27.0, "zin": -27.0, "spur": -20.0, "flat": -27.0}
+P_IF_DBM     = {"conv": -27.0, "zin": -27.0, "spur": -20.0, "flat": -27.0, "off": -27.0, "wake": -27.0}
 TONE_V       = 0.020
 SETTLE       = 10e-9
-WINDOW       = {"conv": 20e-9, "zin": 20e-9, "spur": 40e-9, "flat": 100e-9}
+WINDOW       = {"conv": 20e-9, "zin": 20e-9, "spur": 40e-9, "flat": 100e-9, "off": 20e-9, "wake": 20e-9}
 F_FLAT       = (10e6, 100e6, 510e6)   # the flat window holds whole periods of each
 T_STEP       = 4e-12          # 68 points a LO period; 2 ps moved the gain 0.02 dB and took twice as long
 LO_ONLY      = 40 / F_LO
@@ -35,6 +37,17 @@ TRIM_TEMP    = 27.0
 UNTRIMMED    = 16
 CODES        = range(32)
 RF_COPY_V    = 0.05           # across the copies of RF, near M2's own drop
+EN_EDGE      = 0.2e-9
+EN_FALL      = 20e-9          # en's first edge in the power-mode runs
+QUIET        = 10e-9          # device voltages and currents are read from here on, once the
+                              # release of .ic at t = 0 has rung out in the rail
+OFF_TIME     = 5e-6           # off this long before the wake: the coupling caps empty in 3 us
+WAKE_AT      = {"_fast": 0.5e-6, "": 2e-6}
+OFF_GOING_AT = 1e-6
+SLOW_STEP    = 5e-9           # largest step of the LO-static power-mode runs
+SLOW_TRTOL   = 50
+TRTOL        = 7              # ngspice's default
+R_EN_DRIVE   = 1e3            # output resistance of the register cell driving en
 
 CORE = "x1.xcore"
 PROBE_IREF = "@m.x1.xbias.xmr.msky130_fd_pr__nfet_01v8[id]"
@@ -116,17 +129,30 @@ class Core:
         return copies
 
 
-def slow_nodes(core):
-    """The slow coupling nodes that .ic sets: M2's gates and the port."""
-    return [core.net("g2p", "xgm"), core.net("g2n", "xgm"), "if_p", "if_n"]
+def slow_nodes(core, kind=None):
+    """The slow nodes that .ic sets: M2's gates and the port. The power-mode benches carry a state
+    from one run into the next, so they also hold M1's gates, the bias lines and the wake pulse's
+    timing node."""
+    nodes = [core.net("g2p", "xgm"), core.net("g2n", "xgm"), "if_p", "if_n"]
+
+    # The deep n-well junctions on if_p, if_n, rf_p and rf_n stop ngspice's operating point when
+    # the macro is off and those nets are held only by leakage, so the power-mode runs start the
+    # off state from a transient and hold these nets at its values.
+    if kind in POWER_MODES:
+        nodes += [core.net("g1p", "xgm"), core.net("g1n", "xgm"), *BIAS_NODES]
+    return nodes
+
+
+POWER_MODES = ("off", "wake")
+BIAS_NODES  = ("x1.nb", "x1.pb", "x1.v_g1", "x1.v_b2", "x1.v_cas", "x1.xbias.rc", "rf_p", "rf_n")
 
 
 # ---- the deck ------------------------------------------------------------------------------
 
 def other_blocks(core):
-    """The bias block and trim DAC from their own files where the netlist lacks them (the core's
-    own configuration lists fatmix_core alone)."""
-    return [f'.include "{ROOT}/cells/{name}.spice"' for name in ("bias", "trim_dac")
+    """The bias block, trim DAC and clamp from their own files where the netlist lacks them (the
+    core's own configuration lists fatmix_core alone)."""
+    return [f'.include "{ROOT}/cells/{name}.spice"' for name in ("bias", "trim_dac", "clamp")
             if not re.search(rf"(?im)^\.subckt\s+{name}\b", core.text)]
 
 
@@ -136,7 +162,7 @@ def deck_text(header, netlist, kind, core, top=None, probes=(), if_grounded=Fals
     if_grounded, the IF source's two halves are referred to ground, which loads the port's common
     mode with 50 ohm a side."""
     tone = TONE_V if kind == "spur" else 0.0
-    slow = slow_nodes(core)
+    slow = slow_nodes(core, kind)
     lines = [
         f"* fatmix whole-circuit bench: {kind}",
         f'.include "{header}"',
@@ -144,16 +170,21 @@ def deck_text(header, netlist, kind, core, top=None, probes=(), if_grounded=Fals
         *other_blocks(core),
         f'.include "{top or ROOT / "cells" / "fatmix.spice"}"',
         f'.include "{ROOT}/benches/balun.spice"',
-        ".param vsup=1.8 ifamp=0 fif=%g flo=%g loamp=0 tone=0 tphase=0 acif=1 acrail=0 " % (F_IF, F_LO)
+        ".param vsup=1.8 ifamp=0 fif=%g flo=%g loamp=0 tone=0 tphase=0 acif=1 acrail=0 en0=1 en1=1 en2=1 ten=1n ten2=2n "
+        % (F_IF, F_LO)
         + " ".join(f"b{k}=0" for k in range(5)) + " "
         + " ".join(f"ic{n}=0" for n in range(len(slow))),
         "* rail through 0.5 ohm and 1 nH",
         "vsupply rail 0 dc {vsup} ac {acrail} sin({vsup} {tone} %g 0 0 {tphase})" % F_TONE,
         "rrail rail rail1 0.5",
         "lrail rail1 vdd 1n",
-        "x1 vdd 0 if_p if_n lo_p lo_n rf_p rf_n t4 t3 t2 t1 t0 "
+        "x1 vdd 0 if_p if_n lo_p lo_n rf_p rf_n t4 t3 t2 t1 t0 en "
         + "".join(f"q_{probe_name(net)} " for net in PROBE_NETS if probes) + "fatmix",
         *[f"vt{k} t{k} 0 dc {{b{k}*vsup}}" for k in range(4, -1, -1)],
+        "* en from a 1 kohm driver: en0 until ten, en1 until ten2, then en2, with %g ns edges" % (EN_EDGE * 1e9),
+        "ven en_drive 0 dc {en0*vsup} pwl(0 {en0*vsup} {ten} {en0*vsup} {ten+%g} {en1*vsup} "
+        "{ten2} {en1*vsup} {ten2+%g} {en2*vsup})" % (EN_EDGE, EN_EDGE),
+        f"ren en_drive en {R_EN_DRIVE:g}",
         *(["* IF: 100 ohm differential source, its halves referred to ground (i(vif) is the p half's)",
             "vif ifa 0 dc 0 ac {acif/2} sin(0 {ifamp/2} {fif})",
             "eifn ifb 0 ifa 0 -1",
@@ -356,7 +387,7 @@ class Session:
         self.vdd, self.temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
         self.corner = env("SIGNOFF_CORNER", "tt")
         self.core = Core(Path(self.netlist).read_text())
-        self.slow = slow_nodes(self.core)
+        self.slow = slow_nodes(self.core, kind)
         self.sense = [self.core.net("x2p", "xgm"), self.core.net("x2n", "xgm")]
         self.m2_source = [self.core.net("m2p", "xgm"), self.core.net("m2n", "xgm")]
         self.figures = {}
@@ -364,7 +395,9 @@ class Session:
         if probes is not None:
             deck.write_text(probe_deck_text(self.header, self.netlist, kind, self.core, folder, probes))
         else:
-            deck.write_text(deck_text(self.header, self.netlist, kind, self.core, if_grounded=if_grounded))
+            top = without_well_junctions(folder) if kind == "off" else None
+            deck.write_text(deck_text(self.header, self.netlist, kind, self.core, top=top, if_grounded=if_grounded))
+        self.devices = device_voltages.deck_mosfets(deck, self.header)
         self.spice = Ngspice(deck, folder)
 
     def close(self):
@@ -393,21 +426,28 @@ class Session:
 
     def base(self, code):
         """Parameters of the corner's static point at one code: LO, IF and tone off."""
-        params = dict(vsup=self.vdd, ifamp=0.0, loamp=0.0, tone=0.0, tphase=0.0, **bits(code))
+        params = dict(vsup=self.vdd, ifamp=0.0, loamp=0.0, tone=0.0, tphase=0.0, en0=1.0, en1=1.0, en2=1.0,
+                      ten=EN_FALL, ten2=EN_FALL + OFF_TIME, **bits(code))
         return params | {f"ic{n}": 0.0 for n in range(len(self.slow))}
 
-    def measured(self, code, label="", p_if_dbm=None, lo_emf=LO_EMF_PEAK, f_lo=None):
+    def state(self):
+        """Voltages of the slow nodes, then of the sense nodes, at the present operating point or
+        at the end of the last transient."""
+        return self.spice.values(*[f"v({node})" for node in self.slow], *[f"v({node})" for node in self.sense])
+
+    def measured(self, code, label="", p_if_dbm=None, lo_emf=LO_EMF_PEAK, f_lo=None, start=None):
         """The corner's operating point and LO-running steady state at one code; returns the
         parameters of the measured transient and the RF copies' resistance a side. lo_emf and
-        f_lo (default: the deck's flo) set the LO of the LO-only run and of the transient."""
+        f_lo (default: the deck's flo) set the LO of the LO-only run and of the transient. start,
+        a state() taken elsewhere, takes the place of the operating point's slow nodes."""
         spice, figures, slow, sense = self.spice, self.figures, self.slow, self.sense
         base = self.base(code)
 
         # static point at the corner, read before .ic can act
         set_params(spice, **base)
         spice.cmd("op")
-        static = spice.values(*[f"v({node})" for node in slow], *[f"v({node})" for node in sense])
-        ics = dict(zip([f"ic{n}" for n in range(len(slow))], static[:4]))
+        static = self.state() if start is None else list(start)
+        ics = dict(zip([f"ic{n}" for n in range(len(slow))], static[:len(slow)]))
         self.static_ics = dict(ics)
         rf = [RF_COPY_V / abs(x) for x in spice.values("i(vrfcopyp)", "i(vrfcopyn)")]
         spice.cmd(f"ac lin 1 {F_IF:g} {F_IF:g}")
@@ -415,6 +455,7 @@ class Session:
         figures[f"re_zin_ac_corner{label}_ohm"] = complex(z).real
         if self.kind == "zin" and not label:
             figures["s11_db"] = worst_reflection_db(spice)
+        sense_static = static[len(slow):]
 
         # LO-only run: the mean shift of the sense nodes sets M2's gates
         lo = {"loamp": lo_emf} | ({} if f_lo is None else {"flo": f_lo})
@@ -424,51 +465,70 @@ class Session:
         spice.cmd(f"wrdata {self.folder}/lo_only.data v({sense[0]}) v({sense[1]})")
         t, (xp, xn) = read_wrdata(self.folder / "lo_only.data", 2)
         t0 = lo_only - 20 / (f_lo or F_LO)
-        shift_p = window_mean(t, xp, t0, lo_only) - static[4]
-        shift_n = window_mean(t, xn, t0, lo_only) - static[5]
+        shift_p = window_mean(t, xp, t0, lo_only) - sense_static[0]
+        shift_n = window_mean(t, xn, t0, lo_only) - sense_static[1]
         figures[f"sense_shift_lo{label}_mv"] = 1e3 * (shift_p + shift_n) / 2
         ics["ic0"] = static[0] - shift_p
         ics["ic1"] = static[1] - shift_n
         p_if = P_IF_DBM[self.kind] if p_if_dbm is None else p_if_dbm
         return base | ics | lo | {"ifamp": if_emf(p_if)}, rf
 
-    def transient(self, params, name, window, extra=(), settle=SETTLE, step=T_STEP):
-        """A measured transient: settle, then the window; returns time, vectors by name, stop."""
+    def transient(self, params, name, window, extra=(), settle=SETTLE, step=T_STEP, stress=False, off=False):
+        """A measured transient: settle, then the window; returns time, vectors by name, stop.
+        With stress, the device voltages over the window join the figures."""
         set_params(self.spice, **params)
         vectors = ["v(out)", "v(if_p)", "v(if_n)", "i(vif)", "i(vsupply)",
                    f"v({self.m2_source[0]})", f"v({self.m2_source[1]})", PROBE_IREF, *extra]
         stop = settle + window
-        self.spice.cmd("save " + " ".join(vectors), f"tran {step:g} {stop:g} 0 {step:g}")
+        saved = vectors + (device_voltages.vectors(self.devices) if stress else [])
+        if off:
+            with off_state_options(self.spice):
+                self.spice.cmd("save " + " ".join(saved), f"tran {step:g} {stop:g} 0 {step:g}")
+        else:
+            self.spice.cmd("save " + " ".join(saved), f"tran {step:g} {stop:g} 0 {step:g}")
+        if stress:
+            self.stress(name, (stop - window, stop))
         self.spice.cmd(f"wrdata {self.folder}/{name}.data " + " ".join(vectors))
         t, data = read_wrdata(self.folder / f"{name}.data", len(vectors))
         names = ["out", "if_p", "if_n", "i_if", "i_sup", "m2p_v", "m2n_v", "iref", *extra]
         return t, dict(zip(names, data)), stop
 
-    def checks(self, t, d, stop, params, rf, window):
-        """Bias alive at t = 0 and the window settled; the figures every run prints."""
+    def stress(self, name, window):
+        """Largest |V_GS|, |V_GD|, |V_DS| and |V_GB| of every device over a window of the last
+        transient, kept as the worst of the bench's runs; the table goes to NAME.devices.txt."""
+        measured = device_voltages.ngspice_maxima(self.spice, self.devices, window)
+        found = device_voltages.report(self.devices, measured, self.folder / f"{name}.devices.txt")
+        for figure, value in found.items():
+            self.figures[figure] = max(value, self.figures.get(figure, value))
+
+    def checks(self, t, d, stop, params, rf, window, label="", strict=True):
+        """Bias alive at t = 0 and the window settled; the figures every run prints. Not strict,
+        as in a window taken during a wake, a bias short of its live value at t = 0 and an
+        unsettled window are printed rather than refused."""
         figures = self.figures
         t0 = stop - window
         iref0 = abs(d["iref"][0])
-        figures["i_ref_ua"] = 1e6 * iref0
+        figures[f"i_ref{label}_ua"] = 1e6 * iref0
         live = live_iref(self.folder, self.header, self.netlist, params, self.core)
-        figures["i_live_ua"] = 1e6 * live
-        if live <= 0 or abs(iref0 / live - 1) > 0.10:
+        figures[f"i_live{label}_ua"] = 1e6 * live
+        if live <= 0 or (strict and abs(iref0 / live - 1) > 0.10):
             raise BenchError(f"the bias core's I_ref at t = 0 is {1e6 * iref0:.3g} uA, off its live value "
                              f"{1e6 * live:.3g} uA by more than 10%")
         m2p = (d["m2p_v"] - d["if_p"]) / rf[0]
         m2n = (d["m2n_v"] - d["if_n"]) / rf[1]
         half = t0 + window / 2
         cm = (d["if_p"] + d["if_n"]) / 2
-        for label, y in (("m2_drift_pct", (m2p + m2n) / 2), ("port_cm_drift_pct", cm)):
+        for name, y in (("m2_drift", (m2p + m2n) / 2), ("port_cm_drift", cm)):
             first, second = window_mean(t, y, t0, half), window_mean(t, y, half, stop)
-            figures[label] = 100 * abs(second - first) / abs(window_mean(t, y, t0, stop))
+            figures[f"{name}{label}_pct"] = 100 * abs(second - first) / abs(window_mean(t, y, t0, stop))
         inside = t >= t0
-        figures["m2_min_ma"] = 1e3 * float(min(m2p[inside].min(), m2n[inside].min()))
-        figures["m2_mean_ma"] = 1e3 * window_mean(t, (m2p + m2n) / 2, t0, stop)
-        figures["port_cm_v"] = window_mean(t, cm, t0, stop)
-        if figures["m2_drift_pct"] > 1 or figures["port_cm_drift_pct"] > 1:
-            raise BenchError(f"unsettled: M2's current drifts {figures['m2_drift_pct']:.2f}% and the port's common "
-                             f"mode {figures['port_cm_drift_pct']:.2f}% across the window (limit 1%)")
+        figures[f"m2_min{label}_ma"] = 1e3 * float(min(m2p[inside].min(), m2n[inside].min()))
+        figures[f"m2_mean{label}_ma"] = 1e3 * window_mean(t, (m2p + m2n) / 2, t0, stop)
+        figures[f"port_cm{label}_v"] = window_mean(t, cm, t0, stop)
+        drift, port = figures[f"m2_drift{label}_pct"], figures[f"port_cm_drift{label}_pct"]
+        if strict and (drift > 1 or port > 1):
+            raise BenchError(f"unsettled: M2's current drifts {drift:.2f}% and the port's common "
+                             f"mode {port:.2f}% across the window (limit 1%)")
         return t0
 
 
@@ -476,10 +536,13 @@ def run(kind, folder):
     session = Session(kind, folder)
     figures, window = session.figures, WINDOW[kind]
     try:
+        if kind in POWER_MODES:
+            (off_run if kind == "off" else wake_run)(session)
+            return figures
         code = session.trim()
         params, rf = session.measured(code)
         if kind in ("conv", "zin"):
-            t, d, stop = session.transient(params, "run", window)
+            t, d, stop = session.transient(params, "run", window, stress=kind == "conv")
             t0 = session.checks(t, d, stop, params, rf, window)
             p_if = P_IF_DBM[kind]
             figures["gain_db"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop))) - p_if
@@ -526,6 +589,138 @@ def run(kind, folder):
     finally:
         session.close()
     return figures
+
+
+# ---- power modes ---------------------------------------------------------------------------
+
+WELL_JUNCTION = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+
+
+def without_well_junctions(folder):
+    """A copy of the top level without its p-well to deep n-well junctions, for the off bench.
+    In ngspice the kit's pw2dn model draws about 7.8 uA from its anode to ground at 29 mV of
+    reverse bias (a 228 kohm path that its own current, 3e-14 A, does not show), so with the
+    outputs at vdd the four of them would stand for almost all of the off current."""
+    text = (ROOT / "cells" / "fatmix.spice").read_text()
+    kept = [line for line in text.splitlines() if WELL_JUNCTION not in line.split()]
+    if len(kept) != len(text.splitlines()) - 4:
+        raise BenchError(f"cells/fatmix.spice does not hold the four {WELL_JUNCTION} junctions")
+    copy = folder / "fatmix_off.spice"
+    copy.write_text("\n".join(kept) + "\n")
+    return copy
+
+
+def held(session, params):
+    """params with the slow nodes' initial conditions at their operating point under params."""
+    set_params(session.spice, **params)
+    session.spice.cmd("op")
+    state = session.state()
+    return params | {f"ic{n}": value for n, value in enumerate(state[:len(session.slow)])}
+
+
+def slow_run(session, params, name, stop, vectors):
+    """An LO-static transient through en's edges; returns time and the vectors. The device
+    voltages over the whole run join the figures."""
+    set_params(session.spice, **params)
+
+    # With the macro off, the deep n-well junction models on rf_p and rf_n make the truncation
+    # error estimate noisy, and at the default trtol the step collapses to tens of ps (minutes a
+    # microsecond). The runs through the off state relax it and integrate with Gear, because at
+    # these steps the trapezoidal rule leaves the rail's 1 nH and the decoupling ringing at
+    # +-1 mA, which buries the off currents. The active windows keep the defaults.
+    saved = vectors + device_voltages.vectors(session.devices)
+    with off_state_options(session.spice):
+        session.spice.cmd("save " + " ".join(saved), f"tran 1n {stop:g} 0 {SLOW_STEP:g}")
+    session.stress(name, (QUIET, stop))
+    session.spice.cmd(f"wrdata {session.folder}/{name}.data " + " ".join(vectors))
+    return read_wrdata(session.folder / f"{name}.data", len(vectors))
+
+
+class off_state_options:
+    """Gear and a relaxed trtol for runs through the off state, then ngspice's defaults again."""
+
+    def __init__(self, spice):
+        self.spice = spice
+
+    def __enter__(self):
+        self.spice.cmd("option method=gear", f"option trtol={SLOW_TRTOL:g}")
+
+    def __exit__(self, *exc):
+        self.spice.cmd("option method=trap", f"option trtol={TRTOL:g}")
+
+
+def state_at(t, vectors, at):
+    return [float(np.interp(at, t, y)) for y in vectors]
+
+
+def off_run(session):
+    """en falls from the active state at the register's reset code: the supply current from 1 us
+    on, then the off state reached with the LO and IF applied."""
+    figures, code = session.figures, UNTRIMMED
+    base = session.base(code)
+
+    # en falls, LO and IF off
+    going = held(session, base | {"en1": 0.0, "en2": 0.0})
+    fall = EN_FALL + EN_EDGE
+    stop = fall + OFF_TIME
+    nodes = [f"v({node})" for node in session.slow + session.sense]
+    t, vectors = slow_run(session, going, "off_going", stop, ["i(vsupply)", *nodes])
+    i_sup, states = vectors[0], vectors[1:]
+    active = -window_mean(t, i_sup, QUIET, EN_FALL)
+    if active < 1e-3:
+        raise BenchError(f"the macro drew {1e3 * active:.3g} mA before en fell: it was not active")
+    figures["active_current_ma"] = 1e3 * active
+    figures["off_going_ua"] = 1e6 * float(np.max(np.abs(i_sup[t >= fall + OFF_GOING_AT])))
+
+    # off, LO and IF running, from the state at the end of the fall
+    off = base | {"en0": 0.0, "en1": 0.0, "en2": 0.0, "loamp": LO_EMF_PEAK, "ifamp": if_emf(P_IF_DBM["off"])}
+    off |= {f"ic{n}": value for n, value in enumerate(state_at(t, states, stop)[:len(session.slow)])}
+    window = WINDOW["off"]
+    t, d, stop = session.transient(off, "off", window, extra=("v(rf_p)", "v(rf_n)"), stress=True, off=True)
+    t0 = stop - window
+    figures["off_current_ua"] = -1e6 * window_mean(t, d["i_sup"], t0, stop)
+    figures["off_usb_dbm"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop)))
+    figures["off_lo_dbm"] = dbm(abs(phasor(t, d["out"], F_LO, t0, stop)))
+    figures["off_port_cm_v"] = window_mean(t, (d["if_p"] + d["if_n"]) / 2, t0, stop)
+    figures["off_rf_cm_v"] = window_mean(t, (d["v(rf_p)"] + d["v(rf_n)"]) / 2, t0, stop)
+    figures["off_i_ref_ua"] = 1e6 * window_mean(t, np.abs(d["iref"]), t0, stop)
+
+
+def wake_run(session):
+    """Gain and Re(Zin) settled, then at 0.5 and 2 us after en rises: an LO-static run through an
+    off time and the wake, then the LO-only run and the measured window from each state reached."""
+    figures, window = session.figures, WINDOW["wake"]
+    code = session.trim()
+
+    # settled at the corner
+    params, rf = session.measured(code)
+    t, d, stop = session.transient(params, "settled", window)
+    t0 = session.checks(t, d, stop, params, rf, window)
+    figures["gain_settled_db"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop))) - P_IF_DBM["wake"]
+    figures["re_zin_settled_ohm"] = re_zin(t, d, t0, stop)
+
+    # off, then the wake with the LO static, charge from vdd
+    cycle = held(session, session.base(code) | {"en1": 0.0, "en2": 1.0})
+    rise = EN_FALL + OFF_TIME
+    nodes = [f"v({node})" for node in session.slow + session.sense]
+    t, vectors = slow_run(session, cycle, "wake", rise + max(WAKE_AT.values()), ["i(vsupply)", *nodes])
+    i_sup, states = vectors[0], vectors[1:]
+    span = (t >= rise) & (t <= rise + WAKE_AT[""])
+    charge = -np.trapezoid(i_sup[span], t[span])
+    figures["off_before_wake_ua"] = -1e6 * window_mean(t, i_sup, rise - 0.5e-6, rise)
+    figures["wake_charge_nc"] = 1e9 * charge
+    figures["wake_energy_nj"] = 1e9 * charge * session.vdd
+
+    # the measured window from each state
+    for label, at in WAKE_AT.items():
+        start = state_at(t, states, rise + at)
+        params, rf = session.measured(code, label=f"_wake{label}", start=start)
+        t_run, d, stop = session.transient(params, f"wake{label}", window)
+        t0 = session.checks(t_run, d, stop, params, rf, window, label=f"_wake{label}", strict=False)
+        gain = dbm(abs(phasor(t_run, d["out"], F_LO + F_IF, t0, stop))) - P_IF_DBM["wake"]
+        figures[f"gain_wake{label}_db"] = gain
+        figures[f"gain_wake{label}_error_db"] = abs(gain - figures["gain_settled_db"])
+        figures[f"re_zin_wake{label}_ohm"] = re_zin(t_run, d, t0, stop)
 
 
 def spur_products(at0, at90):
@@ -578,6 +773,18 @@ def live_iref(folder, header, netlist, params, core):
 LIVE_NODESET = ".nodeset v(x1.nb)=0.7"
 
 
+def print_figures(kind, figures):
+    """Print 'name = value' lines, or none where a figure is not a finite number; returns the exit
+    status."""
+    for name, value in figures.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            print(f"{kind}: no figures: {name} is not a finite number ({value})", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in WINDOW:
         print(USAGE, file=sys.stderr)
@@ -586,16 +793,10 @@ def main(argv):
     folder = Path(env("SIGNOFF_DIR", os.getcwd())).resolve()
     try:
         figures = run(kind, folder)
-    except (BenchError, trim.TrimError) as error:
+    except (BenchError, trim.TrimError, device_voltages.DeviceError) as error:
         print(f"{kind}: no figures: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            print(f"{kind}: no figures: {name} is not a finite number ({value})", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(kind, figures)
 
 
 if __name__ == "__main__":

@@ -8,19 +8,28 @@ fatmix bias start-up testbench
 .include ../cells/bias.spice
 .include ../cells/trim_dac.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 ramp_us=10
+.param vdd=1.8 ramp_us=10 vstart=0 en_off=0 en_at_us=2
 
 * ---- supply ----
-* Ramp from 0 V in ramp_us, 20 us hold, 1 us dip to 0.9 V, 20 us hold. op, ac and dc take the
+* Ramp from vstart in ramp_us, 20 us hold, 1 us dip to 0.9 V, 20 us hold. op, ac and dc take the
 * final supply, tran follows the pwl.
-Vsup vdd 0 dc {vdd} ac 1 pwl(0 0 {ramp_us*1e-6} {vdd} {ramp_us*1e-6+20e-6} {vdd} {ramp_us*1e-6+20.1e-6} 0.9 {ramp_us*1e-6+21.1e-6} 0.9 {ramp_us*1e-6+21.2e-6} {vdd} {ramp_us*1e-6+41.2e-6} {vdd})
-* ramp_us as a node voltage, so that .control can place its windows
+Vsup vdd 0 dc {vdd} ac 1 pwl(0 {vstart} {ramp_us*1e-6} {vdd} {ramp_us*1e-6+20e-6} {vdd} {ramp_us*1e-6+20.1e-6} 0.9 {ramp_us*1e-6+21.1e-6} 0.9 {ramp_us*1e-6+21.2e-6} {vdd} {ramp_us*1e-6+41.2e-6} {vdd})
+* ramp_us and en_at_us as node voltages, so that .control can place its windows
 Vpr pr 0 dc {ramp_us}
+Vpe pe 0 dc {en_at_us}
+
+* ---- en ----
+* From a 1 kohm driver on the supply. en_off = 0 holds it high through the ramp; en_off = 1 holds
+* it low until en_at_us, then raises it in 0.2 ns.
+Ven en_drive vdd dc 0 pwl(0 {-en_off*vdd} {en_at_us*1e-6} {-en_off*vdd} {en_at_us*1e-6+0.2e-9} 0)
+Ren en_drive en 1k
 
 * ---- bias block and trim DAC ----
 * bias supply through an ammeter. Node v_lo carries the v_cas output.
 Vmb vdd vdd_bias 0
-xbias vdd_bias 0 nb pb i_dac v_g1 v_b2 v_lo bias
+xbias vdd_bias 0 en nb nbo pb pbl i_dac v_g1 v_b2 v_lo wkb on bias
+* wkb drives the gates of the core's four wake switches
+xlwk vdd wkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4
 * DAC at code 16, outputs held by sources
 xdac trim4 0 0 0 0 i_dac ifb_p ifb_n vdd 0 trim_dac
 Vt4 trim4 0 dc {vdd}
@@ -28,12 +37,12 @@ Vfp ifb_p 0 0.45
 Vfn ifb_n 0 0.45
 
 * ---- mirror loads of the macro ----
-* 440 nfet units on nb (tail 140, follower sinks 300) and 56 pfet units on pb (bleed), with their
+* 440 nfet units on nbo (tail 140, follower sinks 300) and 56 pfet units on pbl (bleed), with their
 * drains on sources that read a unit's current. The pfet drains sit at 0 V, because a higher level
 * forward-biases them while vdd is down.
-xlnb dln nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=440
+xlnb dln nbo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=440
 Vln dln 0 0.45
-xlpb dlp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=56
+xlpb dlp pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=56
 Vlp dlp 0 0
 
 * ---- core's equation, loop opened at nb ----
@@ -75,6 +84,10 @@ let v_b2 = v(v_b2)
 print idd_bias_ua i_fb_ua v_b2
 let rus = v(pr)
 set rus = "$&rus"
+let vfinal = v(vdd)
+set vfinal = "$&vfinal"
+let ten = v(pe)*1e-6
+set ten = "$&ten"
 
 * ---- 20 mV, 50 MHz rail tone ----
 * transfers from the supply's ac 1 V, scaled to 20 mV
@@ -150,5 +163,36 @@ let isb = mean(wb*isu)/mean(wb)
 let i_startup_ua = ((isa gt isb)*isa + (isa le isb)*isb)*1e6
 let i_ref_ua = mean(wb*ir)/mean(wb)*1e6
 print settle_us settle_dip_us i_startup_ua i_ref_ua
+
+* ---- en rising with the supply settled ----
+* The supply starts at its final value and en rises at en_at_us from the off state. settle_en_us
+* is counted from en rising as settle_us is from the ramp's end; wake_pulse_us is how long wkb
+* stays under half the supply; i_off_ua is the bias block's supply current over the last
+* microsecond before en rises.
+alterparam vstart = $vfinal
+alterparam en_off = 1
+reset
+save @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id] i(vmb) v(wkb) v(en)
+tran 2n 12u 0 10n
+let ir = @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id]
+let err = abs(ir/$ilive - 1)
+let w3 = time ge $ten
+let tl3 = vecmax(w3*(err gt 0.02)*time)
+let near3 = vecmin(err + (1 - w3)*1e9)
+let settle_en_us = 0
+if tl3 > 0
+  let settle_en_us = (tl3 - $ten)*1e6
+end
+if near3 > 0.1
+  let settle_en_us = 10
+end
+let wlow = w3*(v(wkb) lt $vfinal/2)
+let wake_pulse_us = 0
+if vecmax(wlow) > 0
+  let wake_pulse_us = (vecmax(wlow*time) - $ten)*1e6
+end
+let woff = (time ge ($ten - 1e-6)) and (time lt $ten)
+let i_off_ua = mean(woff*i(vmb))/mean(woff)*1e6
+print settle_en_us wake_pulse_us i_off_ua
 .endc
 .end

@@ -15,7 +15,7 @@ import mixer  # noqa: E402
 from mixer import BenchError, Session, dbm, if_emf, phasor, set_params, window_mean  # noqa: E402
 from trim import procedure as trim  # noqa: E402
 
-USAGE = "usage: python3 benches/sweeps.py p1db|lo_power|rf_band|turn_on|spectrum   (under signoff)"
+USAGE = "usage: python3 benches/sweeps.py p1db|lo_power|rf_band|turn_on|spectrum|wake_full   (under signoff)"
 
 # ---- sweep conditions ------------------------------------------------------------------------
 F_LO          = mixer.F_LO
@@ -31,6 +31,10 @@ RF_BAND       = tuple(3.1e9 + 0.1e9 * k for k in range(12))    # 3.1 to 4.2 GHz
 
 # M1's gates (100 kohm, 1.8 pF) and M2's (200 kohm into about 3.6 pF) are the slow nodes, so the
 # turn-on runs for several of their time constants; the tail's change shows what was left.
+WAKE_FULL_RISE = 1e-9
+WAKE_FULL_STOP = 3e-6
+WAKE_FULL_AT   = (0.25e-6, 0.5e-6, 0.75e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6)
+
 TURN_ON_STOP  = 2e-6
 TURN_ON_SLICE = 10e-9          # one IF period, 37 LO periods
 TURN_ON_TAIL  = 0.5e-6
@@ -413,12 +417,54 @@ def run_spectrum(folder):
     return figures
 
 
+def run_wake_full(folder):
+    """The wake with the LO and IF running: 5 us off with the LO static, then from the state just
+    before en rises a transient with the LO and a -27 dBm IF through WAKE_FULL_STOP; gain and
+    Re(Zin) in windows of WINDOW ending at WAKE_FULL_AT, against the settled values."""
+    session = Session("wake", folder)
+    figures = session.figures
+    try:
+        code = session.trim()
+        params, rf = session.measured(code)
+        t, d, stop = session.transient(params, "settled", WINDOW)
+        t0 = session.checks(t, d, stop, params, rf, WINDOW)
+        figures["gain_settled_db"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop))) - P_SMALL_DBM
+        figures["re_zin_settled_ohm"] = mixer.re_zin(t, d, t0, stop)
+
+        # off with the LO static, then the wake with the LO and IF running
+        base = session.base(code)
+        off_end = mixer.EN_FALL + mixer.OFF_TIME
+        nodes = [f"v({node})" for node in session.slow + session.sense]
+        cycle = mixer.held(session, base | {"en1": 0.0, "en2": 0.0})
+        t, vectors = mixer.slow_run(session, cycle, "off", off_end, nodes)
+        state = mixer.state_at(t, vectors, off_end)
+        wake = base | {"en0": 0.0, "en1": 1.0, "en2": 1.0, "ten": WAKE_FULL_RISE,
+                       "loamp": mixer.LO_EMF_PEAK, "ifamp": if_emf(P_SMALL_DBM)}
+        wake |= {f"ic{n}": value for n, value in enumerate(state[:len(session.slow)])}
+        t, d, stop = session.transient(wake, "wake_full", WAKE_FULL_STOP, settle=0.0)
+    finally:
+        session.close()
+
+    rows = [["t_us", "gain_db", "re_zin_ohm"]]
+    for at in WAKE_FULL_AT:
+        end = WAKE_FULL_RISE + at
+        gain = dbm(abs(phasor(t, d["out"], F_LO + F_IF, end - WINDOW, end))) - P_SMALL_DBM
+        zin = mixer.re_zin(t, d, end - WINDOW, end)
+        label = f"{at * 1e6:g}".replace(".", "p")
+        figures[f"gain_error_{label}us_db"] = abs(gain - figures["gain_settled_db"])
+        figures[f"re_zin_{label}us_ohm"] = zin
+        rows.append([f"{at * 1e6:g}", f"{gain:.4f}", f"{zin:.3f}"])
+    write_table(folder / "wake_full.csv", rows)
+    return figures
+
+
 KINDS = {
-    "p1db":     run_p1db,
-    "lo_power": run_lo_power,
-    "rf_band":  run_rf_band,
-    "turn_on":  run_turn_on,
-    "spectrum": run_spectrum,
+    "p1db":      run_p1db,
+    "lo_power":  run_lo_power,
+    "rf_band":   run_rf_band,
+    "turn_on":   run_turn_on,
+    "spectrum":  run_spectrum,
+    "wake_full": run_wake_full,
 }
 
 
@@ -433,13 +479,7 @@ def main(argv):
     except (BenchError, trim.TrimError, OSError, ValueError) as error:
         print(f"{kind}: no figures: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            print(f"{kind}: no figures: {name} is not a finite number ({value})", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return mixer.print_figures(kind, figures)
 
 
 if __name__ == "__main__":

@@ -1,21 +1,29 @@
 // ---------------------------------------------------------------------------------------------
-// trim_reg_cosim.sv: trim register as seen by ngspice's d_cosim
+// trim_reg_cosim.sv: register as seen by ngspice's d_cosim
 // ---------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 // One input and one output vector, because the co-simulation shim maps its pins by port order
-// and position, most significant bit first.
+// and position, most significant bit first. lotrim and rdata drive nothing analog, so they stay
+// inside.
 module trim_reg_cosim (
-    input  logic [7:0] pins,     // clk, rst_n, we, wdata[4:0]
-    output logic [4:0] code      // trim[4:0]
+    input  logic [9:0] pins,     // clk, rst_n, we, addr[1:0], wdata[4:0]
+    output logic [5:0] drive     // en, trim[4:0]
 );
 
+    logic [4:0] rdata;
+    logic [4:0] lotrim;
+
     trim_reg register (
-        .clk   (pins[7]),
-        .rst_n (pins[6]),
-        .we    (pins[5]),
-        .wdata (pins[4:0]),
-        .trim  (code)
+        .clk    (pins[9]),
+        .rst_n  (pins[8]),
+        .we     (pins[7]),
+        .addr   (pins[6:5]),
+        .wdata  (pins[4:0]),
+        .rdata  (rdata),
+        .trim   (drive[4:0]),
+        .en     (drive[5]),
+        .lotrim (lotrim)
     );
 
 endmodule

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------------------------
 * bias: constant-gm bias with start-up and replica gate biases
 * ----------------------------------------------------------------------------------------------
-* Mirror units: nfet 2/0.5 and pfet 4/0.5, 20 uA each. About 200 uA of supply in all.
+* Mirror units: nfet 2/0.5 and pfet 4/0.5, 20 uA each. About 200 uA of supply in all. en low holds
+* every current of the macro off: nb at vss, pb at vdd, the replicas and i_dac at vss.
 * Sizes at tt, 1.8 V, 27 C. W and L in um.
-.subckt bias vdd vss nb pb i_dac v_g1 v_b2 v_cas
+.subckt bias vdd vss en nb nbo pb pbl i_dac v_g1 v_b2 v_cas wkb on
 
 * ---- constant-gm core ----
 * The unit nfet's gm is fixed by R_B and K, so every nfet mirror of the macro holds gm x R over
@@ -51,17 +52,84 @@ xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- start-up ----
 * The start-up path draws 0.06 nA (ss_cold) to 30 nA (ff_cold) once the core is live.
 
-* pull-up of st, fully on while nb is dead. L=20 keeps it near 0.5 uA
-xsu1 st nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+* pull-up of st, fully on while nb is dead. L=10 keeps it near 1 uA. xsu0 cuts it off while en
+* is low, where it would otherwise draw that 1 uA into the held-down st for as long as the macro
+* sleeps.
+xsu0 su  enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xsu1 st  nb  su  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
 * pull-down of st, 1/40 of a unit, so st is let go only once nb passes about 0.7 V
 xsu2 st nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
+* 100 fF on st, because nb's rise couples through xsu1's gate into it: with L=20 and no cap, st
+* went 0.36 V over vdd on a wake, and 0.7 V under vss from xoffs's channel charge when en rose
+xcst st vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * xsu3: injector, pulls pb toward vss while st is high (10 to 100 uA for about 1 us). Not from pb to nb: that
 * stacks the diodes xm4 and xmr across the supply (2.1 V at ss_cold) and holds the core near zero.
 xsu3 pb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
+* ---- enable ----
+xien  enb en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xien2 enb en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xibp  enr enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xibn  enr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* ---- off state ----
+* Pull-downs are L=0.5 so that their leakage, taken from the live nb and replicas, stays under
+* 0.01% of a unit at ff_hot.
+xoffp  pb    en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xoffn  nb    enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+xoffs  st    enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xoffg1 v_g1  enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+xoffb2 v_b2  enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+* v_cas is left to its replica diode, which lowers it over microseconds: meanwhile the cascode
+* feeds M1's drain while C2 (3 pF) follows M2's gate down. Pulled down with the others, it let
+* C2 take M1's drain 0.3 V under vss, and the cascode's V_DS reached 2.01 V as en fell.
+xoffd  i_dac enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+
+* ---- wake pulse ----
+* wkb is low from en rising until rc crosses dl's threshold, about 1 us (0.52 x 650 kohm x
+* 3 pF), and closes the core's switches across the 100 and 200 kohm gate resistors meanwhile,
+* so that the coupling caps charge while the macro's currents rise on nbo and pbl.
+* xrcd empties rc as soon as en falls, so that a short sleep still gets a whole pulse.
+xrw  enr rc vss sky130_fd_pr__res_high_po w=0.35 l=650
+xcw  rc  vss    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xrcd rc  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* long devices limit the crossover current while rc ramps through the threshold
+xidp dl  rc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xidn dl  rc  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* wkb = not (en and dl)
+xwp1 wkb enr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xwp2 wkb dl  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xwn1 wkb enr wn  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xwn2 wn  dl  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+
+* ---- the macro's mirror lines ----
+* nbo and pbl, which bias the tail, sinks, bleed and DAC, follow nb and pb through 100 kohm with
+* a time constant of about 0.35 us, so on a wake those currents rise after v_cas, v_b2 and v_g1.
+* Driven straight from nb and pb, they came on while the cascode's and M2's gates were still
+* low, pulled the port and M1's drain under vss and lifted s_p to vdd: the cascode's V_DS reached
+* 2.03 V and M2's 2.10 V. No DC flows in either resistor.
+xrnb nb  nbo vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrpb pb  pbl vss sky130_fd_pr__res_high_po w=0.35 l=100
+* pbl carries only the bleed's gates (1 pF), so it gets 2.4 pF more; nbo has 440 units' 3.7 pF
+xcpl pbl vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* quick release when en falls
+xnbd nbo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xpbu pbl en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+
+* ---- on ----
+* on = en and wkb: high once the wake pulse is over. It releases the port and output clamps, so
+* that the port is held near vss while the coupling caps charge, not pushed up through C1.
+xonp1 onb enr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xonp2 onb wkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xonn1 onb enr onm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xonn2 onm wkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xonip on  onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xonin on  onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
 * ---- outputs ----
-* xmd: I_ref into the trim DAC's diode (i_dac near 0.83 V)
-xmd i_dac pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* xmd: I_ref into the trim DAC's diode (i_dac near 0.83 V), from pbl so that the DAC rises with
+* the other mirrors
+xmd i_dac pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- replica gate biases ----
 * Each replica sits on a copy of I_ref through a res_high_po, so its level moves as I_ref x R,

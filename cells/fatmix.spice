@@ -2,11 +2,12 @@
 * fatmix: the whole macro, top level
 * ----------------------------------------------------------------------------------------------
 * Benches include this file; the sign-off tool supplies the listed cells (fatmix_core, bias,
-* trim_dac) from their own files.
-.subckt fatmix vdd vss if_p if_n lo_p lo_n rf_p rf_n trim4 trim3 trim2 trim1 trim0
-xcore if_p if_n lo_p lo_n rf_p rf_n v_g1 v_b2 v_cas nb pb vdd vss fatmix_core
-xbias vdd vss nb pb i_dac v_g1 v_b2 v_cas bias
+* trim_dac, clamp) from their own files.
+.subckt fatmix vdd vss if_p if_n lo_p lo_n rf_p rf_n trim4 trim3 trim2 trim1 trim0 en
+xcore if_p if_n lo_p lo_n rf_p rf_n v_g1 v_b2 v_cas nbo pbl wkb vdd vss fatmix_core
+xbias vdd vss en nb nbo pb pbl i_dac v_g1 v_b2 v_cas wkb on bias
 xdac  trim4 trim3 trim2 trim1 trim0 i_dac if_p if_n vdd vss trim_dac
+xclmp on if_p if_n rf_p rf_n vdd vss clamp
 
 * ---- deep n-well junctions of the drawn core ----
 * Magic's extraction gives neither junction and a diode in a listed cell fails LVS, so they sit

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------------------------
 * Mirror units: nb biases nfet 2/0.5 at 20 uA, pb biases pfet 4/0.5 at 20 uA (bias block).
 * Sizes at tt, 1.8 V, 27 C. W and L in um.
-.subckt gm_stage if_p if_n s_p s_n v_g1 v_b2 v_cas nb pb vdd vss
+.subckt gm_stage if_p if_n s_p s_n v_g1 v_b2 v_cas nb pb wkb vdd vss
 
 * ---- input pair M1 ----
 * 1.4 mA a side at 20 uA/um; 70 um keeps the loop's return ratio under -10 dB at every crossing
@@ -74,6 +74,16 @@ xc2n x2n g2n sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 * 200 kohm from v_b2: corner 0.27 MHz, staggered against M1's
 xr2p v_b2 g2p vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr2n v_b2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* ---- wake switches ----
+* Closed while wkb is low, for about 0.5 us after en rises, so that the four coupling caps charge
+* from the replicas in tens of ns instead of through 100 and 200 kohm (0.18 and 0.6 us). pfets,
+* because v_g1 reaches 1.25 V at ss_cold, where an nfet from a 1.62 V gate would hardly conduct.
+* 5 kohm or less at ss_cold; off, their gates sit at vdd, 0.4 V over either end
+xw1p v_g1 wkb g1p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw1n v_g1 wkb g1n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw2p v_b2 wkb g2p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw2n v_b2 wkb g2n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- pfet bleed ----
 * 0.56 mA a side, 28 pb units, so the loads carry 0.84 mA

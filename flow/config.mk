@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# config.mk: trim register on the stock sky130hd flow
+# config.mk: register on the stock sky130hd flow
 # ----------------------------------------------------------------------------------------------
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# constraint.sdc: trim register timing at 50 MHz
+# constraint.sdc: register timing at 50 MHz
 # ----------------------------------------------------------------------------------------------
 current_design trim_reg
 
@@ -13,12 +13,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # ---- write port ----
-# we and wdata come from registers of the host on the same clock.
-set write_port [get_ports {we wdata[*]}]
+# we, addr and wdata come from registers of the host on the same clock.
+set write_port [get_ports {we addr[*] wdata[*]}]
 set_input_delay  -clock clk -max 8.0 $write_port
 set_input_delay  -clock clk -min 1.0 $write_port
 
-# ---- trim code ----
+# ---- outputs ----
+# rdata is a mux on addr, so addr to rdata is a path through the block within one cycle.
 set_output_delay -clock clk -max 4.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

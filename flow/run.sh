@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------------------------
-# run.sh: trim register through the stock OpenROAD flow
+# run.sh: register through the stock OpenROAD flow
 # ----------------------------------------------------------------------------------------------
 # Usage: flow/run.sh [WORK [TARGET...]], with WORK build/flow and TARGET finish by default.
 # Every file that the flow writes lands under WORK.

@@ -112,7 +112,7 @@ def draw(layout):
     rect(core, "boundary", -EDGE, 0.0, EDGE, TOP)
 
     # ==== ports ================================================================================
-    pins = {name: gm[name] for name in ("if_p", "if_n", "v_g1", "v_b2", "v_cas", "nb", "pb")}
+    pins = {name: gm[name] for name in ("if_p", "if_n", "v_g1", "v_b2", "v_cas", "nb", "pb", "wkb")}
     pins.update({name: fol[name] for name in ("rf_p", "rf_n")})
     pins["lo_p"] = ("met4", db.DBox(-EDGE, lo.bottom, -EDGE + 1.0, lo.top))
     pins["lo_n"] = ("met4", db.DBox(EDGE - 1.0, lo.bottom, EDGE, lo.top))

@@ -56,6 +56,10 @@ RS_AT     = (-12.3, 29.4)
 R_Y       = 49.5              # centre of the bias resistor segments
 R2_X      = -55.2             # first segment; R1 follows at the same pitch
 R_PITCH   = 1.27
+WAKE_Y    = 27.0              # wake switch row, below the g2 stack
+W2_X      = -54.6             # v_b2 to g2p
+W1_X      = -52.0             # v_g1 to g1p
+WAKE_WELL = (-55.4, 21.85, -51.2, 28.1)
 
 # vertical met3 tracks in the centre (x0, x1)
 TAIL_TRACK = (-0.6, 0.6)
@@ -65,6 +69,17 @@ PB_TRACK   = (3.2, 4.0)
 VB2_TRACK  = (4.6, 5.4)
 SP_TRACK   = (-2.8, -1.8)
 D1_RISER   = (-11.2, -10.2)
+WKB_TRACK  = (6.0, 6.8)
+VB2_DROP   = (-53.25, -52.91)   # met1, v_b2 switch up to T3
+
+# wkb in met2: down the side edge, along the vss strap, over the nb stub on the axis. The way
+# round keeps it clear of the g1 and g2 buses, which a path across the middle would run beside
+WKB_EDGE   = (-57.65, -57.35)
+WKB_STEP   = (1.45, 1.75)       # above the core's vss foot
+WKB_JOG    = (-55.6, -55.3)
+WKB_LOW    = (0.45, 0.85)
+WKB_RISE   = (-15.4, -15.0)
+WKB_CROSS  = (2.6, 2.9)
 
 # horizontal met2 tracks (y0, y1)
 T1 = (30.6, 31.2)   # g1p: R1 to C1's plate
@@ -287,7 +302,7 @@ def follower_cell(layout):
 
 
 # ----------------------------------------------------------------------------------------------
-# One side: RF array, M2, bias resistors, sense path and the caps (drawn for the p side)
+# One side: RF array, M2, bias resistors, wake switches, sense path and caps (the p side)
 # ----------------------------------------------------------------------------------------------
 def side_cell(layout):
     cell = layout.create_cell("gm_stage_side")
@@ -413,7 +428,52 @@ def side_cell(layout):
     drop(r1_g, *T1)
     drop(r1_v, *T2)
     rect(cell, "met2", r1_g - 0.2, T1[0], plate_x[1], T1[1])
-    return cell, marks, (r1_v - 0.2, r2_v - 0.2)
+
+    # ==== wake switches: own n-well, tapped on the vdd strap below =============================
+    switch = device(layout, PFET, w=1, l=0.15, nf=1, guard=0, topc=0, botc=1)
+    for x in (W2_X, W1_X):
+        place(cell, switch, x, WAKE_Y)
+    left, right = strips(switch, 1.0)
+    met1 = layout.layer(*LAYERS["met1"])
+    shapes = [shape.dbbox() for shape in switch.shapes(met1).each()]
+    head = WAKE_Y + max(box.top for box in shapes)
+    gate = min(shapes, key=lambda box: box.top)
+    strap = ring_top - 0.5
+    rect(cell, "nwell", *WAKE_WELL)
+    tap(cell, "n", WAKE_WELL[0] + 0.3, strap - 0.205, WAKE_WELL[2] - 0.3, strap + 0.205, keep=0.12)
+
+    # g2p: straight up into the g2 stack
+    rect(cell, "met1", W2_X + left - 0.115, head - 0.1, W2_X + left + 0.115, G2_STACK[1] + 0.3)
+
+    # v_b2: over to its own drop and up to T3
+    jog = (head + 0.2, head + 0.54)
+    rect(cell, "met1", W2_X + right - 0.115, head - 0.1, W2_X + right + 0.115, jog[1])
+    rect(cell, "met1", W2_X + right - 0.115, jog[0], VB2_DROP[1], jog[1])
+    rect(cell, "met1", VB2_DROP[0], jog[0], VB2_DROP[1], T3[1])
+    cuts(cell, "via", VB2_DROP[0], T3[0], VB2_DROP[1], T3[1], enclosure=0.085)
+
+    # v_g1: up to T2
+    vg1_drop = (W1_X + left - 0.17, W1_X + left + 0.17)
+    rect(cell, "met1", vg1_drop[0], head - 0.1, vg1_drop[1], T2[1])
+    cuts(cell, "via", vg1_drop[0], T2[0], vg1_drop[1], T2[1], enclosure=0.085)
+
+    # g1p: up to met3 and onto C1's bottom plate beside it
+    g1_stack = (W1_X + 0.8, WAKE_Y - 0.1, W1_X + 1.3, WAKE_Y + 0.4)
+    rect(cell, "met1", W1_X + right - 0.115, g1_stack[1], g1_stack[2], g1_stack[3])
+    stack(cell, *g1_stack, "met1", "met3")
+    rect(cell, "met3", g1_stack[0], g1_stack[1], C1_AT[0] - 15.93 + 0.3, g1_stack[3])
+
+    # wkb: gate bar, then met2 down the edge and along the vss strap towards the axis
+    bar = (WKB_EDGE[0], WAKE_Y + gate.top - 0.375, W1_X + gate.right, WAKE_Y + gate.top)
+    rect(cell, "met1", *bar)
+    cuts(cell, "via", WKB_EDGE[0], bar[1], WKB_EDGE[1], bar[3], enclosure=0.075)
+    rect(cell, "met2", WKB_EDGE[0], WKB_STEP[0], WKB_EDGE[1], bar[3])
+    rect(cell, "met2", WKB_EDGE[0], WKB_STEP[0], WKB_JOG[1], WKB_STEP[1])
+    rect(cell, "met2", WKB_JOG[0], WKB_LOW[0], WKB_JOG[1], WKB_STEP[1])
+    rect(cell, "met2", WKB_JOG[0], WKB_LOW[0], WKB_RISE[1], WKB_LOW[1])
+    rect(cell, "met2", WKB_RISE[0], WKB_LOW[0], WKB_RISE[1], WKB_CROSS[1])
+    rect(cell, "met2", WKB_RISE[0], WKB_CROSS[0], 0.0, WKB_CROSS[1])
+    return cell, marks, (vg1_drop[0], VB2_DROP[0])
 
 
 # ----------------------------------------------------------------------------------------------
@@ -503,6 +563,8 @@ def draw(layout):
     box("met2", track_ends[1], T3[0], -track_ends[1], T3[1])
     stack(top, VG1_TRACK[0], T2[0], VG1_TRACK[1], T2[1], "met2", "met3")
     stack(top, VB2_TRACK[0], T3[0], VB2_TRACK[1], T3[1], "met2", "met3")
+    box("met3", WKB_TRACK[0], 0.0, WKB_TRACK[1], WKB_CROSS[1] + 0.1)
+    cuts(top, "via2", WKB_TRACK[0], WKB_CROSS[0], WKB_TRACK[1], WKB_CROSS[1], enclosure=0.05)
     rect(top, "boundary", -EDGE, 0.0, EDGE, TOP)
 
     # ==== probe labels =========================================================================
@@ -525,6 +587,7 @@ def draw(layout):
         "v_cas": ("met3", db.DBox(VCAS_TRACK[0], 0.0, VCAS_TRACK[1], 1.0)),
         "pb":    ("met3", db.DBox(PB_TRACK[0], 0.0, PB_TRACK[1], 1.0)),
         "v_b2":  ("met3", db.DBox(VB2_TRACK[0], 0.0, VB2_TRACK[1], 1.0)),
+        "wkb":   ("met3", db.DBox(WKB_TRACK[0], 0.0, WKB_TRACK[1], 1.0)),
         "nb":    ("met2", db.DBox(-0.5, 0.0, 0.5, 1.0)),
         "vdd":   ("met1", db.DBox(-EDGE, VDD_Y[0], EDGE, VDD_Y[1])),
         "vss":   ("met1", db.DBox(-EDGE, VSS_Y[0], EDGE, VSS_Y[1])),

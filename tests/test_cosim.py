@@ -15,11 +15,24 @@ from cosim import BenchError  # noqa: E402
 
 ZERO = 814.34e-6
 LSB  = 42.328e-6
+OFF  = 34.0e-12
 STATIC = {"p": (ZERO, LSB), "n": (ZERO, LSB)}
 
 
 def right_currents():
-    return {(check, side): ZERO + code * LSB for check, code in cosim.CHECKS for side in cosim.SIDES}
+    return {(check, side): OFF if code is None else ZERO + code * LSB
+            for check, code in cosim.CHECKS for side in cosim.SIDES}
+
+
+def level(source, time):
+    """The value of a pwl() source line at a time, for times between its points."""
+    numbers = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    value = points[0][1]
+    for point_time, point_value in points:
+        if point_time <= time:
+            value = point_value
+    return value
 
 
 # ---- expected current ------------------------------------------------------------------------
@@ -33,15 +46,16 @@ def test_expected_current_of_a_code():
 # ---- wrong codes -----------------------------------------------------------------------------
 
 def test_right_currents_give_no_wrong_code():
-    wrong, worst = cosim.count_wrong(right_currents(), STATIC)
+    wrong, worst, worst_off = cosim.count_wrong(right_currents(), STATIC)
     assert wrong == 0 and worst < 1e-9
+    assert math.isclose(worst_off, OFF / ZERO)
 
 
 @pytest.mark.parametrize("offset_lsb", [1.0, -1.0, 0.3, -0.3])
 def test_a_current_above_or_below_its_code_is_wrong(offset_lsb):
     measured = right_currents()
     measured[("write16", "n")] += offset_lsb * LSB
-    wrong, worst = cosim.count_wrong(measured, STATIC)
+    wrong, worst, _ = cosim.count_wrong(measured, STATIC)
     assert wrong == 1
     assert math.isclose(worst, abs(offset_lsb), rel_tol=1e-6)
 
@@ -54,10 +68,10 @@ def test_an_error_inside_the_tolerance_is_not_counted(offset_lsb):
 
 
 def test_a_reversed_bit_order_swaps_codes_1_and_16():
-    # 16 after reset reads as 1, and the writes of 1 and 16 trade places; 31 reads as itself
+    # 16 after EN reads as 1, and the writes of 1 and 16 trade places; 31 reads as itself
     measured = right_currents()
     for side in cosim.SIDES:
-        measured[("after_reset", side)] = ZERO + LSB
+        measured[("enabled", side)] = ZERO + LSB
         measured[("write1", side)] = ZERO + 16 * LSB
         measured[("write16", side)] = ZERO + LSB
     assert cosim.count_wrong(measured, STATIC)[0] == 3
@@ -66,9 +80,59 @@ def test_a_reversed_bit_order_swaps_codes_1_and_16():
 def test_both_sides_wrong_count_once():
     measured = right_currents()
     for side in cosim.SIDES:
-        measured[("after_reset", side)] = ZERO + 15 * LSB
-    wrong, worst = cosim.count_wrong(measured, STATIC)
+        measured[("enabled", side)] = ZERO + 15 * LSB
+    wrong, worst, _ = cosim.count_wrong(measured, STATIC)
     assert wrong == 1 and math.isclose(worst, 1.0, rel_tol=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.2), (0.2, 0.1)])
+def test_the_worst_error_is_the_largest_in_either_order(first, second):
+    measured = right_currents()
+    measured[("write1", "p")] += first * LSB
+    measured[("write31", "n")] -= second * LSB
+    wrong, worst, _ = cosim.count_wrong(measured, STATIC)
+    assert wrong == 0 and math.isclose(worst, 0.2, rel_tol=1e-6)
+
+
+# ---- off check -------------------------------------------------------------------------------
+
+def test_the_off_check_comes_first_and_has_no_code():
+    assert cosim.CHECKS[0] == ("off", None)
+    assert all(code is not None for _, code in cosim.CHECKS[1:])
+
+
+@pytest.mark.parametrize("fraction, wrong", [(0.005, 0), (-0.005, 0), (0.02, 1), (-0.02, 1)])
+def test_an_off_sink_is_judged_against_one_percent_of_i0(fraction, wrong):
+    # a sink that sources current is as wrong as one that sinks it
+    measured = right_currents()
+    measured[("off", "n")] = fraction * ZERO
+    found, worst, worst_off = cosim.count_wrong(measured, STATIC)
+    assert found == wrong and worst < 1e-9
+    assert math.isclose(worst_off, abs(fraction), rel_tol=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.003, 0.006), (0.006, 0.003)])
+def test_the_worst_off_current_is_the_largest_in_either_order(first, second):
+    measured = right_currents()
+    measured[("off", "p")] = first * ZERO
+    measured[("off", "n")] = second * ZERO
+    assert math.isclose(cosim.count_wrong(measured, STATIC)[2], 0.006, rel_tol=1e-6)
+
+
+def test_en_stuck_high_fails_the_off_check_only():
+    measured = right_currents()
+    for side in cosim.SIDES:
+        measured[("off", side)] = ZERO + 16 * LSB
+    wrong, _, worst_off = cosim.count_wrong(measured, STATIC)
+    assert wrong == 1 and worst_off > 1
+
+
+def test_en_never_set_fails_every_code():
+    measured = right_currents()
+    for check, code in cosim.CHECKS:
+        for side in cosim.SIDES:
+            measured[(check, side)] = OFF
+    assert cosim.count_wrong(measured, STATIC)[0] == len(cosim.CHECKS) - 1
 
 
 # ---- missing values fail ---------------------------------------------------------------------
@@ -92,6 +156,13 @@ def test_a_dead_dac_fails():
         cosim.count_wrong(right_currents(), {"p": (0.0, 0.0), "n": (ZERO, LSB)})
 
 
+@pytest.mark.parametrize("zero", [0.0, -ZERO, math.nan])
+def test_a_static_i0_that_is_no_current_fails(zero):
+    # the off check is a fraction of I_0, so I_0 itself must be a positive current
+    with pytest.raises(BenchError):
+        cosim.count_wrong(right_currents(), {"p": (ZERO, LSB), "n": (zero, LSB)})
+
+
 def test_a_value_ngspice_did_not_print_fails():
     text = "zero_p = 8.1434e-04\nzero_n = 8.1434e-04\nfull_p = 2.1265e-03\n"
     with pytest.raises(BenchError, match="full_n"):
@@ -111,3 +182,62 @@ def test_an_average_past_the_end_of_the_run_fails():
     with pytest.raises(BenchError, match="write31_p"):
         cosim.read_averages(text, spans)
     assert cosim.read_averages(text, {"write16_p": spans["write16_p"]}) == {"write16_p": 1.491587e-3}
+
+
+# ---- stimulus --------------------------------------------------------------------------------
+
+def sources(vdd=1.8):
+    return {line.split()[0]: line for line in cosim.stimulus(vdd)}
+
+
+def test_each_write_puts_its_address_and_data_on_the_pins():
+    # levels read one period into each write, while we is high
+    lines = sources()
+    for step, (address, data) in enumerate(cosim.WRITES, start=1):
+        time = cosim.falling(cosim.step_edge(step)) + cosim.PERIOD / 2
+        assert level(lines["vwe"], time) == 1.8
+        assert [level(lines[f"va{bit}"], time) for bit in (1, 0)] == \
+            [1.8 * ((address >> bit) & 1) for bit in (1, 0)]
+        assert [level(lines[f"vw{bit}"], time) for bit in range(4, -1, -1)] == \
+            [1.8 * ((data >> bit) & 1) for bit in range(4, -1, -1)]
+
+
+def test_en_is_written_before_any_trim_code():
+    assert cosim.WRITES[0] == (cosim.CTRL_ADDR, 1)
+    assert [address for address, _ in cosim.WRITES[1:]] == [cosim.TRIM_ADDR] * 3
+    assert [data for _, data in cosim.WRITES[1:]] == [code for _, code in cosim.CHECKS[2:]]
+
+
+def test_we_is_low_between_writes():
+    lines = sources()
+    for step in range(1, len(cosim.WRITES) + 1):
+        assert level(lines["vwe"], cosim.hold_end(step) - cosim.WINDOW) == 0
+
+
+def test_every_window_closes_its_own_step():
+    spans = cosim.windows()
+    for step, (check, _) in enumerate(cosim.CHECKS):
+        for side in cosim.SIDES:
+            start, end = spans[(check, side)]
+            assert math.isclose(end - start, cosim.WINDOW)
+            assert cosim.falling(cosim.step_edge(step)) < start < end == cosim.hold_end(step)
+
+
+def test_the_bias_core_gets_a_few_us_before_the_first_code():
+    written = cosim.rising(cosim.step_edge(1) + 1)
+    start, _ = cosim.windows()[("enabled", "p")]
+    assert start - written > 3e-6
+
+
+# ---- decks -----------------------------------------------------------------------------------
+
+def test_en_is_held_high_for_the_static_points_and_driven_by_the_register_in_the_run():
+    static = cosim.static_deck("header.spice", "cells.spice", 1.8).splitlines()
+    run = cosim.cosim_deck("header.spice", "cells.spice", 1.8, "register.vvp").splitlines()
+    assert "ven en 0 dc 1.8" in static
+    assert not any(line.startswith("ven ") for line in run)
+    register = next(line for line in run if line.startswith("areg "))
+    assert register.endswith("[qen q4 q3 q2 q1 q0] register")
+    assert "rdriveen den en 1000" in run
+    for deck in (static, run):
+        assert "xbias vdd 0 en nb nbo pb pbl i_dac v_g1 v_b2 v_cas wkb on bias" in deck

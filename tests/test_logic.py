@@ -13,15 +13,16 @@ import logic  # noqa: E402
 
 KNOWN_BENCH = """\
 seed = 16031
-directed: 322 checks, 2 failures
-mismatch at 3.001 ns (reset asserted): trim 01111, model 10000
-checks = 12491
+mismatch at 3.001 ns (reset asserted): trim 01111 en 0 lotrim 10000 rdata[0] 01111, model 10000 0 10000 10000
+directed: 1072 checks, 2 failures
+model: writes 681/737/706/725 at addresses 0 to 3, 168 writes on release edges, 154 resets
+checks = 19252
 failures = 3
-trim_reg_tb.sv:320: $finish called at 82620000 (1ps)
+trim_reg_tb.sv:430: $finish called at 127410000 (1ps)
 """
 
 KNOWN_RESET = """\
-clock parked low, reset asserted: trim xxxxx, 5 unknown
+clock parked low, reset asserted: trim 10000 en x lotrim 10000 rdata 10000 0000x 10000 00000, 2 unknown
 checks = 27
 unknown_outputs = 7
 """

@@ -264,3 +264,28 @@ def test_garbled_waveform_file_fails(tmp_path):
         mixer.read_wrdata(data, 2)
     with pytest.raises(OSError):
         mixer.read_wrdata(tmp_path / "absent.data", 2)
+
+
+# ---- figure printout ---------------------------------------------------------------------------
+
+def test_figures_print_as_name_equals_number(capsys):
+    assert mixer.print_figures("p1db", {"gain_m27_db": 0.30214, "code": 21}) == 0
+    assert capsys.readouterr().out == "gain_m27_db = 0.30214\ncode = 21\n"
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, None, "0.3"])
+def test_a_figure_that_is_no_finite_number_stops_every_line(capsys, bad):
+    assert mixer.print_figures("p1db", {"gain_m27_db": 0.3, "p1db_dbm": bad}) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "p1db: no figures: p1db_dbm" in printed.err
+
+
+def test_driver_prints_its_sweep_through_the_shared_printout(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setitem(sweeps.KINDS, "p1db", lambda folder: {"p1db_dbm": -6.5, "gain_m27_db": 0.3})
+    assert sweeps.main(["sweeps.py", "p1db"]) == 0
+    assert capsys.readouterr().out == "p1db_dbm = -6.5\ngain_m27_db = 0.3\n"
+    monkeypatch.setitem(sweeps.KINDS, "p1db", lambda folder: {"p1db_dbm": math.nan})
+    assert sweeps.main(["sweeps.py", "p1db"]) == 1
+    assert capsys.readouterr().out == ""

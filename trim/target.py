@@ -4,5 +4,5 @@
 # Written by make trim-target (python -m trim.derive); do not edit by hand.
 # LO-static AC value of differential Re(Zin) at 100 MHz that the trim aims at, scaled so that
 # the trimmed LO-running values of the corners and samples centre on 100 ohm.
-# From build/signoff/fatmix.sim.zin/spec/values.csv: 15 values, 93.22 to 106.97 ohm, trimmed to 99.9097 ohm.
-TARGET_AC_OHM = 99.8195
+# From build/signoff/fatmix.sim.zin/spec/values.csv: 15 values, 93.58 to 107.11 ohm, trimmed to 99.4738 ohm.
+TARGET_AC_OHM = 99.1293

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------------------------
-// reset_tb.sv: trim register reset from power-up in Icarus
+// reset_tb.sv: register reset from power-up in Icarus
 // ---------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -21,69 +21,95 @@ module reset_tb;
         endcase
     endfunction
 
-    // Counts every bit of trim that is X or Z at one instant.
-    task automatic count_unknown(input string name, input string when, input logic [4:0] trim);
-        int unknown;
+    // Counts every output bit that is X or Z at one instant: the three fields and the
+    // read-back of each address.
+    task automatic count_unknown(input string name, input string when, input logic [4:0] trim,
+                                 input logic en, input logic [4:0] lotrim, input logic [19:0] reads);
+        logic [30:0] outputs;
+        int          unknown;
+        outputs = {trim, en, lotrim, reads};
         unknown = 0;
-        for (int position = 0; position < 5; position++)
-            if ($isunknown(trim[position])) unknown++;
+        for (int position = 0; position < $bits(outputs); position++)
+            if ($isunknown(outputs[position])) unknown++;
         checks++;
         unknown_outputs += unknown;
-        if (unknown > 0) $display("%s, %s: trim %b, %0d unknown", name, when, trim, unknown);
+        if (unknown > 0)
+            $display("%s, %s: trim %b en %b lotrim %b rdata %b %b %b %b, %0d unknown", name, when,
+                     trim, en, lotrim, reads[4:0], reads[9:5], reads[14:10], reads[19:15], unknown);
     endtask
 
     // ---- one register per power-up case ---------------------------------------------------
-    // Every case starts from time 0 with its registers and its rst_n, we and wdata unknown. The
-    // clock either runs from power-up or is parked low or high until reset has been asserted.
+    // Every case starts from time 0 with its registers and its rst_n, we, addr and wdata
+    // unknown. The clock either runs from power-up or is parked low or high until reset has
+    // been asserted.
     for (genvar index = 0; index < CASES; index++) begin : power_up
         localparam bit   RUNNING = index == 0;
         localparam logic PARKED  = index == 2;
 
-        string      name = case_name(index);
+        string       name = case_name(index);
 
-        logic       clk = RUNNING ? 1'b0 : PARKED;
-        logic       clock_on = RUNNING;
-        logic       rst_n;
-        logic       we;
-        logic [4:0] wdata;
-        logic [4:0] trim;
+        logic        clk = RUNNING ? 1'b0 : PARKED;
+        logic        clock_on = RUNNING;
+        logic        rst_n;
+        logic        we;
+        logic [1:0]  addr;
+        logic [4:0]  wdata;
+        logic [4:0]  rdata;
+        logic [4:0]  trim;
+        logic        en;
+        logic [4:0]  lotrim;
+        logic [19:0] reads;
 
-        trim_reg dut (.clk, .rst_n, .we, .wdata, .trim);
+        trim_reg dut (.clk, .rst_n, .we, .addr, .wdata, .rdata, .trim, .en, .lotrim);
 
         always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
+        // read-back of addresses 3 to 0, 1 ps each, with we low
+        task automatic read_all;
+            for (int address = 3; address >= 0; address--) begin
+                addr = address;
+                #0.001;
+                reads = {reads[14:0], rdata};
+            end
+        endtask
+
+        task automatic count(input string when);
+            read_all;
+            count_unknown(name, when, trim, en, lotrim, reads);
+        endtask
+
         initial begin
             #(3.3 * PERIOD);
-            $display("%s, before reset: trim %b", name, trim);
+            $display("%s, before reset: trim %b en %b lotrim %b", name, trim, en, lotrim);
 
             // asserted
             rst_n = 1'b0;
             we    = 1'b0;
             wdata = 5'd0;
             #1;
-            count_unknown(name, "reset asserted", trim);
+            count("reset asserted");
             #(2 * PERIOD);
-            count_unknown(name, "reset held", trim);
+            count("reset held");
 
             // clock running under reset
             clock_on = 1'b1;
             repeat (2) begin
                 @(posedge clk);
                 #1;
-                count_unknown(name, "edge under reset", trim);
+                count("edge under reset");
             end
 
             // released mid-cycle
             #6;
             rst_n = 1'b1;
             #1;
-            count_unknown(name, "reset released", trim);
+            count("reset released");
             repeat (4) begin
                 @(posedge clk);
                 #1;
-                count_unknown(name, "edge after release", trim);
+                count("edge after release");
             end
-            $display("%s, after release: trim %b", name, trim);
+            $display("%s, after release: trim %b en %b lotrim %b", name, trim, en, lotrim);
 
             finished++;
         end
