@@ -703,7 +703,7 @@ def wake_run(session):
     cycle = held(session, session.base(code) | {"en1": 0.0, "en2": 1.0})
     rise = EN_FALL + OFF_TIME
     nodes = [f"v({node})" for node in session.slow + session.sense]
-    t, vectors = slow_run(session, cycle, "wake", rise + max(WAKE_AT.values()), ["i(vsupply)", *nodes])
+    t, vectors = slow_run(session, cycle, "wake_slow", rise + max(WAKE_AT.values()), ["i(vsupply)", *nodes])
     i_sup, states = vectors[0], vectors[1:]
     span = (t >= rise) & (t <= rise + WAKE_AT[""])
     charge = -np.trapezoid(i_sup[span], t[span])

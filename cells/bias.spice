@@ -86,12 +86,15 @@ xoffb2 v_b2  enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 xoffd  i_dac enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 
 * ---- wake pulse ----
-* wkb is low from en rising until rc crosses dl's threshold, about 1 us (0.52 x 650 kohm x
-* 3 pF), and closes the core's switches across the 100 and 200 kohm gate resistors meanwhile,
-* so that the coupling caps charge while the macro's currents rise on nbo and pbl.
+* wkb is low from en rising until rc crosses dl's threshold, and closes the core's switches
+* across the 100 and 200 kohm gate resistors meanwhile, so that the coupling caps charge while
+* the macro's currents rise on nbo and pbl. rc is charged by a unit on pbl, so the pulse ends
+* about 0.3 us (0.9 V x 6 pF / 20 uA) after the mirror lines are up, however long the core took
+* to start (an RC from en gave 0.7 us at ff_cold and 1.36 us at ff_hot). At 3 pF the tail had
+* not settled at ss_cold when the pulse ended, and Re(Zin) read 83 ohm 2 us after en rose.
 * xrcd empties rc as soon as en falls, so that a short sleep still gets a whole pulse.
-xrw  enr rc vss sky130_fd_pr__res_high_po w=0.35 l=650
-xcw  rc  vss    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xrw  rc  pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcw  rc  vss     sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xrcd rc  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * long devices limit the crossover current while rc ramps through the threshold
 xidp dl  rc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
@@ -99,17 +102,21 @@ xidn dl  rc  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 * wkb = not (en and dl)
 xwp1 wkb enr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xwp2 wkb dl  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xwn1 wkb enr wn  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xwn2 wn  dl  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* dl sits at the output, so the middle node wn is held at vss once the pulse ends (the other way
+* round it floated then, and reached 2.14 V). It floats near vdd while en is low, so 35 fF keeps
+* enr's rising edge from lifting it over vdd through xwn2's overlap.
+xwn1 wkb dl  wn  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xwn2 wn  enr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xcwn wn  vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ---- the macro's mirror lines ----
-* nbo and pbl, which bias the tail, sinks, bleed and DAC, follow nb and pb through 100 kohm with
-* a time constant of about 0.35 us, so on a wake those currents rise after v_cas, v_b2 and v_g1.
+* nbo and pbl, which bias the tail, sinks, bleed and DAC, follow nb and pb through 40 kohm with
+* a time constant of about 0.15 us, so on a wake those currents rise after v_cas, v_b2 and v_g1.
 * Driven straight from nb and pb, they came on while the cascode's and M2's gates were still
 * low, pulled the port and M1's drain under vss and lifted s_p to vdd: the cascode's V_DS reached
 * 2.03 V and M2's 2.10 V. No DC flows in either resistor.
-xrnb nb  nbo vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrpb pb  pbl vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrnb nb  nbo vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrpb pb  pbl vss sky130_fd_pr__res_high_po w=0.35 l=40
 * pbl carries only the bleed's gates (1 pF), so it gets 2.4 pF more; nbo has 440 units' 3.7 pF
 xcpl pbl vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * quick release when en falls
@@ -121,8 +128,11 @@ xpbu pbl en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * that the port is held near vss while the coupling caps charge, not pushed up through C1.
 xonp1 onb enr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xonp2 onb wkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xonn1 onb enr onm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xonn2 onm wkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* wkb at the output and 35 fF on the middle node onm, as in the wkb gate: without the cap, enr's
+* rising edge lifted onm to 2.25 V
+xonn1 onb wkb onm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xonn2 onm enr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xconm onm vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xonip on  onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xonin on  onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------------------------
 # Generator of two tables of doc/datasheet.md: python3 doc/characteristics.py VALUES.CSV RUN
 # [MODEL_VALUES.CSV MODEL_RUN] prints the characteristics (section 4), the model bench's rows
-# from the second run where one is given, and --model SPEC_FOLDER RUN the link model's terms by
-# corner (section 10). The datasheet holds their output for the runs named.
+# from the second run where one is given, --power VALUES.CSV RUN the power modes' rows (section
+# 7) and --model SPEC_FOLDER RUN the link model's terms by corner (section 11). The datasheet
+# holds their output for the runs named.
 import csv
 import math
 import sys
@@ -30,6 +31,34 @@ ROWS = [
     ("compression_large_signal", "Compression at -15 dBm, transistors",         "(at most 1)",   "dB",     "extracted core", "model"),
     ("compression_model",        "Compression at -15 dBm, model",               "",              "dB",     "model",          "model"),
     ("noise_floor_estimate",     "Output noise floor at 3.8 GHz, estimate",     "",              "dBm/Hz", "model",          "model"),
+]
+
+# the power modes' rows (section 7), with the same columns
+POWER_ROWS = [
+    ("off_current_typical",    "Supply current with en low, typical",         "(at most 1)",    "uA",  "extracted core", "off"),
+    ("off_current",            "Supply current with en low, other corners",   "(at most 20)",   "uA",  "extracted core", "off"),
+    ("off_going_current",      "Supply current from 1 us after en falls",     "(at most 10)",   "uA",  "extracted core", "off"),
+    ("off_isolation_sideband", "Output at 3.8 GHz with en low",               "(at most -60)",  "dBm", "extracted core", "off"),
+    ("off_isolation_lo",       "Output at 3.7 GHz (LO) with en low",          "(at most -60)",  "dBm", "extracted core", "off"),
+    ("off_port_level",         "IF port common mode with en low",             "",               "V",   "extracted core", "off"),
+    ("off_output_level",       "Output common mode with en low",              "",               "V",   "extracted core", "off"),
+    ("wake_gain",              "Gain 2 us after en rises, from settled",      "(within 1)",     "dB",  "extracted core", "wake"),
+    ("wake_zin",               "Re(Zin) 2 us after en rises",                 "(90 to 110)",    "ohm", "extracted core", "wake"),
+    ("wake_gain_fast",         "Gain 0.5 us after en rises (stretch)",        "(within 1)",     "dB",  "extracted core", "wake"),
+    ("wake_zin_fast",          "Re(Zin) 0.5 us after en rises (stretch)",     "(90 to 110)",    "ohm", "extracted core", "wake"),
+    ("wake_energy",            "Energy from vdd over 2 us from en rising",    "",               "nJ",  "extracted core", "wake"),
+    ("bias_startup_en",        "Bias settled after en rises",                 "(at most 2)",    "us",  "schematic",      "startup"),
+    ("wake_pulse",             "Wake pulse from en rising",                   "",               "us",  "schematic",      "startup"),
+    ("device_vgs_conv",        "Largest V_GS, conversion window",             "(at most 1.98)", "V",   "extracted core", "conv"),
+    ("device_vgd_conv",        "Largest V_GD, conversion window",             "(at most 1.98)", "V",   "extracted core", "conv"),
+    ("device_vds_conv",        "Largest V_DS, conversion window",             "(at most 1.98)", "V",   "extracted core", "conv"),
+    ("device_vgb_conv",        "Largest V_GB, conversion window",             "",               "V",   "extracted core", "conv"),
+    ("device_vgs_off",         "Largest V_GS, off runs",                      "(at most 1.98)", "V",   "extracted core", "off"),
+    ("device_vgd_off",         "Largest V_GD, off runs",                      "(at most 1.98)", "V",   "extracted core", "off"),
+    ("device_vds_off",         "Largest V_DS, off runs",                      "(at most 1.98)", "V",   "extracted core", "off"),
+    ("device_vgs_wake",        "Largest V_GS, wake run",                      "(at most 1.98)", "V",   "extracted core", "wake"),
+    ("device_vgd_wake",        "Largest V_GD, wake run",                      "(at most 1.98)", "V",   "extracted core", "wake"),
+    ("device_vds_wake",        "Largest V_DS, wake run",                      "(at most 1.98)", "V",   "extracted core", "wake"),
 ]
 
 
@@ -59,10 +88,10 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
 
 
-def table(values, run, model_values=None, model_run=None):
+def table(values, run, model_values=None, model_run=None, rows=ROWS):
     lines = ["| row | limit | least | typical | greatest | unit | from | bench |",
              "|---|---|---|---|---|---|---|---|"]
-    for name, words, limit, unit, source, bench in ROWS:
+    for name, words, limit, unit, source, bench in rows:
         found = values.get(name)
         row_run = run
         if bench == "model" and model_values is not None:
@@ -113,6 +142,13 @@ def model_table(folder, run):
 
 
 def main(argv):
+    if len(argv) == 3 and argv[0] == "--power":
+        try:
+            print(table(read(argv[1]), argv[2], rows=POWER_ROWS))
+        except TableError as error:
+            print(f"characteristics: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) == 3 and argv[0] == "--model":
         try:
             print(model_table(argv[1], argv[2]))
@@ -122,7 +158,7 @@ def main(argv):
         return 0
     if len(argv) not in (2, 4):
         print("usage: python3 doc/characteristics.py VALUES.CSV RUN [MODEL_VALUES.CSV MODEL_RUN] | "
-              "--model SPEC_FOLDER RUN", file=sys.stderr)
+              "--power VALUES.CSV RUN | --model SPEC_FOLDER RUN", file=sys.stderr)
         return 2
     try:
         extra = (read(argv[2]), argv[3]) if len(argv) == 4 else ()

@@ -241,3 +241,72 @@ The table below holds the repairs asked of the cut that draws the core.
      - low
      - Taken after trim at the corner's own supply and temperature.
      - zin's s11_db (R3).
+
+4. Version 2: power modes
+-------------------------
+
+The power modes (an enable, an off state, a wake within 2 us and the register v2) were reviewed
+by reading before they were built (V-1 to V-3), and the last landing's review asked for four
+repairs (R3-1 to R3-4). **R7** is ``.ci/run`` on a fresh clone of the power-mode commit; its
+figures are in the datasheet's power-mode section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - V-1
+     - Keepers holding M1's and M2's gates while off would drive the replica diodes through the
+       100 and 200 kohm resistors, about 12 uA against a 1 uA row.
+     - high
+     - Nothing is held while off. The bias block pulls nb, the replicas and i_dac to vss and pb to
+       vdd, and a wake pulse from en (an RC in the bias block, about 1 us) closes pfet switches
+       across the four gate resistors so that the coupling caps charge from the live replicas.
+     - off (off_current_typical, off_current, off_going_current) and wake (wake_gain, wake_zin)
+       at the five corners; the planted fault startup_left_on.
+   * - V-2
+     - A core change without its redraw leaves a stale extraction and a failing LVS.
+     - high
+     - The wake switches sit in gm_stage, so the core gained the port wkb and was redrawn,
+       re-extracted and re-signed in the same landing; the trim target was re-centred (``make
+       trim-target``: 99.13 ohm). The bleed and mirror lines (pbl, nbo) and the port clamps are
+       outside the core, so the core's ports are otherwise unchanged.
+     - fatmix_core's DRC, LVS and core_conv_gain in R7; zin at the corners and samples.
+   * - V-3
+     - A 2 us LO-running wake costs 35 to 100 minutes a corner on one thread.
+     - high
+     - In CI the wake is LO-static (5 us off, then 2 us from en rising), and the gain and Re(Zin)
+       are measured from the state reached at 0.5 and 2 us through the usual LO-only run and
+       window. The LO-running wake is ``make wake-full`` (3 us at typical), recorded in the
+       characterisation note.
+     - wake at the five corners in R7; ``make wake-full`` (X9).
+   * - R3-1
+     - CI may run on two cores, where the last landing took 65 min of the 120.
+     - high
+     - The new runs are short: the off bench's LO-static runs relax ngspice's truncation check and
+       integrate with Gear, the wake's slow run is LO-static, the off fault is aimed at one
+       corner. The untrimmed spread is an operating point and an AC point, not a transient.
+     - R7 timed under ``/usr/bin/time`` on eight cores (user + sys, against 170 minutes).
+   * - R3-2
+     - The quad's gates reach 2.39 V over vss at ff_cold, and no bench printed device voltages.
+     - medium
+     - benches/device_voltages.py lists every transistor of the macro from the deck and takes its
+       largest |V_GS|, |V_GD|, |V_DS| and |V_GB| inside ngspice; conv, off and wake print them
+       and write a table with each device's name.
+     - device_vgs, device_vgd and device_vds rows of conv, off and wake at every corner (1.98 V),
+       device_vgb printed.
+   * - R3-3
+     - benches/sweeps.py repeated mixer.py's figure check, ``make spectra`` ran the typical part
+       twice, and the sweep targets redrew the core when the venv was newer.
+     - low
+     - One ``print_figures`` in mixer.py, one spectra run, the venv an order-only prerequisite.
+     - tests/test_sweeps.py; ``make -n spectra plots p1db``.
+   * - R3-4
+     - An IF source that fixes the port's common mode moves Re(Zin) and the gain (X8).
+     - medium
+     - None in this step: it stays a condition of use in the datasheet.
+     - X8 in the characterisation note.

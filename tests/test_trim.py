@@ -284,3 +284,34 @@ def test_derive_refuses_a_run_without_samples(tmp_path):
     with pytest.raises((TrimError, spreads.ValuesError)):
         derive.trimmed_values(values)
     assert derive.main(["derive", str(values)]) == 2
+
+
+def write_corner_sweep(folder, corner, top):
+    from trim import write_sweep
+    path = folder / "zin" / corner / "trim_sweep.txt"
+    path.parent.mkdir(parents=True)
+    write_sweep(path, {code: top - 2.0 * code for code in range(32)}, {"corner": corner})
+    return top - 2.0 * 31
+
+
+@pytest.mark.parametrize("tops", [(160.0, 170.0), (170.0, 160.0)])
+def test_reach_is_the_highest_code_31_value_in_either_order(tmp_path, tops):
+    from trim import derive
+    floors = [write_corner_sweep(tmp_path, corner, top) for corner, top in zip(("tt", "ff_hot"), tops)]
+    floor, count = derive.reach(tmp_path / "values.csv")
+    assert floor == pytest.approx(max(floors)) and floor == pytest.approx(108.0)
+    assert count == 2
+
+
+def test_reach_refuses_a_run_without_sweeps(tmp_path):
+    from trim import derive
+    with pytest.raises(TrimError):
+        derive.reach(tmp_path / "values.csv")
+
+
+def test_reach_refuses_a_garbled_sweep(tmp_path):
+    from trim import derive
+    write_corner_sweep(tmp_path, "tt", 160.0)
+    (tmp_path / "zin" / "tt" / "trim_sweep.txt").write_text("garbled\n")
+    with pytest.raises(TrimError):
+        derive.reach(tmp_path / "values.csv")

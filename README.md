@@ -7,7 +7,7 @@ is matched to 100 ohm differential by active feedback, with no inductor, and a 5
 trim sets that match.
 
 All five blocks are transistors (hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and
-cap_mim_m3_1). The mixer core is drawn by a klayout.db script, DRC-clean in Magic and KLayout and
+cap_mim_m3_1), and an enable turns the whole macro off between bursts and back on within 2 us. The mixer core is drawn by a klayout.db script, DRC-clean in Magic and KLayout and
 matched in netgen LVS, and every whole-circuit row is simulated on its extraction. A Python link
 model built from block runs of that extraction judges flatness and compression, and a
 SystemVerilog trim register, run through the stock OpenROAD flow, drives the trim DAC. The
@@ -29,7 +29,10 @@ datasheet is doc/datasheet.md; signoff/pending lists what is open.
            M1 gates MIM-coupled from the port   balun model (Q = 10, bench) -> 50 ohm            |
            pfet bleed 0.56 mA into s_p, s_n                                                      |
  trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (0.81 mA + code x 42 uA: M2's current)           |
- constant-gm bias (K = 8) + start-up --> nb, pb, i_dac, replicas v_g1, v_b2, v_cas ---------------+
+ en --> constant-gm bias (K = 8) + start-up --> nb, pb, replicas v_g1, v_b2, v_cas ---------------+
+        wake pulse (RC, about 1 us) --> wkb: pfet switches across M1's and M2's gate resistors
+        nbo, pbl (nb, pb through 100 kohm) --> tail, sinks, bleed, DAC reference
+        on (en and not wake) --> clamps: if_p, if_n to vss, rf_p, rf_n to vdd while off
 ```
 
 Per side, the input sees R0 = (1/gm02)(1 + RF gm02)/(1 + RL' gm01). The cascode makes RL' the
@@ -103,13 +106,13 @@ OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the klayout Python modul
 SIGNOFF OPEN (all that failed is on signoff/pending, which it prints first) and fails on SIGNOFF
 FAIL or ERROR. **Only SIGNOFF PASS is signed off**: the last line of each `signoff run` says which it is.
 
-Other targets: `make stab`, `make startup`, `make spur`, `make model`, `make cosim` (one bench at
-typical); `make logic` and `make flow` (the trim register's bench and flow);
+Other targets: `make stab`, `make startup`, `make spur`, `make model`, `make cosim`, `make off`,
+`make wake` (one bench at typical); `make logic` and `make flow` (the register's bench and flow);
 `make layout` (draw, extract and reduce the core); `make layout-png` (doc/layout.png, drawn by
 layout/plot.py); `make spreads`; `make trim-target` (centre the trim target on a whole zin run);
-`make crossings`, `make flatness`, `make p1db`, `make lo-power`, `make rf-band`, `make spectra` and
-`make lo-turn-on` (runs outside CI, recorded in doc/characterisation.md); `make plots` (the
-datasheet's plots from a sign-off run and the sweeps, by doc/plots.py).
+`make crossings`, `make flatness`, `make p1db`, `make lo-power`, `make rf-band`, `make spectra`,
+`make lo-turn-on` and `make wake-full` (runs outside CI, recorded in doc/characterisation.md);
+`make plots` (the datasheet's plots from a sign-off run and the sweeps, by doc/plots.py).
 
 ## Files
 
@@ -119,9 +122,11 @@ The table below lists the project's folders and main files.
 |---|---|
 | cells/fatmix.spice | top level (core, bias, DAC, deep n-well junctions, decoupling); benches include it |
 | cells/fatmix_core.spice, gm_stage.spice, quad.spice, follower.spice | the drawn core and its blocks |
-| cells/bias.spice, cells/trim_dac.spice | constant-gm bias with start-up and replicas; 5-bit trim DAC |
+| cells/bias.spice, cells/trim_dac.spice | constant-gm bias with start-up, replicas, enable and wake pulse; 5-bit trim DAC |
+| cells/clamp.spice | the port and output clamps of the off state |
 | layout/ | the core's klayout.db scripts (one a block, core.py assembles), the finger merge, the plot |
-| benches/mixer.py | the shared whole-circuit driver of conv, zin, spur and flat |
+| benches/mixer.py | the shared whole-circuit driver of conv, zin, spur, flat, off and wake |
+| benches/device_voltages.py | every transistor's largest V_GS, V_GD, V_DS and V_GB in a run |
 | benches/model_runs.py | the model bench: block runs of the extracted core, the link model, the whole circuit beside it |
 | benches/stab.py, benches/startup.sp, benches/balun.spice | loop return ratio; start-up deck; balun bench model |
 | benches/cosim.py, benches/trim_reg_cosim.sv | the trim register in Icarus (d_cosim) driving the DAC's transistors |

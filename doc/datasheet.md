@@ -7,7 +7,9 @@ to the 3.1 to 4.2 GHz band of an ultra-wideband transmitter. It runs from the 1.
 microcontroller that hosts it (1.62 to 1.98 V, -40 to 85 C) and shares that rail with the CPU.
 The input is matched to 100 ohm differential by active feedback, with no inductor and no
 reactive match, and the match is set in production by a 5-bit trim of the feedback device's
-bias current. The trim code is held in a small register on the host's 50 MHz bus clock.
+bias current. The trim code and the enable are held in a small register on the host's 50 MHz bus
+clock. With the enable low the macro draws under a microamp at typical, and it is awake within
+2 us of the enable rising, so a duty-cycled transmitter can turn it off between bursts.
 
 The macro holds five analog blocks and one register:
 
@@ -15,9 +17,12 @@ The macro holds five analog blocks and one register:
   followers M2 whose current sets the match;
 - a Gilbert switching quad with res_high_po loads, its switch gates biased at the rail;
 - a pair of deep n-well source followers that drive the balun;
-- a constant-gm bias core with start-up and the replicas that bias the stack;
+- a constant-gm bias core with start-up and the replicas that bias the stack, with the enable,
+  the wake pulse and the mirror lines of the power modes;
 - a 5-bit binary current DAC that sinks M2's current at the port;
-- the trim register (SystemVerilog), which drives the DAC.
+- the register (SystemVerilog), which drives the DAC and the enable.
+
+Small clamps hold the IF port at vss and the outputs at vdd while the macro is off.
 
 The balun that turns the followers' 100 ohm differential output into 50 ohm single-ended is a
 lumped LC lattice with inductors of Q = 10, outside the macro; every figure below includes it.
@@ -31,9 +36,12 @@ lumped LC lattice with inductors of Q = 10, outside the macro; every figure belo
                      cascode ---+   (gate v_cas)
                         d1p, d1n --140 ohm, 3 pF--> M2 gates
  if_p, if_n --MIM--> M1 pair, 2.8 mA tail          M2 followers --RF 10 ohm--> if_p, if_n
- trim[4:0] <-- trim register (clk, rst_n, we, wdata[4:0])
+ trim[4:0], en <-- register (clk, rst_n, we, addr[1:0], wdata[4:0] -> rdata[4:0])
  trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (M2's current, 0.81 mA + code x 42 uA)
- constant-gm bias and start-up --> nb, pb, DAC reference, v_g1, v_b2, v_cas
+ en --> constant-gm bias and start-up --> nb, pb, DAC reference, v_g1, v_b2, v_cas
+        wake pulse (about 1 us) --> wkb: switches across M1's and M2's gate resistors
+        mirror lines through 100 kohm --> nbo (tail, sinks), pbl (bleed, DAC reference)
+        on (en and not wake) --> clamps: if_p, if_n to vss and rf_p, rf_n to vdd while off
 ```
 
 Each side of the input presents R0 = (1/gm02)(1 + RF gm02)/(1 + k RL' gm01), where gm01 and gm02
@@ -42,8 +50,8 @@ input) and k is the share of M1's drain swing that the sense path passes to M2's
 
 ## 3. Ports
 
-The analog macro (cells/fatmix.spice) and the trim register (rtl/trim_reg.sv, a standard-cell
-block placed beside it) have the ports below.
+The analog macro (cells/fatmix.spice) and the register (rtl/trim_reg.sv, a standard-cell block
+placed beside it) have the ports below.
 
 | block | port | direction | description |
 |---|---|---|---|
@@ -52,10 +60,13 @@ block placed beside it) have the ports below.
 | macro | lo_p, lo_n | input | LO, -3 dBm a side from 50 ohm, AC-coupled inside |
 | macro | rf_p, rf_n | output | follower outputs, 100 ohm differential into the balun, which carries the DC blocks |
 | macro | trim4 to trim0 | input | trim code, 1.8 V CMOS, static in use, trim4 the MSB |
+| macro | en | input | enable, 1.8 V CMOS, high = active; low holds every current off (section 7) |
 | register | clk | input | 50 MHz bus clock |
 | register | rst_n | input | reset, active low, asserted asynchronously and released synchronously |
-| register | we, wdata[4:0] | input | write enable and code |
-| register | trim[4:0] | output | to the macro's trim4 to trim0 |
+| register | we, addr[1:0], wdata[4:0] | input | write enable, field and value |
+| register | rdata[4:0] | output | the addressed field |
+| register | trim[4:0], en | output | to the macro's trim4 to trim0 and en |
+| register | lotrim[4:0] | output | for a later step's LO-leakage DAC, unused |
 
 The IF source must leave the port's common mode free (a floating or transformer-coupled source,
 or DC blocks), because the macro sets that common mode itself and the DAC's sinks work under it.
@@ -98,7 +109,7 @@ the five corners on the bench as it is now, whose probes no longer move the oper
 | Compression at -15 dBm, model |  | 0.106 | 0.12 | 0.412 | dB | model, M8 | model |
 | Output noise floor at 3.8 GHz, estimate |  | -156.6 | -155.0 | -154.2 | dBm/Hz | model, M8 | model |
 
-The trim register's bench, reset test and flow are judged once, with no corners (section 7).
+The register's bench, reset test and flow are judged once, with no corners (section 8).
 The project's own rows gate the stack at every corner; their least values in R4 are v_b2 0.408 V
 under vdd (ss_hot, at least 0.3 V), the DAC sinks' V_DS at code 31 0.222 V (ss_cold, at least
 0.2 V), M1's V_DS 0.202 V, the cascode's 0.195 V and the tail's 0.173 V (at least 0.15 V each),
@@ -143,64 +154,90 @@ crossings of the ranges (slow devices at 1.98 V and -40 C with fast passives, fa
 1.62 V and 85 C with slow passives, and sf and fs at both temperatures) trimmed to 94.0 to
 106.0 ohm (X1 in doc/characterisation.md).
 
-## 7. Trim register
+## 7. Power modes
 
-The trim register holds the code that drives the DAC. It is written on the host's 50 MHz bus
-clock and reads back only through the DAC. The table below gives its ports.
+The macro has two states, set by its en input (1.8 V CMOS, from the register's CTRL.EN). With en
+low the bias block holds every current of the macro off: the constant-gm core and its start-up
+are held (nb at vss, pb at vdd), the replicas v_g1 and v_b2 and the DAC's reference are pulled to
+vss, and the mirror lines of the tail, follower sinks, bleed and DAC follow. Nothing is held at a
+bias level while off. The IF port is pulled to vss and the outputs to vdd by small clamps, so no
+powered device is left with a floating gate and the ports sit at defined levels.
+
+When en rises the start-up restarts the core within about 0.2 us, and a wake pulse made in the
+bias block from en by an RC (about 1 us) closes pfet switches across the 100 and 200 kohm gate
+resistors of M1 and M2, so that the four coupling caps charge from the replicas in tens of ns
+rather than in 0.2 and 0.6 us. The macro's mirror lines follow the core through 100 kohm, so the
+tail, sinks, bleed and DAC come on after the replicas, and the port and output clamps let go when
+the pulse ends. The table below gives the two states.
+
+| en | bias core | currents of the stack | IF port | outputs rf_p, rf_n | supply current |
+|---|---|---|---|---|---|
+| 0 | held off | off | held at vss | held at vdd | OFF_RANGE |
+| 1 | running | on | about 0.34 V, set by M2 | about 0.66 V at typical | 11.6 mA at typical |
+
+WAKE_TEXT
+
+The table below gives the power modes' figures over the five corners. Limits in parentheses are
+the project's own.
+
+POWER_TABLE
+
+DUTY_TEXT
+
+## 8. Register
+
+The register holds the trim code, the enable and the LO-leakage trim, and is written on the
+host's 50 MHz bus clock. It is a standard-cell block (rtl/trim_reg.sv) placed beside the macro.
+The table below gives its ports.
 
 | signal | width | description |
 |---|---|---|
 | clk | 1 | bus clock, 50 MHz |
-| rst_n | 1 | reset, active low: asserting it loads code 16 at once, without a clock |
+| rst_n | 1 | reset, active low: asserting it loads the reset values at once, without a clock |
 | we | 1 | write enable, sampled on the rising edge of clk |
-| wdata | 5 | code to write, bit 4 the MSB |
-| trim | 5 | code held, bit 4 the MSB, to the DAC's inputs trim4 to trim0 |
+| addr | 2 | field written or read |
+| wdata | 5 | value to write, bit 4 the MSB |
+| rdata | 5 | the addressed field, combinational from the held registers |
+| trim | 5 | TRIM, to the macro's trim4 to trim0 |
+| en | 1 | CTRL.EN, to the macro's en |
+| lotrim | 5 | LOTRIM, for the LO-leakage DAC of a later step; the macro does not use it yet |
 
+The register map is given below. Reserved bits read 0.
+
+| address | field | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0 | TRIM | 4:0 | 16 (10000b) | read, write | M2's current, I_0 + code x I_lsb a side (0.81 mA + code x 42 uA at typical) |
+| 1 | CTRL | 0 (EN) | 0 | read, write | 1 enables the macro; bits 4:1 read 0 |
+| 2 | LOTRIM | 4:0 | 16 (10000b) | read, write | LO-leakage trim, offset binary, 16 = none |
+| 3 | none | 4:0 | | read 0 | writes are ignored |
+
+The macro is off after reset, so the host writes TRIM (from production test) and then sets EN.
 The release of rst_n passes through a two-stage synchroniser, so the register leaves reset on
 the second rising edge after rst_n goes high. A write in those two cycles is ignored, so the host
-must wait two clock cycles after reset before it writes. A write takes effect on the rising edge
-at which we is high, and the code then holds until the next write or reset.
-
-The register map has one field.
-
-| field | bits | reset | access | meaning |
-|---|---|---|---|---|
-| TRIM | 4:0 | 16 (10000b) | write only | M2's current, I_0 + code x I_lsb a side (0.81 mA + code x 42 uA at typical) |
+must wait two clock cycles after reset before it writes.
 
 The register passes a self-checking testbench around a reference model (directed sequences and
-4,000 seeded random cycles, seed 16031: writes, holds, back-to-back writes, reset during a write
-and near an edge, we without a clock edge) and a reset test in Icarus that counts unknown or
-high-impedance outputs after reset, with the clock running and stopped at either level. The
-mixed-signal bench runs it in Icarus through ngspice's d_cosim into the DAC's transistors and the
-bias block at every corner: after reset and after writes of 1, 16 and 31, each side's sink
-current must lie within 0.25 LSB of I_0 + code x I_lsb taken from the DAC's own static points.
-The register goes through the kit's stock OpenROAD flow on sky130hd (flow/run.sh): 47 cells on a
-50 x 50 um die, routed with no violation, and timed one corner at a time with a 5% derate at the
-slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty views of the kit. The flow's own
-`make lvs` fails as installed (a pin-count mismatch in the platform's CDL) and is not run.
+6,000 seeded random cycles, seed 16031: writes to and reads of every address, writes to address
+3, reset during a write to each field and near an edge, we without a clock edge) and a reset test
+in Icarus that counts unknown or high-impedance outputs after reset, every field and every
+address's read included. The mixed-signal bench runs it in Icarus through ngspice's d_cosim into
+the bias block's en and the DAC's transistors at every corner: after reset (EN = 0) each sink
+must carry under 1% of I_0, and after EN is written and after writes of 1, 16 and 31 each side's
+sink current must lie within 0.25 LSB of I_0 + code x I_lsb taken from the DAC's own static
+points. The register goes through the kit's stock OpenROAD flow on sky130hd (flow/run.sh) on a
+50 x 50 um die, timed one corner at a time with a 5% derate at the slow (ss, 1.60 V, 100 C) and
+fast (ff, 1.95 V, -40 C) Liberty views of the kit. The flow's own `make lvs` fails as installed
+(a pin-count mismatch in the platform's CDL) and is not run.
 
-The table below gives the logic's figures in R4.
+LOGIC_TABLE
 
-| figure | value | limit |
-|---|---|---|
-| testbench mismatches | 0 | 0 |
-| unknown outputs after reset | 0 | 0 |
-| router violations | 0 | 0 |
-| setup slack, slow corner, 5% derate | 10.03 ns | at least 0 |
-| hold slack, slow corner, 5% derate | 0.62 ns | at least 0 |
-| setup slack, fast corner, 5% derate | 9.98 ns | at least 0 |
-| hold slack, fast corner, 5% derate | 0.15 ns | at least 0 |
-| register into DAC, wrong codes, every corner | 0 | 0 |
+The worst setup path runs from addr to rdata (8 ns of input delay and 4 ns of output delay leave
+8 ns for the read multiplexer). The flow's parasitics are one nominal extraction for both
+corners, and its fast view is the kit's 1.95 V, 30 mV under the top of the supply range. The
+routed block is not checked for DRC here; it holds a conb_1 tie cell, which can break npc.2 on
+sky130hd unless padded.
 
-At typical the co-simulation read 814.3 uA at code 0, 42.33 uA a code, and 1491.6, 856.7, 1491.6
-and 2126.5 uA after reset and after writes of 1, 16 and 31, within 3e-5 LSB of their codes. The
-worst setup path is the bound of 10 ns on rst_n's wire. The flow's parasitics are one nominal
-extraction for both corners, and its fast view is the kit's 1.95 V, 30 mV under the top of the
-supply range. The routed block is not
-checked for DRC here; it holds a conb_1 tie cell, which can break npc.2 on sky130hd unless
-padded.
-
-## 8. Output spectrum and LO leakage
+## 9. Output spectrum and LO leakage
 
 The table below gives the output spectrum at typical with a -27 dBm, 100 MHz IF and the LO at
 3.7 GHz, over a 100 ns window (`signoff sim sweeps/spectrum.toml spectrum --corner tt`, the
@@ -230,7 +267,7 @@ Over the ten fixed-seed mismatch samples at tt (each trimmed on its own, `make s
 LO leakage at the output ranged from -48.4 to -35.9 dBm, against -53.1 dBm for the nominal
 part: mismatch in the quad and the loads, not the layout's own asymmetry, sets it.
 
-## 9. Noise
+## 10. Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the output
 noise floor is an estimate from .noise with the LO static: the noise of the gm stage's current
@@ -246,7 +283,7 @@ it is a lower bound. The table below gives it by corner (M8).
 With the typical gain of 0.3 dB the floor lies about 19 dB over the thermal noise of the 50 ohm
 load referred to a matched source (-174 dBm/Hz).
 
-## 10. Link model
+## 11. Link model
 
 The link model (model/link.py) states the conversion gain as a product of block terms,
 
@@ -301,7 +338,7 @@ conductance and the gate couplings, and the trim reads the AC value, not R0. Ove
 band the model holds eta, lo_factor and sf_factor at their values for the 3.7 GHz LO, so it reads
 up to 0.4 dB off the transistors at the band's edges (section 5).
 
-## 11. Layout
+## 12. Layout
 
 The core (gm stage, quad with its loads, followers with their sinks) is drawn by klayout.db
 scripts from Magic's device generators (layout/), one block a script, and assembled by
@@ -312,7 +349,7 @@ as schematics. Matched pairs are drawn side by side about the core's vertical ax
 
 ![fatmix_core layout](layout.png)
 
-## 12. Comparison with published mixers
+## 13. Comparison with published mixers
 
 The reference thesis ("Development of a wireless communication architecture for sensor networks
 in the aerospace domain", A. Kara Omar, Université Toulouse III, 2011) designs the transmit mixer

@@ -219,3 +219,71 @@ the same session by hand at one corner.
     brings it back there. Fix: the probes are resistors and current sources only (the short is a
     noiseless 0.1 ohm resistor whose drop gives the current, the gates are held by Norton
     sources), and the model's sweep equals zin's to nine digits.
+
+## Power modes
+
+The runs below are `signoff sim signoff/fatmix.toml BENCH --corner C --samples 0` on the
+extracted core while the power modes were built, W1 to W7 in that order (W7 is the design that
+landed), and hand replays of their decks.
+
+37. **The off state had no operating point.** W1, off bench: with en low, ngspice's operating
+    point failed (gmin and source stepping, then the transient fallback) on the deep n-well
+    junction x1.xdj2p, and with it removed on x1.xdjfn. Cause: with the macro off, if_p, if_n,
+    rf_p and rf_n are held only by leakage, and the kit's pw2dn junction model on those nets
+    leaves the matrix ill-conditioned. Fix: the off and wake runs never solve the off state as an
+    operating point. They start active, let en fall in a transient and carry the state of the
+    slow nets on (.ic on M1's and M2's gates, the port, the outputs and the bias lines).
+38. **Runs through the off state crawled.** W1: the 1.2 us LO-static run from en falling had
+    reached 370 ns after two minutes. Without the rf_p and rf_n junctions the same run took 1 s;
+    with ngspice's trtol at 50 in place of 7 it took 0.7 s. With trtol relaxed the trapezoidal
+    rule then left the rail's 1 nH ringing against the decoupling at +-1.5 mA at 1 us, against
+    an off current of nanoamperes. Fix: the runs through the off state use Gear integration and
+    trtol = 50 (steps of at most 5 ns LO-static, 4 ps with the LO); the active windows keep the
+    defaults.
+39. **The pw2dn junction model draws microamperes at small reverse bias.** W2 and a deck of one
+    junction (area 68.64 um2, the follower's) between a node fed through 3.7 kohm from 1.8 V and
+    a 1.8 V cathode: the node settled at 1.771 V with 7.8 uA in the resistor, while the junction's
+    own current read 3e-14 A and a voltage source on the anode read no current at any bias. With
+    the outputs clamped at vdd the four junctions stood for 28.7 uA of the off current. No fix in
+    the circuit: the off bench leaves the four p-well to deep n-well junctions out of its top level
+    (benches/mixer.py, without_well_junctions) and says so. The active benches keep them, as
+    their capacitance counts at 3.8 GHz.
+40. **The start-up node st left the rails on a wake.** W3: en rising drove st to -0.70 V (the
+    channel charge of its pull-down xoffs) and then, when nb rose, to 2.16 V through the 70 fF of
+    xsu1's gate (L = 20), so the injector's V_GS reached 2.16 V. Fix: xsu1 at L = 10 (half the
+    gate, about 1 uA while nb is dead) and 100 fF from st to vss. st now stays within 1.87 V.
+41. **Wake, attempt 1: the bleed lifted s_p to vdd before the cascode conducted.** W3: with every
+    mirror on nb and pb, the bleed came on with the core while v_cas (2.45 pF from 19 uA) was still
+    low, and M1's drain sat under vss (C2 had followed M2's gate down while off): the cascode's V_DS
+    reached 2.03 V and M2's 2.10 V, because the DAC also pulled the port under vss before M2's
+    gate rose. Fix tried: the bleed's gate on a line (pbl) switched to pb only when the wake pulse
+    ended. The cascode still reached 2.01 V.
+42. **Wake, attempt 2: holding the macro's currents until the pulse ended left the port free.**
+    W4: with the tail, sinks, bleed and DAC held off for the pulse, the wake switches charged M1's
+    gates while the port had no path down, so C1 lifted the port to 2.0 V and M1's drain to
+    1.5 V, and the transient stopped at 5.32 us on the forward-biased port junction.
+43. **Wake, attempt 3: the currents rise after the replicas, and the port is held down.** W5:
+    the macro's mirror lines nbo and pbl follow nb and pb through a resistor (100 kohm, then
+    40 kohm), the DAC's reference pfet sits on pbl, the port and output clamps are released only
+    when the pulse ends, and v_cas is no longer pulled down when en falls, so the cascode feeds
+    M1's drain while C2 follows M2's gate down (pulled down, it let M1's drain go 0.3 V under vss
+    and the cascode's V_DS reach 2.01 V as en fell). At tt every analog device then stays within
+    1.87 V on the wake and off. The cost is the start-up: I_ref settles 0.6 to 1.1 us after en
+    rises (0.25 us before), as the mirror lines charge through their resistors, so the 0.5 us wake
+    rows (stretch) miss: the pulse is still on then.
+44. **The enable logic's stack nodes left the rail.** W6, at tt: the middle node of the NAND that
+    makes on reached 2.06 V on a wake, and with its inputs swapped 2.25 V; the middle node of the
+    wake pulse's NAND reached 2.14 V. Each floats near vdd while one input is low, and the other
+    input's rising edge lifts it through the device's overlap. Fix: the input that changes last
+    sits at the output, and 35 fF holds each middle node. At tt the wake's largest voltage is now
+    1.95 V. At ff_cold, where the supply is 1.98 V, the logic's outputs still overshoot the rail
+    on en's edges (2.00 to 2.14 V), so the device rows at ff_cold stand in signoff/pending.
+45. **At ss_cold the wake is not complete at 2 us.** W5 to W7, wake bench at ss_cold: Re(Zin)
+    2 us after en rises read 80.4 ohm with a 1 us RC pulse, 83.4 ohm with the pulse ended by a
+    unit on pbl charging 3 pF, and 85.2 ohm with 6 pF (gain 0.96, 0.66 and 0.57 dB from settled).
+    Cause, from the wake's node voltages: during the pulse M2's gate lags v_b2 by 0.4 V at 0.8 us
+    and 0.36 V at 1 us, because the pfet switch conducts only v_b2 minus its threshold, and at
+    ss_cold, with its body at vdd 0.55 V over its source, that threshold is about v_b2 itself. The
+    port then sits low when the pulse ends and recovers through 200 kohm. The fix is in the core's
+    layout (wider switches, or each switch's n-well on its own source), so the row stands in
+    signoff/pending with its best figure.
