@@ -2,7 +2,7 @@
 * bias: constant-gm bias with start-up and replica gate biases
 * ----------------------------------------------------------------------------------------------
 * Mirror units: nfet 2/0.5 and pfet 4/0.5, 20 uA each. About 200 uA of supply in all. en low holds
-* every current of the macro off: nb at vss, pb at vdd, the replicas and i_dac at vss.
+* every current of the macro off: nb at vss, pb at vdd, v_g1, v_b2 and i_dac at vss.
 * Sizes at tt, 1.8 V, 27 C. W and L in um.
 .subckt bias vdd vss en nb nbo pb pbl i_dac v_g1 v_b2 v_cas wkb on
 
@@ -50,7 +50,7 @@ xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- start-up ----
-* The start-up path draws 0.06 nA (ss_cold) to 30 nA (ff_cold) once the core is live.
+* The start-up path draws about 17 nA at tt once the core is live (startup bench, i_startup_ua).
 
 * pull-up of st, fully on while nb is dead. L=10 keeps it near 1 uA. xsu0 cuts it off while en
 * is low, where it would otherwise draw that 1 uA into the held-down st for as long as the macro

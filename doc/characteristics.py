@@ -44,6 +44,7 @@ POWER_ROWS = [
     ("off_output_level",       "Output common mode with en low",              "",               "V",   "extracted core", "off"),
     ("wake_gain",              "Gain 2 us after en rises, from settled",      "(within 1)",     "dB",  "extracted core", "wake"),
     ("wake_zin",               "Re(Zin) 2 us after en rises",                 "(90 to 110)",    "ohm", "extracted core", "wake"),
+    ("wake_zin_ss_cold",       "Re(Zin) 2 us after en rises, ss_cold",        "(90 to 110)",    "ohm", "extracted core", "wake"),
     ("wake_gain_fast",         "Gain 0.5 us after en rises (stretch)",        "(within 1)",     "dB",  "extracted core", "wake"),
     ("wake_zin_fast",          "Re(Zin) 0.5 us after en rises (stretch)",     "(90 to 110)",    "ohm", "extracted core", "wake"),
     ("wake_energy",            "Energy from vdd over 2 us from en rising",    "",               "nJ",  "extracted core", "wake"),
@@ -59,6 +60,17 @@ POWER_ROWS = [
     ("device_vgs_wake",        "Largest V_GS, wake run",                      "(at most 1.98)", "V",   "extracted core", "wake"),
     ("device_vgd_wake",        "Largest V_GD, wake run",                      "(at most 1.98)", "V",   "extracted core", "wake"),
     ("device_vds_wake",        "Largest V_DS, wake run",                      "(at most 1.98)", "V",   "extracted core", "wake"),
+    ("device_vgs_conv_ff_cold", "Largest V_GS, conversion window, ff_cold",   "(at most 1.98)", "V",   "extracted core", "conv"),
+    ("device_vgd_conv_ff_cold", "Largest V_GD, conversion window, ff_cold",   "(at most 1.98)", "V",   "extracted core", "conv"),
+    ("device_vds_conv_ff_cold", "Largest V_DS, conversion window, ff_cold",   "(at most 1.98)", "V",   "extracted core", "conv"),
+    ("device_vgs_off_ff_cold", "Largest V_GS, off runs, ff_cold",             "(at most 1.98)", "V",   "extracted core", "off"),
+    ("device_vgd_off_ff_cold", "Largest V_GD, off runs, ff_cold",             "(at most 1.98)", "V",   "extracted core", "off"),
+    ("device_vds_off_ff_cold", "Largest V_DS, off runs, ff_cold",             "(at most 1.98)", "V",   "extracted core", "off"),
+    ("device_vgs_wake_ff_cold", "Largest V_GS, wake run, ff_cold",            "(at most 1.98)", "V",   "extracted core", "wake"),
+    ("device_vgd_wake_ff_cold", "Largest V_GD, wake run, ff_cold",            "(at most 1.98)", "V",   "extracted core", "wake"),
+    ("device_vds_wake_ff_cold", "Largest V_DS, wake run, ff_cold",            "(at most 1.98)", "V",   "extracted core", "wake"),
+    ("device_vgb_off",         "Largest V_GB, off runs",                      "",               "V",   "extracted core", "off"),
+    ("device_vgb_wake",        "Largest V_GB, wake run",                      "",               "V",   "extracted core", "wake"),
 ]
 
 

@@ -273,8 +273,10 @@ figures are in the datasheet's power-mode section.
      - high
      - The wake switches sit in gm_stage, so the core gained the port wkb and was redrawn,
        re-extracted and re-signed in the same landing; the trim target was re-centred (``make
-       trim-target``: 99.13 ohm). The bleed and mirror lines (pbl, nbo) and the port clamps are
-       outside the core, so the core's ports are otherwise unchanged.
+       trim-target``). Centred, it fell to 99.13 ohm, under ff_hot's code-31 value (99.43 ohm),
+       so the trim could no longer reach ff_hot; the derivation now stops at the edge of reach
+       (99.73 ohm). The mirror lines (nbo, pbl) and the port clamps are outside the core, so the
+       core's ports are otherwise unchanged.
      - fatmix_core's DRC, LVS and core_conv_gain in R7; zin at the corners and samples.
    * - V-3
      - A 2 us LO-running wake costs 35 to 100 minutes a corner on one thread.
