@@ -169,30 +169,34 @@ print settle_us settle_dip_us i_startup_ua i_ref_ua
 * is counted from en rising as settle_us is from the ramp's end; wake_pulse_us is how long wkb
 * stays under half the supply; i_off_ua is the bias block's supply current over the last
 * microsecond before en rises.
-alterparam vstart = $vfinal
-alterparam en_off = 1
-reset
-save @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id] i(vmb) v(wkb) v(en)
-tran 2n 12u 0 10n
-let ir = @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id]
-let err = abs(ir/$ilive - 1)
-let w3 = time ge $ten
-let tl3 = vecmax(w3*(err gt 0.02)*time)
-let near3 = vecmin(err + (1 - w3)*1e9)
-let settle_en_us = 0
-if tl3 > 0
-  let settle_en_us = (tl3 - $ten)*1e6
+* Only the 10 us ramp run takes it: the rows that read it name that ramp, and at ff_cold it
+* costs two minutes a run.
+if $rus < 100
+  alterparam vstart = $vfinal
+  alterparam en_off = 1
+  reset
+  save @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id] i(vmb) v(wkb) v(en)
+  tran 2n 12u 0 10n
+  let ir = @m.xbias.xmr.msky130_fd_pr__nfet_01v8[id]
+  let err = abs(ir/$ilive - 1)
+  let w3 = time ge $ten
+  let tl3 = vecmax(w3*(err gt 0.02)*time)
+  let near3 = vecmin(err + (1 - w3)*1e9)
+  let settle_en_us = 0
+  if tl3 > 0
+    let settle_en_us = (tl3 - $ten)*1e6
+  end
+  if near3 > 0.1
+    let settle_en_us = 10
+  end
+  let wlow = w3*(v(wkb) lt $vfinal/2)
+  let wake_pulse_us = 0
+  if vecmax(wlow) > 0
+    let wake_pulse_us = (vecmax(wlow*time) - $ten)*1e6
+  end
+  let woff = (time ge ($ten - 1e-6)) and (time lt $ten)
+  let i_off_ua = mean(woff*i(vmb))/mean(woff)*1e6
+  print settle_en_us wake_pulse_us i_off_ua
 end
-if near3 > 0.1
-  let settle_en_us = 10
-end
-let wlow = w3*(v(wkb) lt $vfinal/2)
-let wake_pulse_us = 0
-if vecmax(wlow) > 0
-  let wake_pulse_us = (vecmax(wlow*time) - $ten)*1e6
-end
-let woff = (time ge ($ten - 1e-6)) and (time lt $ten)
-let i_off_ua = mean(woff*i(vmb))/mean(woff)*1e6
-print settle_en_us wake_pulse_us i_off_ua
 .endc
 .end

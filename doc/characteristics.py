@@ -96,7 +96,10 @@ def read(path):
     return found
 
 
-def number(value):
+def number(value, unit=""):
+    # device voltages against 1.98 V need the fourth digit
+    if unit == "V" and abs(value) >= 0.1:
+        return f"{value:.4f}"
     return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
 
 
@@ -110,10 +113,10 @@ def table(values, run, model_values=None, model_run=None, rows=ROWS):
             found, row_run = model_values.get(name), model_run
         if not found:
             raise TableError(f"the run has no row {name}")
-        typical = found.get("tt", found.get("tt_sample_1"))
-        typical = number(typical) if typical is not None else ""
-        lines.append(f"| {words} | {limit} | {number(min(found.values()))} | {typical} | "
-                     f"{number(max(found.values()))} | {unit} | {source}, {row_run} | {bench} |")
+        typical = found.get("tt", found.get("tt_sample_1", found.get("tt ramp_us=10")))
+        typical = number(typical, unit) if typical is not None else ""
+        lines.append(f"| {words} | {limit} | {number(min(found.values()), unit)} | {typical} | "
+                     f"{number(max(found.values()), unit)} | {unit} | {source}, {row_run} | {bench} |")
     return "\n".join(lines)
 
 

@@ -247,8 +247,8 @@ The table below holds the repairs asked of the cut that draws the core.
 
 The power modes (an enable, an off state, a wake within 2 us and the register v2) were reviewed
 by reading before they were built (V-1 to V-3), and the last landing's review asked for four
-repairs (R3-1 to R3-4). **R7** is ``.ci/run`` on a fresh clone of the power-mode commit; its
-figures are in the datasheet's power-mode section.
+repairs (R3-1 to R3-4). **R8** is ``.ci/run`` on a fresh clone of commit 3942e7b; its figures are
+in the datasheet's power-mode section.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ figures are in the datasheet's power-mode section.
        100 and 200 kohm resistors, about 12 uA against a 1 uA row.
      - high
      - Nothing is held while off. The bias block pulls nb, the replicas and i_dac to vss and pb to
-       vdd, and a wake pulse from en (an RC in the bias block, about 1 us) closes pfet switches
+       vdd, and a wake pulse from en (0.6 to 1.1 us, made in the bias block) closes pfet switches
        across the four gate resistors so that the coupling caps charge from the live replicas.
      - off (off_current_typical, off_current, off_going_current) and wake (wake_gain, wake_zin)
        at the five corners; the planted fault startup_left_on.
@@ -277,7 +277,7 @@ figures are in the datasheet's power-mode section.
        so the trim could no longer reach ff_hot; the derivation now stops at the edge of reach
        (99.73 ohm). The mirror lines (nbo, pbl) and the port clamps are outside the core, so the
        core's ports are otherwise unchanged.
-     - fatmix_core's DRC, LVS and core_conv_gain in R7; zin at the corners and samples.
+     - fatmix_core's DRC, LVS and core_conv_gain in R8; zin at the corners and samples.
    * - V-3
      - A 2 us LO-running wake costs 35 to 100 minutes a corner on one thread.
      - high
@@ -285,14 +285,15 @@ figures are in the datasheet's power-mode section.
        are measured from the state reached at 0.5 and 2 us through the usual LO-only run and
        window. The LO-running wake is ``make wake-full`` (3 us at typical), recorded in the
        characterisation note.
-     - wake at the five corners in R7; ``make wake-full`` (X9).
+     - wake at the five corners in R8; ``make wake-full`` (X9).
    * - R3-1
      - CI may run on two cores, where the last landing took 65 min of the 120.
      - high
      - The new runs are short: the off bench's LO-static runs relax ngspice's truncation check and
        integrate with Gear, the wake's slow run is LO-static, the off fault is aimed at one
        corner. The untrimmed spread is an operating point and an AC point, not a transient.
-     - R7 timed under ``/usr/bin/time`` on eight cores (user + sys, against 170 minutes).
+     - R8 timed under ``/usr/bin/time`` on eight cores: 32 min 27 s, user + sys 171.2 min, 1.2 min
+       over the 170 allowed (characterisation note, section 4), so the item stays open.
    * - R3-2
      - The quad's gates reach 2.39 V over vss at ff_cold, and no bench printed device voltages.
      - medium

@@ -7,6 +7,9 @@ schematics, and were made on 2026-12-21. **X1** is `make crossings`, **X2** is `
 deep n-well junctions removed from cells/fatmix.spice, and **R3** is the sign-off run named in
 the README.
 
+**X9** is `make wake-full` on commit 0a892fe, whose circuit is that of R8, made on 2026-12-21 on
+one core beside R7 and R8 (section 10).
+
 Runs X4 to X8 are the long sweeps of benches/sweeps.py, each a `signoff sim` of its own
 configuration in sweeps/ on three cores (`-j 3`). They were made on 2026-12-21 on the design of
 commit 5ba4dd1, whose core and its extraction are those of 90229e1. **X4** is `make p1db`, **X5**
@@ -71,6 +74,23 @@ while the long sweeps and design runs shared the 8 cores with it (191 min of CPU
 model fault reran the model bench at five corners two at a time (18 min). The fault is now
 aimed at one corner (row flatness_ff_cold) and the untrimmed Re(Zin) is read LO static. R5,
 `.ci/run` on a fresh clone of 8459bfb on an otherwise idle machine, took 27 min 46 s.
+
+The power modes add the off and wake benches, the start-up's case with en rising, the device
+voltages of conv, off and wake, and a planted fault. R7, `.ci/run` on a fresh clone of 0a892fe
+under `/usr/bin/time`, took 32 min 46 s on 8 cores with 191 min of user and system time, over the
+170 minutes allowed, while `make wake-full` shared the machine on one core. By the run folders'
+times the spur bench took 62 min of it, the model 37, zin 30, the wake 24, the start-up 17 and
+the planted faults 5 min of wall time. The start-up's rows without a ramp had added a third run
+a corner, its planted fault reran ten start-up runs, and the wake took 30 ns windows. R8 gives the
+start-up's own rows the 10 us ramp run, aims the start-up fault at that one run (row
+bias_startup_tt, as flatness_ff_cold does for the model fault) and measures the wake over 10 ns,
+one IF period. R8, `.ci/run` on a fresh clone of 3942e7b under `/usr/bin/time` with an empty
+HOME, took 32 min 27 s on 8 cores with 171.2 min of user and system time, 1.2 min over the bound,
+again with `make wake-full` on one core beside it. After R8 the start-up's case with en rising
+runs in the 10 us ramp run alone, the only one whose figures its rows read; at ff_cold that cut
+the 1 ms ramp run from 230 to 176 s (`signoff sim signoff/fatmix.toml startup --corner
+ff_cold`). No whole CI run was made after that change, and no run on two cores was made in this
+step.
 
 ## 5. Input P1dB on the transistors
 
@@ -164,3 +184,12 @@ DAC's sinks lose their V_DS; Re(Zin) falls to 57 to 66 ohm and the gain drops by
 against the floating source, to -4.66 dB at ff_hot, near the specification's -5 dB. The
 datasheet states that the IF source must leave the port's common mode free. This is recorded as
 a condition of use, not mended in this release.
+
+## 10. The wake with the LO running
+
+X9 trims the part at typical, measures its settled gain and Re(Zin), turns it off for 5 us with
+the LO static, and then, from the state just before en rises, runs 3 us with the LO at -3 dBm a
+side and a -27 dBm IF while en rises at 1 ns. Gain at 3.8 GHz and Re(Zin) are read in 20 ns
+windows ending at each time below.
+
+X9_TABLE

@@ -39,8 +39,8 @@ lumped LC lattice with inductors of Q = 10, outside the macro; every figure belo
  trim[4:0], en <-- register (clk, rst_n, we, addr[1:0], wdata[4:0] -> rdata[4:0])
  trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (M2's current, 0.81 mA + code x 42 uA)
  en --> constant-gm bias and start-up --> nb, pb, DAC reference, v_g1, v_b2, v_cas
-        wake pulse (about 1 us) --> wkb: switches across M1's and M2's gate resistors
-        mirror lines through 100 kohm --> nbo (tail, sinks), pbl (bleed, DAC reference)
+        wake pulse (0.6 to 1.1 us) --> wkb: switches across M1's and M2's gate resistors
+        mirror lines through 40 kohm --> nbo (tail, sinks), pbl (bleed, DAC reference)
         on (en and not wake) --> clamps: if_p, if_n to vss and rf_p, rf_n to vdd while off
 ```
 
@@ -81,44 +81,46 @@ The table below gives every row of the specification over the five corners of th
 (tt at 1.8 V and 27 C; ss at 1.62 V, 85 C and -40 C with high R and C; ff at 1.98 V and -40 C
 with low R and C; ff at 1.62 V and 85 C with high R and C) and, where marked, over ten
 fixed-seed mismatch samples at tt, each trimmed on its own. Typical is the tt corner. Rows marked
-extracted core run on Magic's extraction of the drawn core with the bias block and DAC as
-schematics (the sign-off tool's own table labels these runs schematic, because of those two
-blocks); model rows come from the link model, whose bench runs the same netlists. R4 is
-`.ci/run` on a fresh clone of commit 9273b6e; M8 is `signoff sim signoff/fatmix.toml model` at
-the five corners on the bench as it is now, whose probes no longer move the operating point
-(design failures note, entry 36). The limits in parentheses are the project's own.
+extracted core run on Magic's extraction of the drawn core with the bias block, DAC and clamps
+as schematics (the sign-off tool's own table labels these runs schematic, because of those
+blocks); model rows come from the link model, whose bench runs the same netlists. R8 is
+`.ci/run` on a fresh clone of commit 3942e7b. The limits in parentheses are the project's own.
 
 | row | limit | least | typical | greatest | unit | from | bench |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.3 | 0.302 | 0.917 | dB | extracted core, R4 | conv |
-| Conversion gain at typical (stretch) | at least 0 | 0.302 | 0.302 | 0.302 | dB | extracted core, R4 | conv |
-| Gain flatness, IF 10 to 510 MHz | within 2 | 0.488 | 0.659 | 0.775 | dB | model, M8 | model |
-| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 93.2 | 97.6 | 107.0 | ohm | extracted core, R4 | zin |
-| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 97.1 |  | 98.1 | ohm | extracted core, R4 | zin |
-| Input reflection to 510 MHz (stretch) | at most -10 | -27.7 | -24.7 | -19.6 | dB | extracted core, R4 | zin |
-| Input 1 dB compression | at least -15 | -11.1 | -7.87 | -6.75 | dBm | model, M8 | model |
-| Model gain against transistors at 3.8 GHz | within 1 | 0.0162 | 0.0344 | 0.087 | dB | model, M8 | model |
-| Supply-tone spur rejection | at least 30 | 35.7 | 40.1 | 40.1 | dB | extracted core, R4 | spur |
-| Supply-tone spur rejection, mismatch | at least 30 | 37.7 |  | 41 | dB | extracted core, R4 | spur |
-| Supply power at typical | at most 25 | 21.5 | 21.5 | 21.5 | mW | extracted core, R4 | conv |
-| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, R4 | stab |
-| Feedback loop gain margin | at least 10 | 14.2 | 35.4 | 36 | dB | extracted core, R4 | stab |
-| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 |  | 0 | us | schematic, R4 | startup |
-| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, R4 | cosim |
-| Compression at -15 dBm, transistors | (at most 1) | 0.0601 | 0.132 | 0.427 | dB | extracted core, M8 | model |
-| Compression at -15 dBm, model |  | 0.106 | 0.12 | 0.412 | dB | model, M8 | model |
-| Output noise floor at 3.8 GHz, estimate |  | -156.6 | -155.0 | -154.2 | dBm/Hz | model, M8 | model |
+| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.32 | 0.317 | 0.951 | dB | extracted core, R8 | conv |
+| Conversion gain at typical (stretch) | at least 0 | 0.317 | 0.317 | 0.317 | dB | extracted core, R8 | conv |
+| Gain flatness, IF 10 to 510 MHz | within 2 | 0.508 | 0.678 | 0.79 | dB | model, R8 | model |
+| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 93.5 | 97.9 | 107.1 | ohm | extracted core, R8 | zin |
+| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 96.8 |  | 98 | ohm | extracted core, R8 | zin |
+| Input reflection to 510 MHz (stretch) | at most -10 | -27.9 | -24.6 | -19.8 | dB | extracted core, R8 | zin |
+| Input 1 dB compression | at least -15 | -10.9 | -7.86 | -6.56 | dBm | model, R8 | model |
+| Model gain against transistors at 3.8 GHz | within 1 | 0.00427 | 0.0433 | 0.103 | dB | model, R8 | model |
+| Supply-tone spur rejection | at least 30 | 36.2 | 40.1 | 40.1 | dB | extracted core, R8 | spur |
+| Supply-tone spur rejection, mismatch | at least 30 | 39.1 |  | 40.9 | dB | extracted core, R8 | spur |
+| Supply power at typical | at most 25 | 21.5 | 21.5 | 21.5 | mW | extracted core, R8 | conv |
+| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, R8 | stab |
+| Feedback loop gain margin | at least 10 | 14.2 | 35.4 | 36.1 | dB | extracted core, R8 | stab |
+| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 |  | 0 | us | schematic, R8 | startup |
+| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, R8 | cosim |
+| Compression at -15 dBm, transistors | (at most 1) | 0.0524 | 0.136 | 0.425 | dB | extracted core, R8 | model |
+| Compression at -15 dBm, model |  | 0.11 | 0.155 | 0.38 | dB | model, R8 | model |
+| Output noise floor at 3.8 GHz, estimate |  | -156.8 | -155.2 | -154.4 | dBm/Hz | model, R8 | model |
 
 The register's bench, reset test and flow are judged once, with no corners (section 8).
-The project's own rows gate the stack at every corner; their least values in R4 are v_b2 0.408 V
+The project's own rows gate the stack at every corner; their least values in R8 are v_b2 0.408 V
 under vdd (ss_hot, at least 0.3 V), the DAC sinks' V_DS at code 31 0.222 V (ss_cold, at least
 0.2 V), M1's V_DS 0.202 V, the cascode's 0.195 V and the tail's 0.173 V (at least 0.15 V each),
-and M2's least current with a -15 dBm IF 0.56 mA (ss_cold, M8).
+and M2's least current with a -15 dBm IF 0.62 mA (ss_cold). The power modes' rows are in
+section 7.
 
 ## 5. Typical performance
 
 The curves below come from the link model of each corner, with the transistors' figures as dots
-where a run made them (the model curves and dots at 3.8 GHz are M8; the RF sweep's dots are X6 in doc/characterisation.md).
+where a run made them (the model curves and dots at 3.8 GHz are M8, the model bench at the five
+corners on commit 8459bfb, before the power modes; the RF sweep's dots are X6 in
+doc/characterisation.md). The power modes left the active circuit's figures within 0.04 dB of
+them (section 4, R8).
 
 ![Gain against IF frequency](gain_if.png)
 
@@ -132,27 +134,29 @@ where a run made them (the model curves and dots at 3.8 GHz are M8; the RF sweep
 
 The match is trimmed once in production, at 1.8 V and 27 C with the LO held at its common mode
 (LO off). Re(Zin) is read at 100 MHz from an AC sweep of the 32 codes and the code whose value is
-nearest the target of 99.82 ohm is kept, ties going to the lower code (trim/procedure.py). The
+nearest the target of 99.73 ohm is kept, ties going to the lower code (trim/procedure.py). The
 target sits under 100 ohm because the LO-running Re(Zin) differs from the LO-static one by 1 to
 3%; it was centred on the whole spread of the extracted core (`make trim-target`). A sweep that
 does not bracket the target is refused, so a part beyond the trim's reach is rejected rather
 than given an end code. The benches trim each corner and each mismatch sample this way at
 1.8 V and 27 C and hold the code at the corner's own supply and temperature.
 
-The table below gives the spreads of Re(Zin) with the LO running, before trim (code 16) and after
-(R4, `make spreads`). In R4 the untrimmed value is a transient with the LO running; CI now reads
-it as the trim does, LO static at the corner, which saves a transient a run (R5: 92.9 to 126.6
-ohm over the corners, 101.8 to 115.7 ohm over the samples).
+The table below gives the spreads of Re(Zin), untrimmed as the trim reads it (code 16, LO
+static, at the corner's supply and temperature) and trimmed with the LO running (R8, `make
+spreads`).
 
 | set | untrimmed (code 16), ohm | trimmed, ohm | trimmed, worst margin to 90 or 110 ohm |
 |---|---|---|---|
-| five corners | 91.3 (ff_cold) to 122.0 (ff_hot) | 93.2 (ff_cold) to 107.0 (ss_hot) | 3.0 ohm |
-| ten mismatch samples at tt | 99.5 to 113.4 | 97.1 to 98.1 | 7.1 ohm |
+| five corners | 93.2 (ff_cold) to 127.3 (ff_hot) | 93.5 (ff_cold) to 107.1 (ss_hot) | 2.9 ohm |
+| ten mismatch samples at tt | 102.2 to 111.8 | 96.8 to 98.0 | 6.8 ohm |
 
-The codes picked were 15 (ff_cold) to 30 (ff_hot), and 21 at tt. Beyond the five corners, the
-crossings of the ranges (slow devices at 1.98 V and -40 C with fast passives, fast devices at
-1.62 V and 85 C with slow passives, and sf and fs at both temperatures) trimmed to 94.0 to
-106.0 ohm (X1 in doc/characterisation.md).
+The codes picked were 15 (ff_cold) to 31 (ff_hot), and 21 at tt. The target, centred on the
+spread, would have fallen to 99.40 ohm, under ff_hot's code-31 value of 99.43 ohm, where the trim
+could no longer reach ff_hot; `make trim-target` therefore holds it at that value plus 0.3 ohm
+(99.73 ohm). Beyond the five corners, the crossings of the ranges (slow devices at 1.98 V and
+-40 C with fast passives, fast devices at 1.62 V and 85 C with slow passives, and sf and fs at
+both temperatures) trimmed to 94.0 to 106.0 ohm on the previous core (X1 in
+doc/characterisation.md).
 
 ## 7. Power modes
 
@@ -164,25 +168,85 @@ bias level while off. The IF port is pulled to vss and the outputs to vdd by sma
 powered device is left with a floating gate and the ports sit at defined levels.
 
 When en rises the start-up restarts the core within about 0.2 us, and a wake pulse made in the
-bias block from en by an RC (about 1 us) closes pfet switches across the 100 and 200 kohm gate
-resistors of M1 and M2, so that the four coupling caps charge from the replicas in tens of ns
-rather than in 0.2 and 0.6 us. The macro's mirror lines follow the core through 100 kohm, so the
-tail, sinks, bleed and DAC come on after the replicas, and the port and output clamps let go when
-the pulse ends. The table below gives the two states.
+bias block from en closes pfet switches across the 100 and 200 kohm gate resistors of M1 and M2,
+so that the four coupling caps charge from the replicas in tens of ns rather than in 0.2 and
+0.6 us. The macro's mirror lines follow the core through 40 kohm, so the tail, sinks, bleed and
+DAC come on after the replicas. A unit current on those lines charges the pulse's timing cap, so
+the pulse ends about 0.3 us after the currents are up, however long the core took to start
+(0.57 to 1.08 us after en rises over the corners). The port and output clamps let go when the
+pulse ends, so the port is held down while M1's gates charge through C1.
+
+The table below gives the two states.
 
 | en | bias core | currents of the stack | IF port | outputs rf_p, rf_n | supply current |
 |---|---|---|---|---|---|
-| 0 | held off | off | held at vss | held at vdd | OFF_RANGE |
-| 1 | running | on | about 0.34 V, set by M2 | about 0.66 V at typical | 11.6 mA at typical |
+| 0 | held off | off | held at vss | held at vdd | 0.18 to 0.27 uA |
+| 1 | running | on | about 0.34 V, set by M2 | about 0.66 V at typical | 11.6 mA at typical, LO static |
 
-WAKE_TEXT
+The wake is judged in CI from an LO-static transient: the macro runs, en falls, it stays off for
+5 us, en rises, and the state reached 0.5 us and 2 us later is carried into the usual LO-only run
+and measured window, whose gain at 3.8 GHz and Re(Zin) are compared with the same bench's settled
+values. The table below gives the wake by corner in R8.
+
+| corner | settled gain, dB | gain at 2 us, from settled, dB | Re(Zin) settled, ohm | Re(Zin) at 2 us, ohm | gain at 0.5 us, from settled, dB | Re(Zin) at 0.5 us, ohm | energy, nJ |
+|---|---|---|---|---|---|---|---|
+| tt | 0.32 | 0.03 | 97.9 | 97.7 | 2.7 | 81.3 | 30.5 |
+| ss_hot | -0.65 | 0.24 | 107.0 | 103.5 | 44.2 | 87.4 | 22.4 |
+| ss_cold | -0.78 | 0.58 | 93.5 | 85.0 | 36.1 | 80.9 | 12.6 |
+| ff_hot | -2.32 | 0.17 | 105.7 | 102.0 | 4.7 | 97.2 | 23.0 |
+| ff_cold | 0.95 | 0.03 | 93.5 | 93.3 | 2.1 | 73.5 | 36.6 |
+
+At 2 us the gain lies within 1 dB of its settled value at every corner, and Re(Zin) lies inside
+90 to 110 ohm except at ss_cold, where it reads 85.0 ohm. There the pfet wake switches, whose
+bodies sit at vdd, conduct only weakly near v_b2, so M2's gate has not reached v_b2 when the pulse
+ends and the port recovers through the 200 kohm resistor (design failures note, entry 45; the row
+stands in signoff/pending). At 0.5 us the wake pulse is still on at every corner, so the 0.5 us
+rows (stretch) miss. The LO-running wake at typical (`make wake-full`, X9 in the characterisation
+note) is recorded there.
 
 The table below gives the power modes' figures over the five corners. Limits in parentheses are
 the project's own.
 
-POWER_TABLE
+| row | limit | least | typical | greatest | unit | from | bench |
+|---|---|---|---|---|---|---|---|
+| Supply current with en low, typical | (at most 1) | 0.185 | 0.185 | 0.185 | uA | extracted core, R8 | off |
+| Supply current with en low, other corners | (at most 20) | 0.178 |  | 0.268 | uA | extracted core, R8 | off |
+| Supply current from 1 us after en falls | (at most 10) | 1.16 | 1.59 | 2.39 | uA | extracted core, R8 | off |
+| Output at 3.8 GHz with en low | (at most -60) | -120.8 | -120.8 | -119.2 | dBm | extracted core, R8 | off |
+| Output at 3.7 GHz (LO) with en low | (at most -60) | -73.8 | -73.2 | -72.5 | dBm | extracted core, R8 | off |
+| IF port common mode with en low |  | 3.83e-05 | 5.73e-05 | 8.65e-05 | V | extracted core, R8 | off |
+| Output common mode with en low |  | 1.6200 | 1.8000 | 1.9800 | V | extracted core, R8 | off |
+| Gain 2 us after en rises, from settled | (within 1) | 0.0312 | 0.0336 | 0.576 | dB | extracted core, R8 | wake |
+| Re(Zin) 2 us after en rises | (90 to 110) | 93.3 | 97.7 | 103.5 | ohm | extracted core, R8 | wake |
+| Re(Zin) 2 us after en rises, ss_cold | (90 to 110) | 85 |  | 85 | ohm | extracted core, R8 | wake |
+| Gain 0.5 us after en rises (stretch) | (within 1) | 2.07 | 2.69 | 44.2 | dB | extracted core, R8 | wake |
+| Re(Zin) 0.5 us after en rises (stretch) | (90 to 110) | 73.5 | 81.3 | 97.2 | ohm | extracted core, R8 | wake |
+| Energy from vdd over 2 us from en rising |  | 12.6 | 30.5 | 36.6 | nJ | extracted core, R8 | wake |
+| Bias settled after en rises | (at most 2) | 0.633 | 0.808 | 1.09 | us | schematic, R8 | startup |
+| Wake pulse from en rising |  | 0.573 | 0.708 | 1.08 | us | schematic, R8 | startup |
+| Largest V_GS, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R8 | conv |
+| Largest V_GD, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R8 | conv |
+| Largest V_DS, conversion window | (at most 1.98) | 1.6166 | 1.7973 | 1.7973 | V | extracted core, R8 | conv |
+| Largest V_GB, conversion window |  | 2.0314 | 2.2078 | 2.3835 | V | extracted core, R8 | conv |
+| Largest V_GS, off runs | (at most 1.98) | 1.6399 | 1.8277 | 1.8277 | V | extracted core, R8 | off |
+| Largest V_GD, off runs | (at most 1.98) | 1.6520 | 1.8275 | 1.8275 | V | extracted core, R8 | off |
+| Largest V_DS, off runs | (at most 1.98) | 1.6399 | 1.8277 | 1.8277 | V | extracted core, R8 | off |
+| Largest V_GS, wake run | (at most 1.98) | 1.7253 | 1.8629 | 1.8629 | V | extracted core, R8 | wake |
+| Largest V_GD, wake run | (at most 1.98) | 1.7249 | 1.9061 | 1.9061 | V | extracted core, R8 | wake |
+| Largest V_DS, wake run | (at most 1.98) | 1.6738 | 1.8733 | 1.8733 | V | extracted core, R8 | wake |
+| Largest V_GS, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, R8 | conv |
+| Largest V_GD, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, R8 | conv |
+| Largest V_DS, conversion window, ff_cold | (at most 1.98) | 1.9789 |  | 1.9789 | V | extracted core, R8 | conv |
+| Largest V_GS, off runs, ff_cold | (at most 1.98) | 2.0009 |  | 2.0009 | V | extracted core, R8 | off |
+| Largest V_GD, off runs, ff_cold | (at most 1.98) | 2.0225 |  | 2.0225 | V | extracted core, R8 | off |
+| Largest V_DS, off runs, ff_cold | (at most 1.98) | 2.0063 |  | 2.0063 | V | extracted core, R8 | off |
+| Largest V_GS, wake run, ff_cold | (at most 1.98) | 2.1242 |  | 2.1242 | V | extracted core, R8 | wake |
+| Largest V_GD, wake run, ff_cold | (at most 1.98) | 2.1222 |  | 2.1222 | V | extracted core, R8 | wake |
+| Largest V_DS, wake run, ff_cold | (at most 1.98) | 2.0663 |  | 2.0663 | V | extracted core, R8 | wake |
+| Largest V_GB, off runs |  | 2.0391 | 2.2165 | 2.3933 | V | extracted core, R8 | off |
+| Largest V_GB, wake run |  | 1.7253 | 1.8629 | 2.1242 | V | extracted core, R8 | wake |
 
-DUTY_TEXT
+At typical the macro draws 21.5 mW awake (conv, LO and IF running) and 0.18 uA (0.33 uW) off, so a part awake 1% of the time averages 0.216 mW and one awake 10% 2.15 mW. Each wake draws 16.9 nC from vdd over the 2 us from en rising (30.5 nJ), less than 2 us at full current (43 nJ), because the currents rise through the pulse; bursts at 1 kHz would add 30 uW for the wakes. With en low the output at 3.8 GHz lies at -119 dBm or less and the LO's own leakage at -72.5 dBm or less, over 30 dB under the UWB emission limit of -41.3 dBm/MHz.
 
 ## 8. Register
 
@@ -229,7 +293,20 @@ points. The register goes through the kit's stock OpenROAD flow on sky130hd (flo
 fast (ff, 1.95 V, -40 C) Liberty views of the kit. The flow's own `make lvs` fails as installed
 (a pin-count mismatch in the platform's CDL) and is not run.
 
-LOGIC_TABLE
+The table below gives the logic's figures in R8.
+
+| figure | value | limit |
+|---|---|---|
+| testbench mismatches | 0 | 0 |
+| unknown outputs after reset | 0 | 0 |
+| router violations | 0 | 0 |
+| setup slack, slow corner, 5% derate | 5.58 ns | at least 0 |
+| hold slack, slow corner, 5% derate | 0.64 ns | at least 0 |
+| setup slack, fast corner, 5% derate | 7.03 ns | at least 0 |
+| hold slack, fast corner, 5% derate | 0.16 ns | at least 0 |
+| register into DAC, wrong codes, every corner | 0 | 0 |
+
+At typical the co-simulation read 814.3 uA at code 0 and 42.33 uA a code; after reset each sink carried under 0.0001% of I_0 at every corner, and the written codes lay within 0.017 LSB of their currents.
 
 The worst setup path runs from addr to rdata (8 ns of input delay and 4 ns of output delay leave
 8 ns for the read multiplexer). The flow's parasitics are one nominal extraction for both
