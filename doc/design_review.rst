@@ -283,9 +283,10 @@ in the datasheet's power-mode section.
      - high
      - In CI the wake is LO-static (5 us off, then 2 us from en rising), and the gain and Re(Zin)
        are measured from the state reached at 0.5 and 2 us through the usual LO-only run and
-       window. The LO-running wake is ``make wake-full`` (3 us at typical), recorded in the
+       window. The LO-running wake is ``make wake-full`` (3 us at typical), for the
        characterisation note.
-     - wake at the five corners in R8; ``make wake-full`` (X9).
+     - wake at the five corners in R8; ``make wake-full`` (X9, started, not finished in this
+       step).
    * - R3-1
      - CI may run on two cores, where the last landing took 65 min of the 120.
      - high

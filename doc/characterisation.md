@@ -7,8 +7,8 @@ schematics, and were made on 2026-12-21. **X1** is `make crossings`, **X2** is `
 deep n-well junctions removed from cells/fatmix.spice, and **R3** is the sign-off run named in
 the README.
 
-**X9** is `make wake-full` on commit 0a892fe, whose circuit is that of R8, made on 2026-12-21 on
-one core beside R7 and R8 (section 10).
+**X9** is `make wake-full` on commit 0a892fe, whose circuit is that of R8, started on 2026-12-21
+on one core beside R8 (section 10); it had not finished when this step closed.
 
 Runs X4 to X8 are the long sweeps of benches/sweeps.py, each a `signoff sim` of its own
 configuration in sweeps/ on three cores (`-j 3`). They were made on 2026-12-21 on the design of
@@ -190,6 +190,8 @@ a condition of use, not mended in this release.
 X9 trims the part at typical, measures its settled gain and Re(Zin), turns it off for 5 us with
 the LO static, and then, from the state just before en rises, runs 3 us with the LO at -3 dBm a
 side and a -27 dBm IF while en rises at 1 ns. Gain at 3.8 GHz and Re(Zin) are read in 20 ns
-windows ending at each time below.
+windows ending at each time.
 
-X9_TABLE
+X9 was started at 13:09 and its 3 us transient at a 4 ps step was still running after 100 min of
+one core when this step closed, so it gives no figures yet. The LO-static wake of the CI bench
+(datasheet, section 7) is the only record of the wake in this step.

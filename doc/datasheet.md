@@ -202,7 +202,7 @@ bodies sit at vdd, conduct only weakly near v_b2, so M2's gate has not reached v
 ends and the port recovers through the 200 kohm resistor (design failures note, entry 45; the row
 stands in signoff/pending). At 0.5 us the wake pulse is still on at every corner, so the 0.5 us
 rows (stretch) miss. The LO-running wake at typical (`make wake-full`, X9 in the characterisation
-note) is recorded there.
+note) was started but had not finished when these figures were taken.
 
 The table below gives the power modes' figures over the five corners. Limits in parentheses are
 the project's own.
