@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------------------------
 # mixer.py: whole-circuit driver of the conv, zin and spur benches
 # ----------------------------------------------------------------------------------------------
+import contextlib
 import math
 import os
 import re
@@ -610,12 +611,16 @@ def without_well_junctions(folder):
     return copy
 
 
+def initial(session, state):
+    """The .ic parameters that start a transient from state, as Session.state() returns it."""
+    return {f"ic{n}": value for n, value in enumerate(state[:len(session.slow)])}
+
+
 def held(session, params):
     """params with the slow nodes' initial conditions at their operating point under params."""
     set_params(session.spice, **params)
     session.spice.cmd("op")
-    state = session.state()
-    return params | {f"ic{n}": value for n, value in enumerate(state[:len(session.slow)])}
+    return params | initial(session, session.state())
 
 
 def slow_run(session, params, name, stop, vectors):
@@ -636,17 +641,14 @@ def slow_run(session, params, name, stop, vectors):
     return read_wrdata(session.folder / f"{name}.data", len(vectors))
 
 
-class off_state_options:
+@contextlib.contextmanager
+def off_state_options(spice):
     """Gear and a relaxed trtol for runs through the off state, then ngspice's defaults again."""
-
-    def __init__(self, spice):
-        self.spice = spice
-
-    def __enter__(self):
-        self.spice.cmd("option method=gear", f"option trtol={SLOW_TRTOL:g}")
-
-    def __exit__(self, *exc):
-        self.spice.cmd("option method=trap", f"option trtol={TRTOL:g}")
+    spice.cmd("option method=gear", f"option trtol={SLOW_TRTOL:g}")
+    try:
+        yield
+    finally:
+        spice.cmd("option method=trap", f"option trtol={TRTOL:g}")
 
 
 def state_at(t, vectors, at):
@@ -674,7 +676,7 @@ def off_run(session):
 
     # off, LO and IF running, from the state at the end of the fall
     off = base | {"en0": 0.0, "en1": 0.0, "en2": 0.0, "loamp": LO_EMF_PEAK, "ifamp": if_emf(P_IF_DBM["off"])}
-    off |= {f"ic{n}": value for n, value in enumerate(state_at(t, states, stop)[:len(session.slow)])}
+    off |= initial(session, state_at(t, states, stop))
     window = WINDOW["off"]
     t, d, stop = session.transient(off, "off", window, extra=("v(rf_p)", "v(rf_n)"), stress=True, off=True)
     t0 = stop - window

@@ -440,7 +440,7 @@ def run_wake_full(folder):
         state = mixer.state_at(t, vectors, off_end)
         wake = base | {"en0": 0.0, "en1": 1.0, "en2": 1.0, "ten": WAKE_FULL_RISE,
                        "loamp": mixer.LO_EMF_PEAK, "ifamp": if_emf(P_SMALL_DBM)}
-        wake |= {f"ic{n}": value for n, value in enumerate(state[:len(session.slow)])}
+        wake |= mixer.initial(session, state)
         t, d, stop = session.transient(wake, "wake_full", WAKE_FULL_STOP, settle=0.0)
     finally:
         session.close()
