@@ -11,7 +11,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= 8
 
-.PHONY: all venv sim test pytest gds layout layout-png signoff stab startup spur model cosim logic flow spreads trim-target crossings flatness p1db lo-power rf-band spectra lo-turn-on wake-full off wake plots clean
+# ---- the kit ----
+# Magic and the benches read SKY130 from $PDK_ROOT. Without it signoff gets as far as Magic, which
+# stops on a path under HOME, so every target that simulates or draws checks it here first.
+PDK_GOALS := all sim stab startup spur model cosim off wake gds layout layout-png signoff test \
+             trim-target crossings crossings-power flatness p1db lo-power rf-band spectra wake-full lo-turn-on
+PDK_FILES := sky130A/libs.tech/combined/sky130.lib.spice sky130A/libs.tech/magic/sky130A.tech \
+             sky130A/libs.tech/magic/sky130A.magicrc
+PDK_NEEDS := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and the Magic tech under \
+             $$PDK_ROOT/sky130A/libs.tech/magic (sky130A.tech, sky130A.magicrc)
+ifneq ($(filter $(PDK_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: it must name the folder that holds $(PDK_NEEDS))
+endif
+ifneq ($(words $(wildcard $(addprefix $(PDK_ROOT)/,$(PDK_FILES)))),$(words $(PDK_FILES)))
+$(error PDK_ROOT is $(PDK_ROOT), which does not hold $(PDK_NEEDS))
+endif
+endif
+
+.PHONY: all venv sim test pytest gds layout layout-png signoff stab startup spur model cosim logic flow spreads trim-target crossings crossings-power flatness p1db lo-power rf-band spectra lo-turn-on wake-full off wake plots clean
 
 all: sim
 
@@ -89,6 +107,12 @@ trim-target: $(PY) layout | build
 CROSSINGS := ss_fastrc_hiv_cold,ff_slowrc_lowv_hot,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: $(PY) layout
 	signoff sim sweeps/crossings.toml zin conv stab startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# the off and wake benches at the eight crossings of slow and fast devices, both supplies and both
+# temperatures, with the passives against them
+CROSSINGS_POWER := ss_fastrc_hiv_cold,ss_fastrc_lowv_cold,ss_fastrc_hiv_hot,ss_fastrc_lowv_hot,ff_slowrc_hiv_cold,ff_slowrc_lowv_cold,ff_slowrc_hiv_hot,ff_slowrc_lowv_hot
+crossings-power: $(PY) layout
+	signoff sim sweeps/crossings.toml off wake --corner $(CROSSINGS_POWER) --samples 0 -j $(JOBS) --out build/crossings_power
 
 # ---- gain flatness over the IF band (outside CI, results in doc/) ----
 flatness: $(PY) layout

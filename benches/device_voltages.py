@@ -13,6 +13,7 @@ KIT_MOSFET    = re.compile(r"sky130_fd_pr__\S*fet\S*")
 GROUND        = ("0", "gnd")
 PAIRS         = {"vgs": ("gate", "source"), "vgd": ("gate", "drain"),
                  "vds": ("drain", "source"), "vgb": ("gate", "body")}
+RAIL_PAIRS    = ("vgs", "vgd", "vds")
 
 
 class DeviceError(ValueError):
@@ -282,22 +283,34 @@ def ngspice_maxima(spice, devices, window, batch=50):
     return tabulate(devices, lambda a, b: 0.0 if a == b else found[tuple(sorted((a, b)))])
 
 
-def figures(worst, log=None):
-    """The bench's figures (vgs_max_v and the others); the device of each worst goes to log
-    (default stderr)."""
+def rail_excess(worst, vdd):
+    """The largest of the worst |V_GS|, |V_GD| and |V_DS| less the supply vdd, and its device."""
+    value, name = max((worst[figure] for figure in RAIL_PAIRS), key=lambda found: found[0])
+    return value - vdd, name
+
+
+def headline(worst, vdd):
+    """(figure, value, device) of each worst voltage and of the rail excess."""
+    lines = [(f"{figure}_max_v", value, name) for figure, (value, name) in worst.items()]
+    return lines + [("rail_excess_v", *rail_excess(worst, vdd))]
+
+
+def figures(worst, vdd, log=None):
+    """The bench's figures (vgs_max_v and the others, and rail_excess_v over the supply vdd); the
+    device of each goes to log (default stderr)."""
     log = log or sys.stderr
     result = {}
-    for figure, (value, name) in worst.items():
-        result[f"{figure}_max_v"] = value
-        print(f"{figure}_max_v {value:.4f} V at {name}", file=log)
+    for figure, value, name in headline(worst, vdd):
+        result[figure] = value
+        print(f"{figure} {value:.4f} V at {name}", file=log)
     return result
 
 
-def write_table(path, devices, table, worst):
-    """One line a device, sorted by name, under the worst of each voltage."""
+def write_table(path, devices, table, worst, vdd):
+    """One line a device, sorted by name, under the worst of each voltage and the rail excess."""
     name_width = max(len(device.name) for device in devices)
     model_width = max(len(device.model) for device in devices)
-    lines = [f"# {figure}_max_v = {value:.4f} V at {name}" for figure, (value, name) in worst.items()]
+    lines = [f"# {figure} = {value:.4f} V at {name}" for figure, value, name in headline(worst, vdd)]
     lines.append(f"{'device':<{name_width}}" + "".join(f"  {figure + '_v':>7}" for figure in PAIRS)
                  + f"  {'model':<{model_width}}  drain gate source body")
     for device in sorted(devices, key=lambda device: device.name):
@@ -307,8 +320,8 @@ def write_table(path, devices, table, worst):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def report(devices, measured, path, log=None):
+def report(devices, measured, path, vdd, log=None):
     """The table of measured, as maxima() returns it, written to path; returns the figures."""
     table, worst = measured
-    write_table(path, devices, table, worst)
-    return figures(worst, log)
+    write_table(path, devices, table, worst, vdd)
+    return figures(worst, vdd, log)

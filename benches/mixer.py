@@ -26,12 +26,12 @@ F_TONE       = 50e6
 LO_EMF_PEAK  = 0.447          # -3 dBm available per side from 50 ohm
 R_SOURCE     = 100.0          # floating differential IF source
 R_LOAD       = 50.0           # behind the balun
-P_IF_DBM     = {"conv": -27.0, "zin": -27.0, "spur": -20.0, "flat": -27.0, "off": -27.0, "wake": -27.0}
+P_IF_DBM     = {"conv": -27.0, "zin": -27.0, "spur": -20.0, "flat": -27.0}
 TONE_V       = 0.020
 SETTLE       = 10e-9
-WINDOW       = {"conv": 20e-9, "zin": 20e-9, "spur": 40e-9, "flat": 100e-9, "off": 20e-9, "wake": 10e-9}
+WINDOW       = {"conv": 20e-9, "zin": 20e-9, "spur": 40e-9, "flat": 100e-9}
 F_FLAT       = (10e6, 100e6, 510e6)   # the flat window holds whole periods of each
-T_STEP       = 4e-12          # 68 points a LO period; 2 ps moved the gain 0.02 dB and took twice as long
+T_STEP       = 6e-12          # 45 points a LO period: the step study, characterisation note section 11
 LO_ONLY      = 40 / F_LO
 TRIM_VDD     = 1.8
 TRIM_TEMP    = 27.0
@@ -40,14 +40,7 @@ CODES        = range(32)
 RF_COPY_V    = 0.05           # across the copies of RF, near M2's own drop
 EN_EDGE      = 0.2e-9
 EN_FALL      = 20e-9          # en's first edge in the power-mode runs
-QUIET        = 10e-9          # device voltages and currents are read from here on, once the
-                              # release of .ic at t = 0 has rung out in the rail
 OFF_TIME     = 5e-6           # off this long before the wake: the coupling caps empty in 3 us
-WAKE_AT      = {"_fast": 0.5e-6, "": 2e-6}
-OFF_GOING_AT = 1e-6
-SLOW_STEP    = 5e-9           # largest step of the LO-static power-mode runs
-SLOW_TRTOL   = 50
-TRTOL        = 7              # ngspice's default
 R_EN_DRIVE   = 1e3            # output resistance of the register cell driving en
 
 CORE = "x1.xcore"
@@ -130,22 +123,12 @@ class Core:
         return copies
 
 
-def slow_nodes(core, kind=None):
-    """The slow nodes that .ic sets: M2's gates and the port. The power-mode benches carry a state
-    from one run into the next, so they also hold M1's gates, the bias lines and the wake pulse's
-    timing node."""
+def slow_nodes(core, carried=()):
+    """The slow nodes that .ic sets: M2's gates and the port, then the carried nodes of a bench
+    that takes a state from one run into the next, each a node of the deck or a (net, block) of
+    the core."""
     nodes = [core.net("g2p", "xgm"), core.net("g2n", "xgm"), "if_p", "if_n"]
-
-    # The deep n-well junctions on if_p, if_n, rf_p and rf_n stop ngspice's operating point when
-    # the macro is off and those nets are held only by leakage, so the power-mode runs start the
-    # off state from a transient and hold these nets at its values.
-    if kind in POWER_MODES:
-        nodes += [core.net("g1p", "xgm"), core.net("g1n", "xgm"), *BIAS_NODES]
-    return nodes
-
-
-POWER_MODES = ("off", "wake")
-BIAS_NODES  = ("x1.nb", "x1.pb", "x1.v_g1", "x1.v_b2", "x1.v_cas", "x1.xbias.rc", "rf_p", "rf_n")
+    return nodes + [node if isinstance(node, str) else core.net(*node) for node in carried]
 
 
 # ---- the deck ------------------------------------------------------------------------------
@@ -157,13 +140,13 @@ def other_blocks(core):
             if not re.search(rf"(?im)^\.subckt\s+{name}\b", core.text)]
 
 
-def deck_text(header, netlist, kind, core, top=None, probes=(), if_grounded=False):
-    """The whole-circuit deck. With probes, top is a copy of the top level whose subcircuits
-    bring the named inner nets of the core out as ports, and the lines in probes are added. With
-    if_grounded, the IF source's two halves are referred to ground, which loads the port's common
-    mode with 50 ohm a side."""
+def deck_text(header, netlist, kind, core, top=None, probes=(), if_grounded=False, carried=()):
+    """The whole-circuit deck. top takes the place of the top level: with probes, a copy whose
+    subcircuits bring the named inner nets of the core out as ports, and the lines in probes are
+    added. With if_grounded, the IF source's two halves are referred to ground, which loads the
+    port's common mode with 50 ohm a side. carried adds to the nodes that .ic sets."""
     tone = TONE_V if kind == "spur" else 0.0
-    slow = slow_nodes(core, kind)
+    slow = slow_nodes(core, carried)
     lines = [
         f"* fatmix whole-circuit bench: {kind}",
         f'.include "{header}"',
@@ -275,8 +258,8 @@ FALLBACK = re.compile(r"(?i)transient op|starting transient.*op")
 
 
 class Ngspice:
-    def __init__(self, deck, folder):
-        self.log = open(folder / "ngspice.log", "w")
+    def __init__(self, deck, folder, log="ngspice.log"):
+        self.log = open(folder / log, "w")
         self.proc = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.count = 0
@@ -382,24 +365,27 @@ class Session:
     """One ngspice session on the whole circuit at the corner that signoff sets: the production
     trim, the LO-running steady state at a code, and measured transients."""
 
-    def __init__(self, kind, folder, probes=None, if_grounded=False):
+    def __init__(self, kind, folder, probes=None, if_grounded=False, top=None, carried=(), name=None):
+        """top takes the place of cells/fatmix.spice, carried adds to the slow nodes, and name
+        (default kind) names the deck and, where it is not kind, the log of a second session."""
         self.kind, self.folder = kind, folder
+        name = name or kind
         self.header, self.netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
         self.vdd, self.temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
         self.corner = env("SIGNOFF_CORNER", "tt")
         self.core = Core(Path(self.netlist).read_text())
-        self.slow = slow_nodes(self.core, kind)
+        self.slow = slow_nodes(self.core, carried)
         self.sense = [self.core.net("x2p", "xgm"), self.core.net("x2n", "xgm")]
         self.m2_source = [self.core.net("m2p", "xgm"), self.core.net("m2n", "xgm")]
         self.figures = {}
-        deck = folder / f"{kind}.sp"
+        deck = folder / f"{name}.sp"
         if probes is not None:
             deck.write_text(probe_deck_text(self.header, self.netlist, kind, self.core, folder, probes))
         else:
-            top = without_well_junctions(folder) if kind == "off" else None
-            deck.write_text(deck_text(self.header, self.netlist, kind, self.core, top=top, if_grounded=if_grounded))
+            deck.write_text(deck_text(self.header, self.netlist, kind, self.core, top=top, if_grounded=if_grounded,
+                                      carried=carried))
         self.devices = device_voltages.deck_mosfets(deck, self.header)
-        self.spice = Ngspice(deck, folder)
+        self.spice = Ngspice(deck, folder, "ngspice.log" if name == kind else f"ngspice_{name}.log")
 
     def close(self):
         self.spice.close()
@@ -474,18 +460,17 @@ class Session:
         p_if = P_IF_DBM[self.kind] if p_if_dbm is None else p_if_dbm
         return base | ics | lo | {"ifamp": if_emf(p_if)}, rf
 
-    def transient(self, params, name, window, extra=(), settle=SETTLE, step=T_STEP, stress=False, off=False):
+    def transient(self, params, name, window, extra=(), settle=SETTLE, step=T_STEP, stress=False,
+                  options=contextlib.nullcontext):
         """A measured transient: settle, then the window; returns time, vectors by name, stop.
-        With stress, the device voltages over the window join the figures."""
+        With stress, the device voltages over the window join the figures. options(spice) is a
+        context that sets ngspice's options for the run alone."""
         set_params(self.spice, **params)
         vectors = ["v(out)", "v(if_p)", "v(if_n)", "i(vif)", "i(vsupply)",
                    f"v({self.m2_source[0]})", f"v({self.m2_source[1]})", PROBE_IREF, *extra]
         stop = settle + window
         saved = vectors + (device_voltages.vectors(self.devices) if stress else [])
-        if off:
-            with off_state_options(self.spice):
-                self.spice.cmd("save " + " ".join(saved), f"tran {step:g} {stop:g} 0 {step:g}")
-        else:
+        with options(self.spice):
             self.spice.cmd("save " + " ".join(saved), f"tran {step:g} {stop:g} 0 {step:g}")
         if stress:
             self.stress(name, (stop - window, stop))
@@ -496,9 +481,10 @@ class Session:
 
     def stress(self, name, window):
         """Largest |V_GS|, |V_GD|, |V_DS| and |V_GB| of every device over a window of the last
-        transient, kept as the worst of the bench's runs; the table goes to NAME.devices.txt."""
+        transient, and the rail excess, kept as the worst of the bench's runs; the table goes to
+        NAME.devices.txt."""
         measured = device_voltages.ngspice_maxima(self.spice, self.devices, window)
-        found = device_voltages.report(self.devices, measured, self.folder / f"{name}.devices.txt")
+        found = device_voltages.report(self.devices, measured, self.folder / f"{name}.devices.txt", self.vdd)
         for figure, value in found.items():
             self.figures[figure] = max(value, self.figures.get(figure, value))
 
@@ -537,9 +523,6 @@ def run(kind, folder):
     session = Session(kind, folder)
     figures, window = session.figures, WINDOW[kind]
     try:
-        if kind in POWER_MODES:
-            (off_run if kind == "off" else wake_run)(session)
-            return figures
         code = session.trim()
         params, rf = session.measured(code)
         if kind in ("conv", "zin"):
@@ -590,139 +573,6 @@ def run(kind, folder):
     finally:
         session.close()
     return figures
-
-
-# ---- power modes ---------------------------------------------------------------------------
-
-WELL_JUNCTION = "sky130_fd_pr__model__parasitic__diode_pw2dn"
-
-
-def without_well_junctions(folder):
-    """A copy of the top level without its p-well to deep n-well junctions, for the off bench.
-    In ngspice the kit's pw2dn model draws about 7.8 uA from its anode to ground at 29 mV of
-    reverse bias (a 228 kohm path that its own current, 3e-14 A, does not show), so with the
-    outputs at vdd the four of them would stand for almost all of the off current."""
-    text = (ROOT / "cells" / "fatmix.spice").read_text()
-    kept = [line for line in text.splitlines() if WELL_JUNCTION not in line.split()]
-    if len(kept) != len(text.splitlines()) - 4:
-        raise BenchError(f"cells/fatmix.spice does not hold the four {WELL_JUNCTION} junctions")
-    copy = folder / "fatmix_off.spice"
-    copy.write_text("\n".join(kept) + "\n")
-    return copy
-
-
-def initial(session, state):
-    """The .ic parameters that start a transient from state, as Session.state() returns it."""
-    return {f"ic{n}": value for n, value in enumerate(state[:len(session.slow)])}
-
-
-def held(session, params):
-    """params with the slow nodes' initial conditions at their operating point under params."""
-    set_params(session.spice, **params)
-    session.spice.cmd("op")
-    return params | initial(session, session.state())
-
-
-def slow_run(session, params, name, stop, vectors):
-    """An LO-static transient through en's edges; returns time and the vectors. The device
-    voltages over the whole run join the figures."""
-    set_params(session.spice, **params)
-
-    # With the macro off, the deep n-well junction models on rf_p and rf_n make the truncation
-    # error estimate noisy, and at the default trtol the step collapses to tens of ps (minutes a
-    # microsecond). The runs through the off state relax it and integrate with Gear, because at
-    # these steps the trapezoidal rule leaves the rail's 1 nH and the decoupling ringing at
-    # +-1 mA, which buries the off currents. The active windows keep the defaults.
-    saved = vectors + device_voltages.vectors(session.devices)
-    with off_state_options(session.spice):
-        session.spice.cmd("save " + " ".join(saved), f"tran 1n {stop:g} 0 {SLOW_STEP:g}")
-    session.stress(name, (QUIET, stop))
-    session.spice.cmd(f"wrdata {session.folder}/{name}.data " + " ".join(vectors))
-    return read_wrdata(session.folder / f"{name}.data", len(vectors))
-
-
-@contextlib.contextmanager
-def off_state_options(spice):
-    """Gear and a relaxed trtol for runs through the off state, then ngspice's defaults again."""
-    spice.cmd("option method=gear", f"option trtol={SLOW_TRTOL:g}")
-    try:
-        yield
-    finally:
-        spice.cmd("option method=trap", f"option trtol={TRTOL:g}")
-
-
-def state_at(t, vectors, at):
-    return [float(np.interp(at, t, y)) for y in vectors]
-
-
-def off_run(session):
-    """en falls from the active state at the register's reset code: the supply current from 1 us
-    on, then the off state reached with the LO and IF applied."""
-    figures, code = session.figures, UNTRIMMED
-    base = session.base(code)
-
-    # en falls, LO and IF off
-    going = held(session, base | {"en1": 0.0, "en2": 0.0})
-    fall = EN_FALL + EN_EDGE
-    stop = fall + OFF_TIME
-    nodes = [f"v({node})" for node in session.slow + session.sense]
-    t, vectors = slow_run(session, going, "off_going", stop, ["i(vsupply)", *nodes])
-    i_sup, states = vectors[0], vectors[1:]
-    active = -window_mean(t, i_sup, QUIET, EN_FALL)
-    if active < 1e-3:
-        raise BenchError(f"the macro drew {1e3 * active:.3g} mA before en fell: it was not active")
-    figures["active_current_ma"] = 1e3 * active
-    figures["off_going_ua"] = 1e6 * float(np.max(np.abs(i_sup[t >= fall + OFF_GOING_AT])))
-
-    # off, LO and IF running, from the state at the end of the fall
-    off = base | {"en0": 0.0, "en1": 0.0, "en2": 0.0, "loamp": LO_EMF_PEAK, "ifamp": if_emf(P_IF_DBM["off"])}
-    off |= initial(session, state_at(t, states, stop))
-    window = WINDOW["off"]
-    t, d, stop = session.transient(off, "off", window, extra=("v(rf_p)", "v(rf_n)"), stress=True, off=True)
-    t0 = stop - window
-    figures["off_current_ua"] = -1e6 * window_mean(t, d["i_sup"], t0, stop)
-    figures["off_usb_dbm"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop)))
-    figures["off_lo_dbm"] = dbm(abs(phasor(t, d["out"], F_LO, t0, stop)))
-    figures["off_port_cm_v"] = window_mean(t, (d["if_p"] + d["if_n"]) / 2, t0, stop)
-    figures["off_rf_cm_v"] = window_mean(t, (d["v(rf_p)"] + d["v(rf_n)"]) / 2, t0, stop)
-    figures["off_i_ref_ua"] = 1e6 * window_mean(t, np.abs(d["iref"]), t0, stop)
-
-
-def wake_run(session):
-    """Gain and Re(Zin) settled, then at 0.5 and 2 us after en rises: an LO-static run through an
-    off time and the wake, then the LO-only run and the measured window from each state reached."""
-    figures, window = session.figures, WINDOW["wake"]
-    code = session.trim()
-
-    # settled at the corner
-    params, rf = session.measured(code)
-    t, d, stop = session.transient(params, "settled", window)
-    t0 = session.checks(t, d, stop, params, rf, window)
-    figures["gain_settled_db"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop))) - P_IF_DBM["wake"]
-    figures["re_zin_settled_ohm"] = re_zin(t, d, t0, stop)
-
-    # off, then the wake with the LO static, charge from vdd
-    cycle = held(session, session.base(code) | {"en1": 0.0, "en2": 1.0})
-    rise = EN_FALL + OFF_TIME
-    nodes = [f"v({node})" for node in session.slow + session.sense]
-    t, vectors = slow_run(session, cycle, "wake_slow", rise + max(WAKE_AT.values()), ["i(vsupply)", *nodes])
-    i_sup, states = vectors[0], vectors[1:]
-    span = (t >= rise) & (t <= rise + WAKE_AT[""])
-    charge = -np.trapezoid(i_sup[span], t[span])
-    figures["off_before_wake_ua"] = -1e6 * window_mean(t, i_sup, rise - 0.5e-6, rise)
-    figures["wake_charge_nc"] = 1e9 * charge
-    figures["wake_energy_nj"] = 1e9 * charge * session.vdd
-
-    # the measured window from each state
-    for label, at in WAKE_AT.items():
-        start = state_at(t, states, rise + at)
-        params, rf = session.measured(code, label=f"_wake{label}", start=start)
-        t_run, d, stop = session.transient(params, f"wake{label}", window)
-        t0 = session.checks(t_run, d, stop, params, rf, window, label=f"_wake{label}", strict=False)
-        gain = dbm(abs(phasor(t_run, d["out"], F_LO + F_IF, t0, stop))) - P_IF_DBM["wake"]
-        figures[f"gain_wake{label}_db"] = gain
-        figures[f"gain_wake{label}_error_db"] = abs(gain - figures["gain_settled_db"])
-        figures[f"re_zin_wake{label}_ohm"] = re_zin(t_run, d, t0, stop)
 
 
 def spur_products(at0, at90):

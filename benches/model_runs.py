@@ -38,7 +38,7 @@ GM_STEP       = 25e-12         # 50 ps read 0.11 dB more compression at -15 dBm 
 
 OUT_SETTLE    = 3e-9
 OUT_WINDOW    = 10 / F_RF
-OUT_STEP      = 4e-12          # 8 ps read 0.14 dB more compression at -15 dBm than 4 ps
+OUT_STEP      = 6e-12          # as T_STEP; 8 ps read 0.14 dB more compression at -15 dBm than 4 ps
 F_RIPPLE      = mixer.F_TONE
 
 # A short across the quad's inputs (rsc, noiseless) gives the gm stage's current from the drop

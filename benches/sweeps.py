@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import mixer  # noqa: E402
+import power  # noqa: E402
 from mixer import BenchError, Session, dbm, if_emf, phasor, set_params, window_mean  # noqa: E402
 from trim import procedure as trim  # noqa: E402
 
@@ -29,11 +30,12 @@ LO_LEVELS     = (-9.0, -6.0, -3.0, 0.0)
 LO_NOMINAL    = -3.0
 RF_BAND       = tuple(3.1e9 + 0.1e9 * k for k in range(12))    # 3.1 to 4.2 GHz
 
-# M1's gates (100 kohm, 1.8 pF) and M2's (200 kohm into about 3.6 pF) are the slow nodes, so the
-# turn-on runs for several of their time constants; the tail's change shows what was left.
-WAKE_FULL_RISE = 1e-9
-WAKE_FULL_STOP = 3e-6
-WAKE_FULL_AT   = (0.25e-6, 0.5e-6, 0.75e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6)
+# The LO starts WAKE_FULL_LEAD before the wake pulse ends, while the pulse's switches still
+# short M1's and M2's gate resistors, and runs until WAKE_FULL_STOP; times are from en rising.
+WAKE_FULL_LEAD  = 0.15e-6
+WAKE_FULL_STOP  = 2.2e-6
+WAKE_FULL_AT    = (0.25e-6, 0.5e-6, 0.75e-6, 1e-6, 1.25e-6, 1.5e-6, 1.75e-6, 2e-6, 2.2e-6)
+WAKE_PULSE_NODE = "x1.wkb"
 
 TURN_ON_STOP  = 2e-6
 TURN_ON_SLICE = 10e-9          # one IF period, 37 LO periods
@@ -171,6 +173,20 @@ def spectrum(t, y, start, stop, step=1e-12):
 def dbv(amplitude):
     """RMS dBV of a sine's peak amplitude."""
     return 20 * math.log10(amplitude / math.sqrt(2)) if amplitude > 0 else -math.inf
+
+
+def pulse_end(t, y, start, level):
+    """End of the first low pulse of y after start: the time y first falls under level, then
+    comes back over it, interpolated linearly."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    after = np.nonzero((t >= start) & (y < level))[0]
+    if len(after) == 0:
+        raise BenchError(f"no pulse under {level:g} V after {start:g} s")
+    back = np.nonzero(y[after[0]:] >= level)[0]
+    if len(back) == 0:
+        raise BenchError(f"the pulse from {t[after[0]]:g} s has not ended at {t[-1]:g} s")
+    k = after[0] + back[0]
+    return float(t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1]))
 
 
 def drift_pct(t, y, start, stop):
@@ -418,42 +434,58 @@ def run_spectrum(folder):
 
 
 def run_wake_full(folder):
-    """The wake with the LO and IF running: 5 us off with the LO static, then from the state just
-    before en rises a transient with the LO and a -27 dBm IF through WAKE_FULL_STOP; gain and
-    Re(Zin) in windows of WINDOW ending at WAKE_FULL_AT, against the settled values."""
-    session = Session("wake", folder)
+    """The wake with the LO and IF running. An LO-static run from the active state through 5 us
+    off and on past en's rise, in a second session without the well junctions as in the wake
+    bench, gives the end of the wake pulse. From its state WAKE_FULL_LEAD before that end, the LO
+    and a -27 dBm IF run on the full top level until WAKE_FULL_STOP after en rose. Gain and
+    Re(Zin) come from windows of WINDOW ending at those of WAKE_FULL_AT that lie inside this run,
+    against the settled values."""
+    session = Session("wake", folder, carried=power.CARRIED_NODES)
     figures = session.figures
     try:
         code = session.trim()
-        params, rf = session.measured(code)
+        params, rf = session.measured(code, p_if_dbm=P_SMALL_DBM)
         t, d, stop = session.transient(params, "settled", WINDOW)
         t0 = session.checks(t, d, stop, params, rf, WINDOW)
         figures["gain_settled_db"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop))) - P_SMALL_DBM
         figures["re_zin_settled_ohm"] = mixer.re_zin(t, d, t0, stop)
 
-        # off with the LO static, then the wake with the LO and IF running
-        base = session.base(code)
-        off_end = mixer.EN_FALL + mixer.OFF_TIME
+        # off, then the wake with the LO static until shortly before the pulse ends
+        rise = mixer.EN_FALL + mixer.OFF_TIME
         nodes = [f"v({node})" for node in session.slow + session.sense]
-        cycle = mixer.held(session, base | {"en1": 0.0, "en2": 0.0})
-        t, vectors = mixer.slow_run(session, cycle, "off", off_end, nodes)
-        state = mixer.state_at(t, vectors, off_end)
-        wake = base | {"en0": 0.0, "en1": 1.0, "en2": 1.0, "ten": WAKE_FULL_RISE,
-                       "loamp": mixer.LO_EMF_PEAK, "ifamp": if_emf(P_SMALL_DBM)}
-        wake |= mixer.initial(session, state)
-        t, d, stop = session.transient(wake, "wake_full", WAKE_FULL_STOP, settle=0.0)
+        with power.static_session(session) as static:
+            cycle = power.held(static, static.base(code) | {"en1": 0.0, "en2": 1.0})
+            t, vectors = power.slow_run(static, cycle, "wake_static", rise + WAKE_FULL_STOP,
+                                        [f"v({WAKE_PULSE_NODE})", *nodes])
+        pulse = pulse_end(t, vectors[0], rise, session.vdd / 2) - rise
+        lo_start = pulse - WAKE_FULL_LEAD
+        figures["wake_pulse_us"] = 1e6 * pulse
+        figures["lo_start_us"] = 1e6 * lo_start
+        if not 0 < lo_start < WAKE_FULL_STOP:
+            raise BenchError(f"the wake pulse ends {1e6 * pulse:.3g} us after en rises: no LO start "
+                             f"{1e6 * WAKE_FULL_LEAD:g} us before it inside the run")
+
+        # the LO and IF running from there, en high throughout
+        wake = session.base(code) | {"loamp": mixer.LO_EMF_PEAK, "ifamp": if_emf(P_SMALL_DBM)}
+        wake |= power.initial(session, power.state_at(t, vectors[1:], rise + lo_start))
+        t, d, stop = session.transient(wake, "wake_full", WAKE_FULL_STOP - lo_start, settle=0.0)
     finally:
         session.close()
 
+    # windows from en rising, those that lie in the LO-running run after its start has rung out
     rows = [["t_us", "gain_db", "re_zin_ohm"]]
     for at in WAKE_FULL_AT:
-        end = WAKE_FULL_RISE + at
+        end = at - lo_start
+        if end - WINDOW < power.QUIET or end > stop * (1 + 1e-9):
+            continue
         gain = dbm(abs(phasor(t, d["out"], F_LO + F_IF, end - WINDOW, end))) - P_SMALL_DBM
         zin = mixer.re_zin(t, d, end - WINDOW, end)
         label = f"{at * 1e6:g}".replace(".", "p")
         figures[f"gain_error_{label}us_db"] = abs(gain - figures["gain_settled_db"])
         figures[f"re_zin_{label}us_ohm"] = zin
         rows.append([f"{at * 1e6:g}", f"{gain:.4f}", f"{zin:.3f}"])
+    if len(rows) == 1:
+        raise BenchError("no window of the wake lies inside the LO-running run")
     write_table(folder / "wake_full.csv", rows)
     return figures
 

@@ -60,7 +60,12 @@ xsu1 st  nb  su  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
 * pull-down of st, 1/40 of a unit, so st is let go only once nb passes about 0.7 V
 xsu2 st nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
 * 100 fF on st, because nb's rise couples through xsu1's gate into it: with L=20 and no cap, st
-* went 0.36 V over vdd on a wake, and 0.7 V under vss from xoffs's channel charge when en rose
+* went 0.36 V over vdd on a wake, and 0.7 V under vss from xoffs's channel charge when en rose.
+* xcsu gives st back the charge that xsu1's channel draws from it when xsu0 closes on a wake and
+* su jumps from about 1 V to vdd: without it st went 0.10 V under vss at ff_cold. It is a pfet
+* with its channel on su, so it inverts as xsu1 does and tracks it over the corners. A larger xcst
+* slows the start-up instead (200 fF ended the wake pulse 65 ns later at tt).
+xcsu su  st  su  vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcst st vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * xsu3: injector, pulls pb toward vss while st is high (10 to 100 uA for about 1 us). Not from pb to nb: that
 * stacks the diodes xm4 and xmr across the supply (2.1 V at ss_cold) and holds the core near zero.
@@ -71,6 +76,11 @@ xien  enb en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xien2 enb en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xibp  enr enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xibn  enr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* 32 fF on enb and 18 fF on enr stretch their edges from 0.1 to 0.3 ns to 0.3 to 0.6 ns. Without
+* them each edge kicked the other node past its rail through the inverter's gate-drain charge, and
+* xibn's V_GD reached 2.07 V at ff_cold.
+xcenb enb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcenr enr vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ---- off state ----
 * Pull-downs are L=0.5 so that their leakage, taken from the live nb and replicas, stays under
@@ -88,17 +98,25 @@ xoffd  i_dac enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 * ---- wake pulse ----
 * wkb is low from en rising until rc crosses dl's threshold, and closes the core's switches
 * across the 100 and 200 kohm gate resistors meanwhile, so that the coupling caps charge while
-* the macro's currents rise on nbo and pbl. rc is charged by a unit on pbl, so the pulse ends
-* about 0.3 us (0.9 V x 6 pF / 20 uA) after the mirror lines are up, however long the core took
-* to start (an RC from en gave 0.7 us at ff_cold and 1.36 us at ff_hot). At 3 pF the tail had
-* not settled at ss_cold when the pulse ended, and Re(Zin) read 83 ohm 2 us after en rose.
+* the macro's currents rise on nbo and pbl. rc is charged by a quarter unit on pbl, so the pulse
+* ends about 1 us (0.75 V x 6 pF / 5 uA) after the mirror lines are up, however long the core
+* took to start (an RC from en gave 0.7 us at ff_cold and 1.36 us at ff_hot). v_b2, loaded by
+* both of M2's gates through the switches, settles with a time constant of about 0.11 us: with a
+* whole unit the pulse ended at the hot corners while v_b2 was still 30 mV short, and Re(Zin)
+* read 3.4 ohm under its settled value 2 us after en rose.
 * xrcd empties rc as soon as en falls, so that a short sleep still gets a whole pulse.
-xrw  rc  pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrw  rc  pbl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcw  rc  vss     sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xrcd rc  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* long devices limit the crossover current while rc ramps through the threshold
-xidp dl  rc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
-xidn dl  rc  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* long devices limit the crossover current while rc ramps through the threshold; the strong
+* pfet puts dl's threshold as high as vdd - |V_tp| allows, to end the pulse late
+xidp dl  rc  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1
+xidn dl  rc  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
+* dlo falls at about 0.5 V on rc, some 0.25 us before dl, and lets the clamps go while the wake
+* switches still hold M1's and M2's gates. Released with the switches, the port's last 20 mV of
+* rise reached M1's gates through C1 after the switches had opened.
+xilp dlo rc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
+xiln dlo rc  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * wkb = not (en and dl)
 xwp1 wkb enr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xwp2 wkb dl  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -124,17 +142,18 @@ xnbd nbo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xpbu pbl en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * ---- on ----
-* on = en and wkb: high once the wake pulse is over. It releases the port and output clamps, so
-* that the port is held near vss while the coupling caps charge, not pushed up through C1.
-xonp1 onb enr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xonp2 onb wkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-* wkb at the output and 35 fF on the middle node onm, as in the wkb gate: without the cap, enr's
-* rising edge lifted onm to 2.25 V
-xonn1 onb wkb onm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xonn2 onm enr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xconm onm vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xonip on  onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xonin on  onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* on = en and not dlo: high from some 0.25 us before the wake pulse ends. It releases the port
+* and output clamps, so that the port is held near vss while the coupling caps charge, not pushed
+* up through C1. dlo holds still on en's edges. Taken as en and wkb, on rose for 0.3 ns as en
+* rose, until wkb fell, and that glitch's edges took it 0.06 V over vdd and the clamp's off
+* 0.05 V under vss.
+* dlo at the output of the pfet stack, as in the wkb gate
+xonp1 onp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xonp2 on  dlo onp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* L=0.5 and 18 fF: on falls in about 0.5 ns as en falls, slow enough for the clamp's inverter
+xonn1 on  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xonn2 on  dlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xcon  on  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ---- outputs ----
 * xmd: I_ref into the trim DAC's diode (i_dac near 0.83 V), from pbl so that the DAC rises with

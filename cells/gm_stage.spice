@@ -79,11 +79,15 @@ xr2n v_b2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=200
 * Closed while wkb is low, for about 0.5 us after en rises, so that the four coupling caps charge
 * from the replicas in tens of ns instead of through 100 and 200 kohm (0.18 and 0.6 us). pfets,
 * because v_g1 reaches 1.25 V at ss_cold, where an nfet from a 1.62 V gate would hardly conduct.
-* 5 kohm or less at ss_cold; off, their gates sit at vdd, 0.4 V over either end
-xw1p v_g1 wkb g1p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw1n v_g1 wkb g1n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw2p v_b2 wkb g2p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw2n v_b2 wkb g2n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Off, their gates sit at vdd, 0.4 V over either end.
+* Each switch sits in an n-well on its own source and is 4 um wide. With the body at vdd and
+* 1 um they conducted only microamperes near v_b2 and v_g1 (1.07 to 1.1 V at ss_cold), too little
+* to recharge C2 after M1's drain settled or to hold M1's gates while the port rose, and M2's gate
+* was still 0.12 V low 2 us after en rose
+xw1p v_g1 wkb g1p v_g1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xw1n v_g1 wkb g1n v_g1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xw2p v_b2 wkb g2p v_b2 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xw2n v_b2 wkb g2n v_b2 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- pfet bleed ----
 * 0.56 mA a side, 28 pb units, so the loads carry 0.84 mA

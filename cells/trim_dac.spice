@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * trim_dac: 5-bit current DAC for the feedback followers M2
 * ----------------------------------------------------------------------------------------------
-* One sink a side, I_0 + code x I_lsb with trim4 the MSB. I_0 = 0.81 mA and I_lsb = 42 uA.
+* One sink a side, I_0 + code x I_lsb with trim4 the MSB. I_0 = 0.99 mA and I_lsb = 42 uA.
 * Sizes at tt, 1.8 V, 27 C. W and L in um.
 .subckt trim_dac trim4 trim3 trim2 trim1 trim0 i_ref ifb_p ifb_n vdd vss
 
@@ -15,7 +15,8 @@ xmref i_ref i_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * ---- side p ----
 
-* I_0, 27 units of 30 uA (W=3.1, 1.5 reference units) on i_ref
+* I_0, 33 units of 30 uA (W=3.1, 1.5 reference units) on i_ref. With 27 the fast hot corner
+* trimmed to code 31, the DAC's last; 33 puts every corner and sample inside codes 2 to 29
 xu0p0  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0p1  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0p2  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
@@ -43,6 +44,12 @@ xu0p23 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=
 xu0p24 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0p25 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0p26 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0p27 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0p28 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0p29 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0p30 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0p31 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0p32 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 * bit 0 (trim0), 1 unit on g0. Bit units are 42 uA (W=4.13, 2 reference units)
 xb0p0 ifb_p g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
 * bit 1 (trim1), 2 units on g1
@@ -82,7 +89,7 @@ xb4p15 ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.
 
 * ---- side n ----
 
-* I_0, 27 units on i_ref
+* I_0, 33 units on i_ref
 xu0n0  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0n1  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0n2  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
@@ -110,6 +117,12 @@ xu0n23 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=
 xu0n24 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0n25 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xu0n26 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0n27 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0n28 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0n29 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0n30 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0n31 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0n32 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
 * bit 0 (trim0), 1 unit on g0
 xb0n0 ifb_n g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
 * bit 1 (trim1), 2 units on g1

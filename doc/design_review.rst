@@ -292,9 +292,13 @@ in the datasheet's power-mode section.
      - high
      - The new runs are short: the off bench's LO-static runs relax ngspice's truncation check and
        integrate with Gear, the wake's slow run is LO-static, the off fault is aimed at one
-       corner. The untrimmed spread is an operating point and an AC point, not a transient.
-     - R8 timed under ``/usr/bin/time`` on eight cores: 32 min 27 s, user + sys 171.2 min, 1.2 min
-       over the 170 allowed (characterisation note, section 4), so the item stays open.
+       corner. The untrimmed spread is an operating point and an AC point, not a transient. The
+       whole-circuit step went from 4 to 6 ps after a step study at ff_cold (S1, characterisation
+       note, section 11), which saved a quarter of the CPU time of those benches. No step met
+       the study's test on Re(Zin), not 4 ps either, because Re(Zin) scatters by 0.8 ohm from step
+       to step with no trend.
+     - R8 on eight cores: 32 min 27 s, user + sys 171.2 min. The review's two-core run of e5cd5af:
+       85 min 48 s. R9 (two cores, this landing): see the characterisation note, section 4.
    * - R3-2
      - The quad's gates reach 2.39 V over vss at ff_cold, and no bench printed device voltages.
      - medium
@@ -314,3 +318,54 @@ in the datasheet's power-mode section.
      - medium
      - None in this step: it stays a condition of use in the datasheet.
      - X8 in the characterisation note.
+
+5. Version 2: power modes, closed
+---------------------------------
+
+The review of the power modes' landing asked for four more repairs (R4-1 to R4-4). **W17** is
+``signoff sim signoff/fatmix.toml wake off --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0``
+on the design that landed, with conv, startup, cosim and stab runs beside it (design failures
+note, entries 46 to 52).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R4-1
+     - At ss_cold Re(Zin) read 85.0 ohm 2 us after en rose (settled 93.5 ohm), and at ss_hot and
+       ff_hot the 2 us value sat 3.5 and 3.7 ohm from the settled one.
+     - high
+     - Each wake switch pair in an n-well on its own source (v_b2, v_g1), 4 um wide; the pulse's
+       timing cap charged by a quarter unit, so the pulse ends once v_b2 has settled; the clamps
+       let go some 0.25 us before the switches open. The core was redrawn (area unchanged,
+       15,098 um2), extracted and signed on fatmix_core.
+     - Rows wake_zin (90 to 110 ohm) and wake_zin_settled (within 1.5 ohm of settled) at the five
+       corners: W17 reads 94.2 to 105.5 ohm and within 0.12 ohm of settled.
+   * - R4-2
+     - The 1.98 V device rows cannot hold at ff_cold, where the supply is 1.98 V, and the wake
+       drove logic outputs 0.106 V past the rail at tt and 0.144 V at ff_cold.
+     - medium
+     - The enable logic without its race, slower edges on en's inverters and a charge return on
+       st (entry 46). The 1.98 V rows at ff_cold stay pending with their analysis.
+     - Rows rail_excess_conv, rail_excess_off and rail_excess_wake (at most 0.1 V over the
+       corner's supply) at the five corners: W17 reads at most 0.059 V.
+   * - R4-3
+     - benches/mixer.py had grown to 805 lines and its Session class to 153.
+     - low
+     - The off and wake runs, the LO-static run through en's edges, the off-state options and the
+       top level without its well junctions moved to benches/power.py.
+     - tests/test_benches.py; the off and wake benches in CI.
+   * - R4-4
+     - ff_hot trimmed to code 31, the DAC's last, and the trim target was held at the edge of
+       reach.
+     - medium
+     - I_0 of the trim DAC from 0.81 to 0.99 mA (33 units), then ``make trim-target``: the target
+       is centred at 100.45 ohm with nothing held.
+     - zin at the corners and samples: codes 10 (ff_cold) to 26 (ff_hot); row dac_sink_vds at
+       code 31 (0.214 V at ss_cold in W17).
+

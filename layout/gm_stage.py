@@ -56,10 +56,12 @@ RS_AT     = (-12.3, 29.4)
 R_Y       = 49.5              # centre of the bias resistor segments
 R2_X      = -55.2             # first segment; R1 follows at the same pitch
 R_PITCH   = 1.27
-WAKE_Y    = 27.0              # wake switch row, below the g2 stack
-W2_X      = -54.6             # v_b2 to g2p
-W1_X      = -52.0             # v_g1 to g1p
-WAKE_WELL = (-55.4, 21.85, -51.2, 28.1)
+WAKE_BAR  = 24.3              # top of the wkb gate bar under both wake switches
+W2_X      = -54.6             # v_b2 to g2p, in an n-well of its own on v_b2
+W1_X      = -51.3             # v_g1 to g1p, in an n-well of its own on v_g1
+B2_TAP_X  = (-53.85, -53.44)  # n-tap of the v_b2 well
+B2_WELL_X = (-55.4, -53.26)
+W1_WELL_X = (-51.99, -50.7)   # 1.27 from the v_b2 well, 4.5 from M2's deep n-well
 
 # vertical met3 tracks in the centre (x0, x1)
 TAIL_TRACK = (-0.6, 0.6)
@@ -429,25 +431,37 @@ def side_cell(layout):
     drop(r1_v, *T2)
     rect(cell, "met2", r1_g - 0.2, T1[0], plate_x[1], T1[1])
 
-    # ==== wake switches: own n-well, tapped on the vdd strap below =============================
-    switch = device(layout, PFET, w=1, l=0.15, nf=1, guard=0, topc=0, botc=1)
-    for x in (W2_X, W1_X):
-        place(cell, switch, x, WAKE_Y)
-    left, right = strips(switch, 1.0)
+    # ==== wake switches =======================================================================
+    # Each switch sits in an n-well on its own source. With the body at vdd they hardly conducted
+    # near v_b2 and v_g1 at ss_cold, so M2's and M1's gates lagged their replicas when the wake
+    # pulse ended.
+    switch = device(layout, PFET, w=4, l=0.15, nf=1, guard=0, topc=0, botc=1)
     met1 = layout.layer(*LAYERS["met1"])
+    nwell = layout.layer(*LAYERS["nwell"])
     shapes = [shape.dbbox() for shape in switch.shapes(met1).each()]
-    head = WAKE_Y + max(box.top for box in shapes)
     gate = min(shapes, key=lambda box: box.top)
-    strap = ring_top - 0.5
-    rect(cell, "nwell", *WAKE_WELL)
-    tap(cell, "n", WAKE_WELL[0] + 0.3, strap - 0.205, WAKE_WELL[2] - 0.3, strap + 0.205, keep=0.12)
+    wake_y = WAKE_BAR - gate.top
+    for x in (W2_X, W1_X):
+        place(cell, switch, x, wake_y)
+    left, right = strips(switch, 4.0)
+    head = wake_y + max(box.top for box in shapes)
+    wells = [shape.dbbox() for shape in switch.shapes(nwell).each()]
+    well_y = (wake_y + min(box.bottom for box in wells), wake_y + max(box.top for box in wells))
+
+    # v_b2 well with a tap beside the switch, joined to its v_b2 strip by the jog below
+    rect(cell, "nwell", B2_WELL_X[0], well_y[0], B2_WELL_X[1], well_y[1])
+    tap(cell, "n", B2_TAP_X[0], wake_y - 1.2, B2_TAP_X[1], wake_y + 1.2, keep=0.12)
+
+    # v_g1 well with a tap above the switch, on the v_g1 drop
+    g1_tap = (head + 0.3, head + 0.71)
+    rect(cell, "nwell", W1_WELL_X[0], well_y[0], W1_WELL_X[1], g1_tap[1] + 0.18)
+    tap(cell, "n", W1_X - 0.4, g1_tap[0], W1_X + 0.4, g1_tap[1], keep=0.12)
 
     # g2p: straight up into the g2 stack
     rect(cell, "met1", W2_X + left - 0.115, head - 0.1, W2_X + left + 0.115, G2_STACK[1] + 0.3)
 
-    # v_b2: over to its own drop and up to T3
-    jog = (head + 0.2, head + 0.54)
-    rect(cell, "met1", W2_X + right - 0.115, head - 0.1, W2_X + right + 0.115, jog[1])
+    # v_b2: across the tap to its own drop and up to T3, below the g2 stack
+    jog = (wake_y - 0.2, wake_y + 0.2)
     rect(cell, "met1", W2_X + right - 0.115, jog[0], VB2_DROP[1], jog[1])
     rect(cell, "met1", VB2_DROP[0], jog[0], VB2_DROP[1], T3[1])
     cuts(cell, "via", VB2_DROP[0], T3[0], VB2_DROP[1], T3[1], enclosure=0.085)
@@ -458,13 +472,13 @@ def side_cell(layout):
     cuts(cell, "via", vg1_drop[0], T2[0], vg1_drop[1], T2[1], enclosure=0.085)
 
     # g1p: up to met3 and onto C1's bottom plate beside it
-    g1_stack = (W1_X + 0.8, WAKE_Y - 0.1, W1_X + 1.3, WAKE_Y + 0.4)
+    g1_stack = (W1_X + 0.8, wake_y - 0.1, W1_X + 1.3, wake_y + 0.4)
     rect(cell, "met1", W1_X + right - 0.115, g1_stack[1], g1_stack[2], g1_stack[3])
     stack(cell, *g1_stack, "met1", "met3")
     rect(cell, "met3", g1_stack[0], g1_stack[1], C1_AT[0] - 15.93 + 0.3, g1_stack[3])
 
     # wkb: gate bar, then met2 down the edge and along the vss strap towards the axis
-    bar = (WKB_EDGE[0], WAKE_Y + gate.top - 0.375, W1_X + gate.right, WAKE_Y + gate.top)
+    bar = (WKB_EDGE[0], WAKE_BAR - 0.375, W1_X + gate.right, WAKE_BAR)
     rect(cell, "met1", *bar)
     cuts(cell, "via", WKB_EDGE[0], bar[1], WKB_EDGE[1], bar[3], enclosure=0.075)
     rect(cell, "met2", WKB_EDGE[0], WKB_STEP[0], WKB_EDGE[1], bar[3])

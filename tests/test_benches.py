@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import mixer  # noqa: E402
+import power  # noqa: E402
 import stab  # noqa: E402
 
 
@@ -133,6 +134,78 @@ def test_core_refuses_a_net_the_extraction_lacks(name, local):
 def test_core_needs_the_fatmix_core_subcircuit():
     with pytest.raises(mixer.BenchError, match=r"no \.subckt fatmix_core"):
         mixer.Core(TOP + GM_STAGE)
+
+
+# ---- power modes --------------------------------------------------------------------------
+
+CARRIED_SCHEMATIC = ["x1.xcore.xgm.g2p", "x1.xcore.xgm.g2n", "if_p", "if_n", "x1.xcore.xgm.g1p", "x1.xcore.xgm.g1n",
+                     "x1.nb", "x1.pb", "x1.v_g1", "x1.v_b2", "x1.v_cas", "x1.xbias.rc", "rf_p", "rf_n"]
+
+
+def test_power_modes_carry_m1_gates_and_the_bias_lines():
+    core = mixer.Core(SCHEMATIC)
+    assert mixer.slow_nodes(core, power.CARRIED_NODES) == CARRIED_SCHEMATIC
+
+    # every carried node gets its own .ic parameter, in the same order
+    deck = mixer.deck_text("header.spice", "cells.spice", "wake", core, carried=power.CARRIED_NODES)
+    ic = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    assert ic.split()[1:] == [f"v({node})={{ic{n}}}" for n, node in enumerate(CARRIED_SCHEMATIC)]
+    assert " ic13=0" in deck and " ic14=" not in deck
+
+
+def test_power_modes_need_m1_gates_labelled_in_the_extraction():
+    with pytest.raises(mixer.BenchError, match="label xgm/g1p in the layout"):
+        mixer.slow_nodes(mixer.Core(EXTRACTED), power.CARRIED_NODES)
+
+
+def test_the_well_junctions_leave_the_top_level_and_nothing_else(tmp_path):
+    copy = power.without_well_junctions(tmp_path)
+    original = (ROOT / "cells" / "fatmix.spice").read_text().splitlines()
+    kept = copy.read_text().splitlines()
+    assert [line for line in original if line not in kept] == [
+        line for line in original if line.startswith("xdj") and power.WELL_JUNCTION in line]
+    assert len(original) - len(kept) == 4
+    assert any("diode_ps2dn" in line for line in kept)
+
+
+def test_a_top_level_without_four_well_junctions_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    text = (ROOT / "cells" / "fatmix.spice").read_text()
+    kept = [line for line in text.splitlines() if not line.startswith("xdj2n ")]
+    (tmp_path / "cells" / "fatmix.spice").write_text("\n".join(kept) + "\n")
+    monkeypatch.setattr(power, "ROOT", tmp_path)
+    with pytest.raises(mixer.BenchError, match="four sky130_fd_pr__model__parasitic__diode_pw2dn"):
+        power.without_well_junctions(tmp_path)
+
+
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def cmd(self, *commands):
+        self.commands += commands
+
+
+def test_off_state_options_go_back_to_the_defaults_after_a_failure():
+    spice = Recorder()
+    with pytest.raises(mixer.BenchError):
+        with power.off_state_options(spice):
+            spice.cmd("tran 1n 5u")
+            raise mixer.BenchError("stopped")
+    assert spice.commands == ["option method=gear", "option trtol=50", "tran 1n 5u",
+                              "option method=trap", "option trtol=7"]
+
+
+def test_state_between_two_points_is_interpolated():
+    t = np.array([0.0, 1e-6, 2e-6])
+    state = power.state_at(t, [np.array([0.0, 1.0, 3.0]), np.array([1.8, 1.8, 0.0])], 1.5e-6)
+    assert state == pytest.approx([2.0, 0.9])
+
+
+@pytest.mark.parametrize("driver, kind", [(power, "conv"), (power, "flat"), (mixer, "off"), (mixer, "wake")])
+def test_each_driver_runs_its_own_benches_only(driver, kind, capsys):
+    assert driver.main([f"{driver.__name__}.py", kind]) == 2
+    assert "usage" in capsys.readouterr().err
 
 
 # ---- RF copies -------------------------------------------------------------------------------

@@ -171,22 +171,59 @@ def test_figures_print_numbers_and_name_the_devices():
     t, nodes = known_run()
     devices = dv.mosfets([CELLS], INSTANCE)
     log = io.StringIO()
-    figures = dv.figures(dv.maxima(devices, t, nodes, (2e-9, 10e-9))[1], log)
-    assert list(figures) == ["vgs_max_v", "vgd_max_v", "vds_max_v", "vgb_max_v"]
+    figures = dv.figures(dv.maxima(devices, t, nodes, (2e-9, 10e-9))[1], 1.62, log)
+    assert list(figures) == ["vgs_max_v", "vgd_max_v", "vds_max_v", "vgb_max_v", "rail_excess_v"]
     assert all(isinstance(value, float) for value in figures.values())
     assert "vgs_max_v 1.8000 V at x1.xa.xload" in log.getvalue()
+    assert "rail_excess_v 0.1800 V at x1.xa.xload" in log.getvalue()
 
 
 def test_the_table_has_a_line_a_device_sorted(tmp_path):
     t, nodes = known_run()
     devices = dv.mosfets([CELLS], INSTANCE)[::-1]
-    figures = dv.report(devices, dv.maxima(devices, t, nodes, (2e-9, 10e-9)), tmp_path / "table.txt", io.StringIO())
+    figures = dv.report(devices, dv.maxima(devices, t, nodes, (2e-9, 10e-9)), tmp_path / "table.txt", 1.8,
+                        io.StringIO())
     lines = (tmp_path / "table.txt").read_text().splitlines()
     assert lines[0] == "# vgs_max_v = 1.8000 V at x1.xa.xload"
-    rows = [line.split() for line in lines[5:]]
+    assert lines[4] == "# rail_excess_v = 0.0000 V at x1.xa.xload"
+    rows = [line.split() for line in lines[6:]]
     assert [row[0] for row in rows] == sorted(EXPECTED)
     assert rows[2][:5] == ["x1.xa.xp.xm1", "0.9000", "0.3000", "1.0000", "1.2000"]
     assert figures["vgb_max_v"] == pytest.approx(1.8)
+
+
+# ---- rail excess ---------------------------------------------------------------------------------
+
+def test_rail_excess_of_a_known_run():
+    # the worst is xload's |V_GS| of 1.8 V; its |V_GB| of 1.8 V does not count
+    t, nodes = known_run()
+    _, worst = dv.maxima(dv.mosfets([CELLS], INSTANCE), t, nodes, (2e-9, 10e-9))
+    value, name = dv.rail_excess(worst, 1.62)
+    assert value == pytest.approx(0.18, abs=1e-9)
+    assert name == "x1.xa.xload"
+
+    # under the rail it is negative, never its magnitude
+    assert dv.rail_excess(worst, 1.98)[0] == pytest.approx(-0.18, abs=1e-9)
+
+
+def test_rail_excess_leaves_out_the_gate_to_body_voltage():
+    worst = {"vgs": (1.70, "x1.a"), "vgd": (1.75, "x1.b"), "vds": (1.72, "x1.c"), "vgb": (2.40, "x1.d")}
+    assert dv.rail_excess(worst, 1.80) == (pytest.approx(-0.05), "x1.b")
+
+
+@pytest.mark.parametrize("larger", ["x1.one", "x1.two"])
+def test_rail_excess_takes_the_larger_in_either_order(larger):
+    # one device's worst is its V_DS, the other's its V_GS
+    devices = [Mosfet("x1.one", "sky130_fd_pr__nfet_01v8", "d1", "g1", "0", "0"),
+               Mosfet("x1.two", "sky130_fd_pr__nfet_01v8", "d2", "g2", "0", "0")]
+    t = np.linspace(0, 1e-9, 11)
+    high, low = np.full_like(t, 2.05), np.full_like(t, 1.9)
+    one, two = (high, low) if larger == "x1.one" else (low, high)
+    nodes = {"d1": one, "g1": np.full_like(t, 0.9), "g2": two, "d2": np.full_like(t, 1.0)}
+    _, worst = dv.maxima(devices, t, nodes, (0.0, 1e-9))
+    value, name = dv.rail_excess(worst, 1.98)
+    assert value == pytest.approx(0.07, abs=1e-9)
+    assert name == larger
 
 
 def test_a_missing_or_garbled_run_fails():

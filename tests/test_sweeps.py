@@ -69,6 +69,29 @@ def test_level_names():
         sweeps.level_name(-2.5)
 
 
+# ---- wake pulse ------------------------------------------------------------------------------
+
+# wkb high while en is low, a dip from a glitch before en rises at 5 us, then the pulse from
+# 5.01 us until it crosses back over 0.9 V at 5.65 us
+PULSE_T = np.array([0.0, 1e-6, 1.01e-6, 1.02e-6, 5e-6, 5.01e-6, 5.6e-6, 5.7e-6, 7e-6])
+PULSE_Y = np.array([1.8, 1.8, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8])
+
+
+def test_pulse_end_is_the_crossing_back_after_the_start():
+    assert sweeps.pulse_end(PULSE_T, PULSE_Y, 5e-6, 0.9) == pytest.approx(5.65e-6, abs=1e-15)
+    # from before the glitch it is the glitch that ends first
+    assert sweeps.pulse_end(PULSE_T, PULSE_Y, 0.0, 0.9) == pytest.approx(1.015e-6, abs=1e-15)
+
+
+@pytest.mark.parametrize("y, message", [
+    (np.full(9, 1.8),                               "no pulse"),
+    (np.where(PULSE_T >= 5e-6, 0.0, 1.8),           "has not ended"),
+])
+def test_pulse_end_fails_without_a_whole_pulse(y, message):
+    with pytest.raises(BenchError, match=message):
+        sweeps.pulse_end(PULSE_T, y, 5e-6, 0.9)
+
+
 # ---- LO drive --------------------------------------------------------------------------------
 
 def test_lo_emf_of_a_power():

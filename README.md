@@ -142,7 +142,8 @@ The table below lists the project's folders and main files.
 | cells/bias.spice, cells/trim_dac.spice | constant-gm bias with start-up, replicas, enable and wake pulse; 5-bit trim DAC |
 | cells/clamp.spice | the port and output clamps of the off state |
 | layout/ | the core's klayout.db scripts (one a block, core.py assembles), the finger merge, the plot |
-| benches/mixer.py | the shared whole-circuit driver of conv, zin, spur, flat, off and wake |
+| benches/mixer.py | the shared whole-circuit driver of conv, zin, spur and flat |
+| benches/power.py | the off and wake benches: runs through en's edges on that driver |
 | benches/device_voltages.py | every transistor's largest V_GS, V_GD, V_DS and V_GB in a run |
 | benches/model_runs.py | the model bench: block runs of the extracted core, the link model, the whole circuit beside it |
 | benches/stab.py, benches/startup.sp, benches/balun.spice | loop return ratio; start-up deck; balun bench model |

@@ -246,7 +246,7 @@ landed), and hand replays of their decks.
     own current read 3e-14 A and a voltage source on the anode read no current at any bias. With
     the outputs clamped at vdd the four junctions stood for 28.7 uA of the off current. No fix in
     the circuit: the off bench leaves the four p-well to deep n-well junctions out of its top level
-    (benches/mixer.py, without_well_junctions) and says so. The active benches keep them, as
+    (benches/power.py, without_well_junctions) and says so. The active benches keep them, as
     their capacitance counts at 3.8 GHz.
 40. **The start-up node st left the rails on a wake.** W3: en rising drove st to -0.70 V (the
     channel charge of its pull-down xoffs) and then, when nb rose, to 2.16 V through the 70 fF of
@@ -287,3 +287,91 @@ landed), and hand replays of their decks.
     port then sits low when the pulse ends and recovers through 200 kohm. The fix is in the core's
     layout (wider switches, or each switch's n-well on its own source), so the row stands in
     signoff/pending with its best figure.
+
+## Power modes, closed
+
+The runs below are `signoff sim signoff/fatmix.toml wake --corner C --samples 0` (and off, conv
+and startup where named), W8 on the schematic core and W9 to W16 on the extracted core, in that
+order, with hand replays of their decks. From W9 on, the DAC's I_0 is 0.99 mA (entry 51). From W12
+on, the wake's LO-static run leaves out the four pw2dn junctions (entry 52). V1 and V2 are the runs
+of entry 46. W16 is the design that landed.
+
+46. **en's edges kicked the enable logic past the rails.** V1 (commit e5cd5af) and V2 (this
+    change), wake and off at the five corners and conv at ff_cold, and hand replays of V1's wake
+    decks with the logic nodes saved. Measured as every device's largest |V_GS|, |V_GD| or |V_DS|
+    less the corner's supply, V1's wake run went 0.106 V over at tt (V_GD of the clamp's inverter
+    x1.xclmp.xinn, 1.906 V), 0.141 V at ff_hot and 0.144 V at ff_cold (V_GS of x1.xbias.xonin,
+    1.761 V and 2.124 V). The replays show three causes, all at en's 0.2 ns edges from the
+    register's 1 kohm.
+    - on was taken as en and wkb, with wkb = not (en and dl). As en rose, enr reached the on gate
+      0.3 ns before wkb fell, because wkb carries the core's four switch gates and 24 fF of wiring,
+      so on rose for 0.3 ns and released the clamps. The glitch's edges on the lightly loaded on
+      and off nets took on to 1.86 V and off to -0.05 V. At ff_cold, enr's edge lifted onb to
+      2.12 V through the gate-drain charge of xonp1.
+    - While off, su floats at about 1 V. When xsu0 closes on a wake, su jumps to vdd and xsu1
+      (0.42/10, gate at nb = 0) draws its added channel charge partly from st, which went to
+      -0.10 V at ff_cold, so the injector's V_GD reached 2.083 V.
+    - Each inverter of en drove an output of a few fF, so each input edge kicked the output past
+      its rail before the output moved: xibn's V_GD reached 2.07 V at ff_cold.
+
+    Fix: on from a NOR of enb and a slow signal from the pulse's timing node, which stands still
+    on en's edges, so the logic has no race; on's pull-down from enb at L = 0.5 with 18 fF on on;
+    32 fF on enb and 18 fF on enr, which stretch their edges to 0.3 to 0.6 ns; a pfet from su to
+    st (gate on st, channel on su, 1/1.5), which returns the charge that xsu1 takes from st and,
+    inverting as xsu1 does, tracks it over the corners (st within 0.01 V of vss as en rises). A
+    second 100 fF on st did the same job less well (-0.05 V) and ended the wake pulse 65 ns
+    later at tt. A 12 fF MIM from su to st also worked, but with the planted fault
+    startup_left_on applied su was then held by that capacitor alone and the off bench stopped
+    on a singular matrix. V2 read an excess of 0.023 to 0.032 V over wake, off and conv at every
+    corner. These runs integrate through the off state with Gear and trtol = 50, which takes 20
+    to 80 ps steps across en's edges, so overshoots of a few tens of mV moved by up to 15 mV
+    between circuits that differed only away from the node in question.
+47. **At ss_cold the wake switches could not recharge C2.** From W7's node voltages at ss_cold:
+    when v_cas comes up before the tail, M1's drain and x2 rise to 1.05 V, then fall to 0.37 V as
+    the tail comes on, and C2 takes M2's gate 0.4 V down with it. The switch must then return
+    C2's charge (about 1.5 pC), but a 1 um pfet with its body at vdd, between 1.0 and 1.1 V at ss
+    and -40 C, conducts 0.2 to 2 uA at 50 mV (a deck of one switch). W8, schematic, ss_cold:
+    Re(Zin) at 2 us against settled read 93.25 against 93.02 ohm with both pairs 4 um in n-wells
+    on their sources, and 92.96 against 93.08 ohm with both 8 um and the body at vdd. The
+    schematic's own baseline run and one more variant stopped with "timestep too small" on a DAC
+    sink's source in the measured window, and a third ran past the 15 minute time-out; these are
+    schematic runs, which CI does not make. The body on the source was kept, because a body at
+    vdd weakens further at 1.98 V. W9, the v_b2 pair alone 4 um in its own n-well: ss_cold 94.56
+    against 94.06 ohm, but ff_hot 102.68 against 106.13 ohm.
+48. **At the hot corners the pulse ended before v_b2 had settled.** W9 at ff_hot: the pulse ended
+    at about 0.95 us with v_b2 47 mV short, still rising with the bias core's last 1.4%, and M2's
+    gate then followed through 200 kohm (0.72 us): 18 mV low at 2 us. W10, the pulse's timing
+    cap charged by half a unit: ff_hot within 0.44 ohm, but ss_cold 96.15 against 94.06 ohm,
+    because the port's rise after the pulse reached M1's gate through C1 and its 1 um switch, body
+    at vdd, could not hold it (20 mV over v_g1 at 1.4 us). W11 released the clamps earlier (a
+    low-threshold inverter on rc) with that switch: ss_cold 96.11 ohm, no better.
+49. **With both pairs in their own wells the clamps let the port go too late.** W12, both pairs
+    4 um in n-wells on v_b2 and v_g1 (the core redrawn), half a unit: ss_cold 1.65 ohm from
+    settled, ss_hot 1.49, ff_hot 0.35. The clamps let go with the switches, and the port's last
+    20 mV reached M1's gates after they had opened. W13, the clamps released by dlo, a
+    low-threshold inverter on rc, before the switches open: ss_cold 1.54, ss_hot 1.59. W14 and
+    W15 raised dl's threshold (xidp 3/1, then xidn 0.42/4): ss_cold 1.19 and 0.98, ff_hot 0.44 and
+    0.50, but ss_hot 1.59 and 1.82. At ss_hot v_b2, loaded through the switches by both M2 gates
+    (9.7 pF in all), settles with a time constant of about 0.11 us and still moved 12 mV once the
+    switches opened, and dl's threshold cannot rise past vdd - |V_tp|.
+50. **Fix: a quarter unit on the pulse's timing cap.** W16: the pulse ends about 1 us after the
+    mirror lines are up, once v_b2 has settled, and dlo lets the clamps go some 0.25 us earlier.
+    Re(Zin) 2 us after en rises reads within 0.14 ohm of settled at ss_cold, 0.72 at ss_hot,
+    0.27 at ff_hot and 0.04 at ff_cold (W15: 0.03 at tt), and the gain within 0.035 dB.
+51. **The trim had no reach left at ff_hot.** R8 trimmed ff_hot to code 31, the DAC's last, and the
+    target could not be centred. The codes picked ran from 15 (ff_cold) to 31 (ff_hot), 17 codes
+    of the 32, all in the upper half, because I_0 (27 units, 0.81 mA) sat under the current that
+    the fast corners need. Fix: I_0 of 33 units (0.99 mA), which moves every code down by about
+    4.3. `make trim-target` (two passes of zin at the five corners and ten samples, 6 ps) then
+    centred the target at 100.45 ohm with nothing held at the edge of reach, and the codes lie
+    from 10 (ff_cold) to 26 (ff_hot), 16 at tt. The DAC sinks' V_DS at code 31 falls with the
+    larger top current (row dac_sink_vds, at least 0.2 V).
+52. **The pw2dn junctions skewed the wake's LO-static run.** The wake bench's run through the off
+    state kept the four p-well to deep n-well junctions, and their false current (entry 39) read
+    as -10.4 to +15.7 uA of supply current before the wake in R8, where the off bench, without
+    them, reads 0.2 uA. A crossing run of that wake had not finished after an hour of one core,
+    and the same run without them took 164 s. Fix: the LO-static runs through the off state (the
+    wake bench's and make wake-full's) run in a second ngspice session on the top level without
+    the junctions, and their states are carried into the full top level through .ic; the settled
+    run, the LO-only runs and the measured windows keep the junctions for their capacitance at
+    3.8 GHz. At tt the supply current before the wake now reads 0.07 uA (2.41 uA with them).
