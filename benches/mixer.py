@@ -637,18 +637,24 @@ def print_figures(kind, figures):
     return 0
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in WINDOW:
-        print(USAGE, file=sys.stderr)
+def bench_main(argv, kinds, runner, usage):
+    """A bench's command line: one kind of kinds, run in SIGNOFF_DIR by runner(kind, folder),
+    its figures printed; returns the exit status."""
+    if len(argv) != 2 or argv[1] not in kinds:
+        print(usage, file=sys.stderr)
         return 2
     kind = argv[1]
     folder = Path(env("SIGNOFF_DIR", os.getcwd())).resolve()
     try:
-        figures = run(kind, folder)
+        figures = runner(kind, folder)
     except (BenchError, trim.TrimError, device_voltages.DeviceError) as error:
         print(f"{kind}: no figures: {error}", file=sys.stderr)
         return 1
     return print_figures(kind, figures)
+
+
+def main(argv):
+    return bench_main(argv, ("conv", "zin", "spur", "flat"), run, USAGE)
 
 
 if __name__ == "__main__":

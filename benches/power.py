@@ -2,7 +2,6 @@
 # power.py: whole-circuit driver of the off and wake benches
 # ----------------------------------------------------------------------------------------------
 import contextlib
-import os
 import sys
 from pathlib import Path
 
@@ -13,9 +12,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import device_voltages  # noqa: E402
 import mixer  # noqa: E402
-from mixer import (EN_FALL, F_IF, F_LO, LO_EMF_PEAK, OFF_TIME, BenchError, Session, dbm, env,  # noqa: E402
+from mixer import (EN_FALL, F_IF, F_LO, LO_EMF_PEAK, OFF_TIME, BenchError, Session, dbm,  # noqa: E402
                    if_emf, phasor, re_zin, read_wrdata, set_params, window_mean)
-from trim import procedure as trim  # noqa: E402
 
 USAGE = "usage: python3 benches/power.py off|wake   (under signoff, which sets SIGNOFF_*)"
 
@@ -206,17 +204,7 @@ def run(kind, folder):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in WINDOW:
-        print(USAGE, file=sys.stderr)
-        return 2
-    kind = argv[1]
-    folder = Path(env("SIGNOFF_DIR", os.getcwd())).resolve()
-    try:
-        figures = run(kind, folder)
-    except (BenchError, trim.TrimError, device_voltages.DeviceError) as error:
-        print(f"{kind}: no figures: {error}", file=sys.stderr)
-        return 1
-    return mixer.print_figures(kind, figures)
+    return mixer.bench_main(argv, ("off", "wake"), run, USAGE)
 
 
 if __name__ == "__main__":

@@ -28,11 +28,11 @@ datasheet is doc/datasheet.md; signoff/pending lists what is open.
  gm stage: M1 (70/0.15) pair + 2.8 mA tail      M2 (130/0.5, DNW) --RF 10 ohm--> if_p, if_n       |
            M1 gates MIM-coupled from the port   balun model (Q = 10, bench) -> 50 ohm            |
            pfet bleed 0.56 mA into s_p, s_n                                                      |
- trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (0.81 mA + code x 42 uA: M2's current)           |
+ trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (0.99 mA + code x 42 uA: M2's current)           |
  en --> constant-gm bias (K = 8) + start-up --> nb, pb, replicas v_g1, v_b2, v_cas ---------------+
-        wake pulse (0.6 to 1.1 us) --> wkb: pfet switches across M1's and M2's gate resistors
+        wake pulse (1.0 to 1.7 us) --> wkb: pfet switches across M1's and M2's gate resistors
         nbo, pbl (nb, pb through 40 kohm) --> tail, sinks, bleed, DAC reference
-        on (en and not wake) --> clamps: if_p, if_n to vss, rf_p, rf_n to vdd while off
+        on (en, from 0.25 us before the pulse ends) --> clamps: if_p, if_n to vss, rf_p, rf_n to vdd
 ```
 
 Per side, the input sees R0 = (1/gm02)(1 + RF gm02)/(1 + RL' gm01). The cascode makes RL' the
@@ -119,7 +119,8 @@ requirements.txt, then the core's layout and extraction in build/):
 The project needs these tools of its machine, which it does not install: **signoff** (the
 project's sign-off command), ngspice (with d_cosim), Magic and netgen, Icarus Verilog, Yosys and
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the klayout Python module of
-`$PYTHON_EXE`, and the SKY130 kit under `$PDK_ROOT`. `make test` passes on SIGNOFF PASS or
+`$PYTHON_EXE`, and the SKY130 kit under `$PDK_ROOT` (every target that simulates or draws stops
+at once with a message where PDK_ROOT is unset or lacks the kit's models and Magic files). `make test` passes on SIGNOFF PASS or
 SIGNOFF OPEN (all that failed is on signoff/pending, which it prints first) and fails on SIGNOFF
 FAIL or ERROR. **Only SIGNOFF PASS is signed off**: the last line of each `signoff run` says which it is.
 
@@ -127,7 +128,7 @@ Other targets: `make stab`, `make startup`, `make spur`, `make model`, `make cos
 `make wake` (one bench at typical); `make logic` and `make flow` (the register's bench and flow);
 `make layout` (draw, extract and reduce the core); `make layout-png` (doc/layout.png, drawn by
 layout/plot.py); `make spreads`; `make trim-target` (centre the trim target on a whole zin run);
-`make crossings`, `make flatness`, `make p1db`, `make lo-power`, `make rf-band`, `make spectra`,
+`make crossings`, `make crossings-power`, `make flatness`, `make p1db`, `make lo-power`, `make rf-band`, `make spectra`,
 `make lo-turn-on` and `make wake-full` (runs outside CI, recorded in doc/characterisation.md);
 `make plots` (the datasheet's plots from a sign-off run and the sweeps, by doc/plots.py).
 

@@ -195,3 +195,136 @@ windows ending at each time.
 X9 was started at 13:09 and its 3 us transient at a 4 ps step was still running after 100 min of
 one core when this step closed, so it gives no figures yet. The LO-static wake of the CI bench
 (datasheet, section 7) is the only record of the wake in this step.
+
+## 11. Transient step of the whole-circuit benches
+
+The whole-circuit benches integrated at T_STEP (benches/mixer.py) of 4 ps until this study, and now at
+6 ps. It sets the LO-only run
+and every measured window of conv, zin, spur, off and wake, and the model's quad and whole-circuit
+runs. The model's 3.8 GHz output runs take OUT_STEP (benches/model_runs.py, the same step), and its
+LO-static gm runs 25 ps. The runs through the off state take SLOW_STEP (5 ns) and are not part of
+this study, and neither the stab bench nor the start-up deck integrates the whole circuit.
+
+**S1** is `signoff sim signoff/fatmix.toml conv zin spur wake model --corner ff_cold --samples 0
+-j 3` on a clone of commit e5cd5af with T_STEP and OUT_STEP set together to 2, 4, 6 and 8 ps, one
+step at a time, made on 2026-12-21 (the commit alone, without the uncommitted changes of the
+shared work tree). ff_cold is the corner with the least Re(Zin) margin. The 4, 6
+and 8 ps sets were run twice and gave the same figures to every printed digit. **S2** is the conv
+bench alone on the same clone at 1, 3, 3.9, 4.1, 5 and 7 ps, and **S3** is conv at 3, 4 and 5 ps
+with `.option reltol=1e-4` added to the deck. The off bench, whose 20 ns window also takes T_STEP,
+and the sweeps of benches/sweeps.py were not run.
+
+### 11.1 Figures against the step
+
+The table below gives every figure that a row judges at ff_cold, at each step of S1, with its
+move against 2 ps, its margin to the row's limit at 2 ps, and whether each move is under a tenth
+of that margin. The power row is judged at tt only, and its 25 mW is applied here as well.
+
+| figure | row, limit | 2 ps | 4 ps | 6 ps | 8 ps | move at 4 / 6 / 8 ps | margin | under a tenth, 4 / 6 / 8 ps |
+|---|---|---|---|---|---|---|---|---|
+| conversion gain, dB | conv_gain, at least -5 | 0.909 | 0.951 | 0.919 | 0.910 | +0.042 / +0.010 / +0.001 | 5.909 | yes / yes / yes |
+| supply power, mW | power, at most 25 | 24.14 | 24.13 | 24.14 | 24.12 | -0.01 / -0.01 / -0.02 | 0.86 | yes / yes / yes |
+| Re(Zin) after trim, ohm | zin, 90 to 110 | 92.74 | 93.54 | 93.41 | 93.10 | +0.80 / +0.68 / +0.37 | 2.74 | no / no / no |
+| input reflection, dB | input_reflection (stretch), at most -10 | -27.88 | -27.88 | -27.88 | -27.88 | 0 / 0 / 0 | 17.88 | yes / yes / yes |
+| supply-spur rejection, dB | supply_spur, at least 30 | 39.88 | 39.65 | 39.39 | 39.78 | -0.23 / -0.49 / -0.10 | 9.88 | yes / yes / yes |
+| flatness (model), dB | flatness, at most 2 | 0.508 | 0.508 | 0.508 | 0.508 | 0 / 0 / 0 | 1.492 | yes / yes / yes |
+| input P1dB (model), dBm | input_p1db, at least -15 | -6.47 | -6.56 | -6.44 | -6.53 | -0.09 / +0.03 / -0.05 | 8.53 | yes / yes / yes |
+| model against transistors, dB | model_vs_transistors, at most 1 | 0.101 | 0.103 | 0.112 | 0.109 | +0.002 / +0.011 / +0.008 | 0.899 | yes / yes / yes |
+| compression at -15 dBm, transistors, dB | compression_large_signal (stretch), at most 1 | -0.042 | 0.052 | 0.037 | 0.021 | +0.094 / +0.079 / +0.063 | 1.042 | yes / yes / yes |
+| compression at -15 dBm, model, dB | compression_model, none | 0.089 | 0.110 | 0.074 | 0.110 | +0.021 / -0.015 / +0.021 | | no limit |
+| M2's least current at -15 dBm, mA | m2_current_large_signal, at least 0.01 | 0.681 | 0.684 | 0.681 | 0.679 | +0.004 / +0.001 / -0.001 | 0.671 | yes / yes / yes |
+| gain 2 us after en rises, from settled, dB | wake_gain, at most 1 | 0.062 | 0.031 | 0.014 | 0.035 | -0.031 / -0.048 / -0.027 | 0.938 | yes / yes / yes |
+| Re(Zin) 2 us after en rises, ohm | wake_zin, 90 to 110 | 94.19 | 93.29 | 93.43 | 94.35 | -0.90 / -0.76 / +0.16 | 4.19 | no / no / yes |
+| Re(Zin) settled, wake bench, ohm | none (zin's 90 to 110 applied) | 92.63 | 93.48 | 93.38 | 93.08 | +0.85 / +0.75 / +0.45 | 2.63 | no / no / no |
+| Re(Zin) 2 us after en rises minus settled, ohm | none | 1.56 | -0.20 | 0.05 | 1.27 | -1.76 / -1.51 / -0.29 | | no limit |
+| largest V_DS, conv, V | device_vds_conv_ff_cold, at most 1.98 | 1.97891 | 1.97888 | 1.97885 | 1.97883 | -0.03 / -0.06 / -0.08 mV | 1.09 mV | yes / yes / yes |
+| largest V_GS, V_GD, conv, V | device_vgs_conv_ff_cold, device_vgd_conv_ff_cold, at most 1.98 | 1.98043, 1.98039 | same | same | same | under 0.01 mV | -0.43, -0.39 mV | missed at every step (pending) |
+| largest V_GS, V_GD, V_DS, wake, V | device_*_wake_ff_cold, at most 1.98 | 2.124, 2.122, 2.066 | same | same | same | 0 | -0.144, -0.142, -0.086 | missed at every step (pending) |
+
+The wake's device maxima come from its LO-static run, whose step is SLOW_STEP, so T_STEP does not
+reach them. The trim code (15), the headroom rows, the input reflection and the model's flatness
+come from operating points and AC runs and read the same at every step.
+
+Every figure except Re(Zin) moves by under a tenth of its margin at 4, 6 and 8 ps. Re(Zin) moves
+by 0.37 to 0.90 ohm against a tenth of 0.26 to 0.42 ohm, at the present 4 ps as well.
+
+### 11.2 Scatter of Re(Zin) with the step
+
+At ff_cold Re(Zin) does not settle towards one value as the step shrinks. The table below gives
+conv's gain and Re(Zin) at ten steps (S1 and S2).
+
+| step, ps | points a LO period | gain, dB | Re(Zin), ohm |
+|---|---|---|---|
+| 1   | 270 | 0.947 | 93.34 |
+| 2   | 135 | 0.909 | 92.74 |
+| 3   | 90  | 0.868 | 91.53 |
+| 3.9 | 69  | 0.940 | 93.27 |
+| 4   | 68  | 0.951 | 93.54 |
+| 4.1 | 66  | 0.983 | 94.18 |
+| 5   | 54  | 0.977 | 94.26 |
+| 6   | 45  | 0.919 | 93.41 |
+| 7   | 39  | 0.953 | 93.83 |
+| 8   | 34  | 0.910 | 93.10 |
+
+Over 1 to 8 ps Re(Zin) reads 91.53 to 94.26 ohm (standard deviation 0.79 ohm) with no trend, and
+1 ps differs from 2 ps by 0.61 ohm. The gain follows it (0.868 to 0.983 dB, correlation 0.95), so
+the 2 ps reference carries the same scatter as the steps judged against it. A tighter Newton
+tolerance does not remove it: S3 gave 91.54, 93.54 and 94.08 ohm at 3, 4 and 5 ps, against 91.53,
+93.54 and 94.26 ohm at the default reltol. The two halves of each 20 ns window agree within
+0.33 ohm, and fitting out a slow drift moves the figure by under 0.1 ohm, so the scatter lies in
+the integrated LO-running state and not in the measure. The earlier runs at tt moved Re(Zin) by at
+most 0.66 ohm from 2 to 8 ps, and monotonically. The cause was not isolated. The spread is
+as large as the zin row's margin at ff_cold (2.74 ohm at 2 ps, 1.53 ohm at 3 ps), whatever step is
+chosen.
+
+### 11.3 The step in the phasor
+
+The measured windows hold whole LO and IF periods (conv's 20 ns holds 74 LO periods), so the LO
+at the port drops out of the 100 MHz phasor at any step. mixer.phasor interpolates ngspice's
+points linearly onto its 0.5 ps grid, which is finer than every step, and linear interpolation
+reads a tone at f low by sinc²(f·step). At 3.8 GHz that is 0.002, 0.007, 0.015 and 0.026 dB at 2,
+4, 6 and 8 ps. Taking every second and every third point of S1's 4 ps output lowered its gain by
+0.017 and 0.044 dB, against 0.020 and 0.053 dB predicted. The error cancels in the spur rejection,
+the compression and cg_error, whose two sides share a frequency and a step, and it is under
+1e-5 dB at 100 MHz, so only the gain itself carries it.
+
+### 11.4 CPU time
+
+The table below gives each bench's time on its own core (`-j 3` gives each running bench a core)
+and the set's user and system time under /usr/bin/time, in seconds, as the mean of the two runs
+at 4, 6 and 8 ps. Other sessions shared the 8 cores (load average 4 to 9), and repeated sets
+differed by up to 24% (6 ps: 654 and 811 s).
+
+| bench | 2 ps | 4 ps | 6 ps | 8 ps |
+|---|---|---|---|---|
+| conv                | 121  | 90  | 80  | 82  |
+| zin                 | 127  | 86  | 77  | 81  |
+| spur                | 346  | 208 | 173 | 155 |
+| wake                | 296  | 203 | 162 | 139 |
+| model               | 473  | 417 | 275 | 275 |
+| set, user + system  | 1367 | 980 | 732 | 704 |
+
+Against 4 ps, 6 ps saves 248 s of CPU time on this set (25%) and 8 ps 276 s (28%), and 2 ps costs
+387 s more. The parts that do not scale with the step (the trim sweep, the AC block runs, the
+wake's LO-static run and the model's 25 ps runs) leave 8 ps little over 6 ps. In CI the same
+benches run at five corners, zin and spur at ten samples more, and the model again for its
+planted fault. Scaled from ff_cold, 6 ps would save about 30 min of CPU time there, about 15 min
+on two cores. That figure is an estimate, and no CI run was made at 6 ps.
+
+### 11.5 The step chosen
+
+No step passes the test as set, the former 4 ps included, because Re(Zin) scatters from step to
+step by more than a tenth of its margin. Every other figure passes at 6 and at 8 ps. T_STEP and
+OUT_STEP are now 6 ps. Its Re(Zin) (93.41 ohm) lies inside the band that 1 to 4 ps span (91.53 to
+93.54 ohm), and it saves a quarter of the set's CPU time. 8 ps also passes at ff_cold but was not
+taken: at tt it moved the gain by -0.052 dB against 2 ps, more than a tenth of the 0.34 dB by
+which the typical gain clears its 0 dB stretch row, its output runs read 0.14 dB of false
+compression at tt (design failures, entry 31), and it saves only 28 s more than 6 ps here.
+
+**M6** is the model bench at 6 ps at tt and ss_cold (`signoff sim signoff/fatmix.toml model
+--corner tt,ss_cold --samples 0`) on the design of this landing, where the compression is larger
+than at ff_cold. The transistors' compression at -15 dBm read 0.14 dB at tt and 0.47 dB at
+ss_cold, the model's 0.18 and 0.37 dB, P1dB -7.9 and -10.8 dBm, the flatness 0.68 and 0.79 dB and
+the model within 0.06 dB of the transistors, in line with R8 at 4 ps (P1dB -10.9 dBm worst, at
+ss_cold). The Re(Zin) scatter at ff_cold does not depend on the choice of step and is left open:
+it is as large as the zin row's margin at ff_cold.

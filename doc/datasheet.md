@@ -37,7 +37,7 @@ lumped LC lattice with inductors of Q = 10, outside the macro; every figure belo
                         d1p, d1n --140 ohm, 3 pF--> M2 gates
  if_p, if_n --MIM--> M1 pair, 2.8 mA tail          M2 followers --RF 10 ohm--> if_p, if_n
  trim[4:0], en <-- register (clk, rst_n, we, addr[1:0], wdata[4:0] -> rdata[4:0])
- trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (M2's current, 0.81 mA + code x 42 uA)
+ trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (M2's current, 0.99 mA + code x 42 uA)
  en --> constant-gm bias and start-up --> nb, pb, DAC reference, v_g1, v_b2, v_cas
         wake pulse (0.6 to 1.1 us) --> wkb: switches across M1's and M2's gate resistors
         mirror lines through 40 kohm --> nbo (tail, sinks), pbl (bleed, DAC reference)
@@ -170,11 +170,14 @@ powered device is left with a floating gate and the ports sit at defined levels.
 When en rises the start-up restarts the core within about 0.2 us, and a wake pulse made in the
 bias block from en closes pfet switches across the 100 and 200 kohm gate resistors of M1 and M2,
 so that the four coupling caps charge from the replicas in tens of ns rather than in 0.2 and
-0.6 us. The macro's mirror lines follow the core through 40 kohm, so the tail, sinks, bleed and
-DAC come on after the replicas. A unit current on those lines charges the pulse's timing cap, so
-the pulse ends about 0.3 us after the currents are up, however long the core took to start
-(0.57 to 1.08 us after en rises over the corners). The port and output clamps let go when the
-pulse ends, so the port is held down while M1's gates charge through C1.
+0.6 us. Each switch pair sits in an n-well on its own source (v_g1, v_b2), so it conducts fully
+near the replicas' levels at the slow cold corner. The macro's mirror lines follow the core
+through 40 kohm, so the tail, sinks, bleed and DAC come on after the replicas. A quarter of a
+unit current on those lines charges the pulse's timing cap, so the pulse ends about 1 us after
+the currents are up, once v_b2 has settled, however long the core took to start (1.0 to 1.7 us
+after en rises over the corners). The port and output clamps let go some 0.25 us before the
+switches open, so the port is held down while M1's gates charge through C1, and its final rise
+through C1 is taken up by the switches rather than left on M1's gates.
 
 The table below gives the two states.
 
@@ -270,7 +273,7 @@ The register map is given below. Reserved bits read 0.
 
 | address | field | bits | reset | access | meaning |
 |---|---|---|---|---|---|
-| 0 | TRIM | 4:0 | 16 (10000b) | read, write | M2's current, I_0 + code x I_lsb a side (0.81 mA + code x 42 uA at typical) |
+| 0 | TRIM | 4:0 | 16 (10000b) | read, write | M2's current, I_0 + code x I_lsb a side (0.99 mA + code x 42 uA at typical) |
 | 1 | CTRL | 0 (EN) | 0 | read, write | 1 enables the macro; bits 4:1 read 0 |
 | 2 | LOTRIM | 4:0 | 16 (10000b) | read, write | LO-leakage trim, offset binary, 16 = none |
 | 3 | none | 4:0 | | read 0 | writes are ignored |
