@@ -44,69 +44,71 @@ over temperature. The trim code sets M2's current and so gm02.
 
 The table below gives each row's worst figure over the five locked corners (tt 1.8 V 27 C; ss
 1.62 V 85 C and -40 C with high R and C; ff 1.98 V -40 C with low R and C; ff 1.62 V 85 C with
-high R and C). **R8** is `.ci/run` on a fresh clone of commit 3942e7b with an empty HOME: the
-extracted core (Magic's extraction with its parallel fingers merged) with the bias block, DAC and
-clamps as schematics, and the link model from block runs of the same netlists. It is green
-(fatmix SIGNOFF OPEN with only the rows of signoff/pending open, fatmix_core SIGNOFF PASS, the
-four planted faults of the macro and the layout fault of the core caught) in 32 min 27 s on 8
-cores, with 171.2 min of user and system time while `make wake-full` ran beside it on one core
-(doc/characterisation.md, section 4). Mismatch
-rows are ten fixed-seed samples at tt, each trimmed on its own. The datasheet gives least,
-typical and greatest for every row.
+high R and C). **R9** is `.ci/run` on a fresh clone of commit 5db983b with ../shared beside it
+and an empty HOME, on two cores (`taskset -c 0,1`): the extracted core (Magic's extraction with
+its parallel fingers merged) with the bias block, DAC and clamps as schematics, and the link model
+from block runs of the same netlists. It is green (fatmix SIGNOFF OPEN with only the rows of
+signoff/pending open, fatmix_core SIGNOFF PASS, the four planted faults of the macro and the
+layout fault of the core caught) in 67 min 58 s on two cores, with 127.1 min of user and system time (doc/characterisation.md, section 4). Mismatch rows are
+ten fixed-seed samples at tt, each trimmed on its own. The datasheet gives least, typical and
+greatest for every row.
 
 | row | limit | worst (where) | range | from | bench |
 |---|---|---|---|---|---|
-| conversion gain at 3.8 GHz, -27 dBm IF | at least -5 dB | -2.32 dB (ff_hot) | -2.32 to 0.95 dB | R8, extracted | conv |
-| conversion gain at typical (stretch) | at least 0 dB | 0.32 dB (tt) | | R8, extracted | conv |
-| supply power at typical | at most 25 mW | 21.5 mW (tt) | | R8, extracted | conv |
-| Re(Zin) after trim, LO running | 90 to 110 ohm | 93.5 ohm (ff_cold), 107.1 ohm (ss_hot) | 93.5 to 107.1 ohm | R8, extracted | zin |
-| Re(Zin) after trim, mismatch | 90 to 110 ohm | 96.8 ohm (sample 9) | 96.8 to 98.0 ohm | R8, extracted | zin |
-| input reflection 10 to 510 MHz (stretch) | at most -10 dB | -19.8 dB (ff_hot) | -27.9 to -19.8 dB | R8, extracted | zin |
-| supply-tone spur rejection | at least 30 dB | 36.2 dB (ss_cold) | 36.2 to 40.1 dB | R8, extracted | spur |
-| supply-tone spur rejection, mismatch | at least 30 dB | 39.1 dB (sample 10) | 39.1 to 40.9 dB | R8, extracted | spur |
-| feedback loop phase margin | at least 45 deg | 180 deg (return ratio under 0 dB) | | R8, extracted | stab |
-| feedback loop gain margin | at least 10 dB | 14.2 dB (ff_cold) | 14.2 to 36.1 dB | R8, extracted | stab |
-| bias start-up, 10 us and 1 ms ramps, en high | at most 5 us | 0 us | | R8, schematic | startup |
-| gain flatness, IF 10 to 510 MHz | within 2 dB | 0.79 dB (ss_cold) | 0.51 to 0.79 dB | R8, model | model |
-| input P1dB | at least -15 dBm | -10.9 dBm (ss_cold) | -10.9 to -6.6 dBm | R8, model | model |
-| model against transistors at 3.8 GHz | within 1 dB | 0.10 dB (ff_cold) | 0.004 to 0.10 dB | R8, model | model |
-| register: bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | | R8, RTL in Icarus | logic |
-| register flow: router violations | 0 | 0 | | R8, OpenROAD | flow |
-| register flow: setup, hold slack, slow and fast, 5% derate | at least 0 ns | 0.16 ns (hold, fast) | 0.16 to 7.03 ns | R8, OpenROAD | flow |
-| core conversion gain (fatmix_core configuration) | at least -5 dB | -2.32 dB (ff_hot) | | R8, extracted | conv |
-| off current, en low, LO and IF applied (project) | at most 1 uA at tt, 20 uA elsewhere | 0.27 uA (ff_hot) | 0.18 to 0.27 uA | R8, extracted | off |
-| supply current from 1 us after en falls (project) | at most 10 uA | 2.4 uA (ff_hot) | 1.2 to 2.4 uA | R8, extracted | off |
-| output with en low, 3.8 GHz and LO (project) | at most -60 dBm | -72.5 dBm (LO, ff_hot) | | R8, extracted | off |
-| gain 2 us after en rises, from settled (project) | within 1 dB | 0.58 dB (ss_cold) | | R8, extracted | wake |
-| Re(Zin) 2 us after en rises (project) | 90 to 110 ohm | 93.3 ohm (ff_cold), 103.5 ohm (ss_hot); ss_cold 85.0 ohm, pending | | R8, extracted | wake |
-| bias settled after en rises (project) | at most 2 us | 1.09 us (ss_cold) | 0.63 to 1.09 us | R8, schematic | startup |
-| largest V_GS, V_GD, V_DS of every device (project) | at most 1.98 V | 1.91 V (wake, tt); ff_cold 1.9804 to 2.12 V, pending | | R8, extracted | conv, off, wake |
+| conversion gain at 3.8 GHz, -27 dBm IF | at least -5 dB | -2.37 dB (ff_hot) | -2.37 to 0.96 dB | R9, extracted | conv |
+| conversion gain at typical (stretch) | at least 0 dB | 0.34 dB (tt) | | R9, extracted | conv |
+| supply power at typical | at most 25 mW | 21.4 mW (tt) | | R9, extracted | conv |
+| Re(Zin) after trim, LO running | 90 to 110 ohm | 94.3 ohm (ff_cold), 105.6 ohm (ss_hot) | 94.3 to 105.6 ohm | R9, extracted | zin |
+| Re(Zin) after trim, mismatch | 90 to 110 ohm | 97.9 ohm (sample 1) | 97.9 to 99.4 ohm | R9, extracted | zin |
+| input reflection 10 to 510 MHz (stretch) | at most -10 dB | -19.7 dB (ff_hot) | -28.5 to -19.7 dB | R9, extracted | zin |
+| supply-tone spur rejection | at least 30 dB | 36.1 dB (ss_cold) | 36.1 to 40.3 dB | R9, extracted | spur |
+| supply-tone spur rejection, mismatch | at least 30 dB | 39.4 dB (sample 1) | 39.4 to 41.0 dB | R9, extracted | spur |
+| feedback loop phase margin | at least 45 deg | 180 deg (return ratio under 0 dB) | | R9, extracted | stab |
+| feedback loop gain margin | at least 10 dB | 13.6 dB (ff_cold) | 13.6 to 35.6 dB | R9, extracted | stab |
+| bias start-up, 10 us and 1 ms ramps, en high | at most 5 us | 0 us | | R9, schematic | startup |
+| gain flatness, IF 10 to 510 MHz | within 2 dB | 0.88 dB (ss_hot) | 0.57 to 0.88 dB | R9, model | model |
+| input P1dB | at least -15 dBm | -10.7 dBm (ss_cold) | -10.7 to -6.2 dBm | R9, model | model |
+| model against transistors at 3.8 GHz | within 1 dB | 0.11 dB (ff_cold) | 0.02 to 0.11 dB | R9, model | model |
+| register: bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | | R9, RTL in Icarus | logic |
+| register flow: router violations | 0 | 0 | | R9, OpenROAD | flow |
+| register flow: setup, hold slack, slow and fast, 5% derate | at least 0 ns | 0.16 ns (hold, fast) | 0.16 to 7.03 ns | R9, OpenROAD | flow |
+| core conversion gain (fatmix_core configuration) | at least -5 dB | -2.37 dB (ff_hot) | | R9, extracted | conv |
+| off current, en low, LO and IF applied (project) | at most 1 uA at tt, 20 uA elsewhere | 0.24 uA (ff_hot) | 0.18 to 0.24 uA | R9, extracted | off |
+| supply current from 1 us after en falls (project) | at most 10 uA | 1.50 uA (ss_cold) | 0.84 to 1.50 uA | R9, extracted | off |
+| output with en low, 3.8 GHz and LO (project) | at most -60 dBm | -72.5 dBm (LO, ff_hot) | | R9, extracted | off |
+| gain 2 us after en rises, from settled (project) | within 1 dB | 0.013 dB (ss_hot) | | R9, extracted | wake |
+| Re(Zin) 2 us after en rises (project) | 90 to 110 ohm | 94.2 ohm (ff_cold), 105.5 ohm (ss_hot) | | R9, extracted | wake |
+| Re(Zin) 2 us after en rises, from settled (project) | within 1.5 ohm | 0.12 ohm (ss_cold) | 0.005 to 0.12 ohm | R9, extracted | wake |
+| bias settled after en rises (project) | at most 2 us | 1.08 us (ss_cold) | 0.63 to 1.08 us | R9, schematic | startup |
+| largest V_GS, V_GD, V_DS over the corner's supply (project) | at most 0.1 V | 0.059 V (off and wake, ss_cold) | | R9, extracted | conv, off, wake |
+| largest V_GS, V_GD, V_DS of every device (project) | at most 1.98 V | 1.85 V (wake, tt); ff_cold 1.9804 to 2.034 V, pending | | R9, extracted | conv, off, wake |
 
 The project's own rows gate the stack at every corner: v_b2 at least 0.41 V under vdd (ss_hot),
-the DAC sinks' V_DS at code 31 at least 0.222 V (ss_cold), M1's V_DS at least 0.202 V (ss_cold),
+the DAC sinks' V_DS at code 31 at least 0.214 V (ss_cold), M1's V_DS at least 0.202 V (ss_cold),
 the cascode's at least 0.195 V (ss_hot), the tail's at least 0.173 V (ss_cold), M2's least
-current with a -15 dBm IF at least 0.62 mA (ss_cold), and no wrong code when the register drives
-the bias block's en and the DAC in co-simulation. The transistors compress by 0.05 to 0.42 dB
-from -27 to -15 dBm, the model by 0.11 to 0.38 dB. The output noise floor, an estimate from
-.noise with the LO static, is -156.8 to -154.4 dBm/Hz. The core measures 118.6 x 127.3 um
+current with a -15 dBm IF at least 0.60 mA (ss_cold), and no wrong code when the register drives
+the bias block's en and the DAC in co-simulation. The transistors compress by 0.02 to 0.45 dB
+from -27 to -15 dBm, the model by 0.02 to 0.35 dB. The output noise floor, an estimate from
+.noise with the LO static, is -157.1 to -154.5 dBm/Hz. The core measures 118.6 x 127.3 um
 (15,098 um2).
 
-Power modes (R8): with en low the macro draws 0.18 to 0.27 uA over the corners (0.18 uA at
-typical) and 1.2 to 2.4 uA from 1 us after en falls; its output at 3.8 GHz and at the LO lies at
--119 dBm and -72.5 dBm or less. Two microseconds after en rises the gain is within 0.58 dB of
-its settled value at every corner, and Re(Zin) reads 93.3 to 103.5 ohm, except at ss_cold (85.0 ohm,
-pending: the wake switches conduct too little there). Each wake draws 12.6 to 36.6 nJ from vdd
-(30.5 nJ at typical). Every transistor's |V_GS|, |V_GD| and |V_DS| stays within 1.98 V at the
-four corners under 1.98 V of supply; at ff_cold the conversion window reaches 1.9804 V and the
-off and wake runs 2.02 and 2.12 V, where the enable logic overshoots the rail on en's edges
-(pending).
+Power modes (R9): with en low the macro draws 0.18 to 0.24 uA over the corners (0.18 uA at
+typical) and 0.84 to 1.50 uA from 1 us after en falls; its output at 3.8 GHz and at the LO lies
+at -119.2 dBm and -72.5 dBm or less. Two microseconds after en rises the gain lies within
+0.013 dB and Re(Zin) within 0.12 ohm of their settled values at every corner (94.2 to 105.5 ohm),
+so the macro is back on within 2 us. Each wake draws 15.4 to 37.5 nJ from vdd (30.9 nJ at
+typical). No transistor's |V_GS|, |V_GD| or |V_DS| exceeds the corner's supply by more than
+0.059 V in conv, off or wake. The project's 1.98 V rows hold at the four corners under 1.98 V of
+supply; at ff_cold, where the supply is 1.98 V itself, the conversion window reaches 1.9805 V and
+the off and wake runs 2.011 and 2.034 V (pending, by analysis). At the crossings of the ranges
+(X10) every power-mode row holds, but the trimmed Re(Zin) at slow devices, 1.62 V and 85 C with
+fast passives reads 111.7 ohm, over the specification's 110 ohm (pending, not mended).
 
-Trim (R8, `make spreads`): untrimmed (code 16, LO static at the corner) Re(Zin) over the corners
-93.2 to 127.3 ohm, trimmed 93.5 to 107.1 ohm (worst margin 2.9 ohm); over the mismatch samples
-102.2 to 111.8 ohm untrimmed, 96.8 to 98.0 ohm trimmed. The trim target is 99.73 ohm
-(LO-static AC value), centred by `make trim-target` on the corners and samples of the extracted
-core and held at the edge of ff_hot's reach: centred, it would fall to 99.40 ohm, under ff_hot's
-code-31 value of 99.43 ohm.
+Trim (R9, `make spreads`): untrimmed (code 16, LO static at the corner) Re(Zin) over the corners
+88.4 to 120.1 ohm, trimmed 94.3 to 105.6 ohm (worst margin 4.3 ohm); over the mismatch samples
+96.4 to 103.1 ohm untrimmed, 97.9 to 99.4 ohm trimmed. The trim target is 100.45 ohm (LO-static AC value),
+centred by `make trim-target` on the corners and samples of the extracted core; the codes picked
+run from 10 (ff_cold) to 26 (ff_hot), 16 at tt and 12 to 18 over the samples, inside codes 2 to 29.
 
 ## Set-up on a fresh machine
 

@@ -7,8 +7,10 @@ schematics, and were made on 2026-12-21. **X1** is `make crossings`, **X2** is `
 deep n-well junctions removed from cells/fatmix.spice, and **R3** is the sign-off run named in
 the README.
 
-**X9** is `make wake-full` on commit 0a892fe, whose circuit is that of R8, started on 2026-12-21
-on one core beside R8 (section 10); it had not finished when this step closed.
+**X9** is `make wake-full` and **X10** `make crossings-power`, both on the circuit of commit
+5db983b (the design of this landing), made on 2026-12-21 (sections 10 and 12). **S1** to **S3** and **M6** are
+the transient step study of section 11. An earlier X9 on commit 0a892fe had not finished after
+100 minutes of one core and gave no figures.
 
 Runs X4 to X8 are the long sweeps of benches/sweeps.py, each a `signoff sim` of its own
 configuration in sweeps/ on three cores (`-j 3`). They were made on 2026-12-21 on the design of
@@ -91,6 +93,34 @@ runs in the 10 us ramp run alone, the only one whose figures its rows read; at f
 the 1 ms ramp run from 230 to 176 s (`signoff sim signoff/fatmix.toml startup --corner
 ff_cold`). No whole CI run was made after that change, and no run on two cores was made in this
 step.
+
+A review run of commit e5cd5af on two cores (`taskset -c 0,1`) took 85 min 48 s, 4 min under the
+90 allowed there. This landing moves the power-mode runs to their own file, runs the wake's
+LO-static run without the well junctions in a second session, adds the rail rows (figures of
+existing runs) and takes the whole-circuit step from 4 to 6 ps (section 11). **R9** is `.ci/run` on
+a fresh clone of commit 5db983b, with ../shared beside it and an empty HOME, under
+`taskset -c 0,1 /usr/bin/time -v`: green in 67 min 58 s with 127.1 min of user and system time,
+22 min under the 90 allowed. X9 and X10 ran on other cores of the machine during its first
+15 min. The table below gives each bench's time summed over its runs, from the run folders, one
+run a core, beside the review's two-core run of e5cd5af.
+
+| bench | runs | R9, s | e5cd5af, s |
+|---|---|---|---|
+| spur    | 15 | 1933 | 2806 |
+| model   | 5  | 1600 | 1738 |
+| zin     | 15 | 912  | 1492 |
+| startup | 10 | 869  | 708  |
+| wake    | 5  | 782  | 1066 |
+| conv    | 5  | 374  | 616  |
+| flow    | 1  | 194  | 566  |
+| off     | 5  | 121  | 130  |
+| cosim, stab | 10 | 84 |     |
+
+The planted faults of fatmix took 269 s and the core's whole configuration (DRC, LVS,
+extraction, conv at five corners and its layout fault) about 4 min. The 6 ps step saved most in
+spur, zin and conv. The start-up deck is unchanged but took 23% longer. Its runs came early in
+R9, while X9 and X10 shared the machine, and the bias block now has more devices; the two causes
+were not separated.
 
 ## 5. Input P1dB on the transistors
 
@@ -187,14 +217,29 @@ a condition of use, not mended in this release.
 
 ## 10. The wake with the LO running
 
-X9 trims the part at typical, measures its settled gain and Re(Zin), turns it off for 5 us with
-the LO static, and then, from the state just before en rises, runs 3 us with the LO at -3 dBm a
-side and a -27 dBm IF while en rises at 1 ns. Gain at 3.8 GHz and Re(Zin) are read in 20 ns
-windows ending at each time.
+X9 trims the part at typical (code 16), measures its settled gain and Re(Zin), and runs it through
+5 us off and the wake with the LO static, on the top level without its pw2dn junctions as the
+wake bench does. The wake pulse ended 1.23 us after en rose, read from wkb in that run. From the
+state 0.15 us before that end the LO at -3 dBm a side and a -27 dBm IF run on the full top level,
+at the 6 ps step, until 2.2 us after en rose. Gain at 3.8 GHz and Re(Zin) are read in 20 ns
+windows ending at each time. The run took 22 min 55 s of one core, where the 3 us LO-running run
+at 4 ps of the previous step had not finished after 100 min.
 
-X9 was started at 13:09 and its 3 us transient at a 4 ps step was still running after 100 min of
-one core when this step closed, so it gives no figures yet. The LO-static wake of the CI bench
-(datasheet, section 7) is the only record of the wake in this step.
+The table below gives the wake at typical with the LO running, against the settled gain of
+0.344 dB and Re(Zin) of 98.45 ohm.
+
+| time from en rising, us | gain, dB | gain from settled, dB | Re(Zin), ohm | Re(Zin) from settled, ohm |
+|---|---|---|---|---|
+| 1.25 | 0.352 | 0.008 | 98.74 | 0.28 |
+| 1.5  | 0.356 | 0.012 | 98.39 | -0.06 |
+| 1.75 | 0.351 | 0.007 | 98.23 | -0.23 |
+| 2.0  | 0.348 | 0.004 | 98.19 | -0.26 |
+| 2.2  | 0.349 | 0.005 | 98.18 | -0.27 |
+
+With the LO running from before the pulse ends, the part is within 0.012 dB and 0.28 ohm of its
+settled gain and Re(Zin) from 1.25 us on. The CI wake bench, LO static until 2 us, reads 98.40 ohm
+at typical (W17), 0.21 ohm from this run. Windows before the LO starts are not read, so X9 says
+nothing about the part during the pulse.
 
 ## 11. Transient step of the whole-circuit benches
 
@@ -328,3 +373,44 @@ ss_cold, the model's 0.18 and 0.37 dB, P1dB -7.9 and -10.8 dBm, the flatness 0.6
 the model within 0.06 dB of the transistors, in line with R8 at 4 ps (P1dB -10.9 dBm worst, at
 ss_cold). The Re(Zin) scatter at ff_cold does not depend on the choice of step and is left open:
 it is as large as the zin row's margin at ff_cold.
+
+## 12. Power modes at the crossings of the ranges
+
+X10 runs the off and wake benches at the eight crossings of slow and fast devices with both
+supplies and both temperatures, the passives against the devices (ss with low R and C, ff with
+high R and C). ff_slowrc_lowv_hot is the locked ff_hot. Each part
+is trimmed at 1.8 V and 27 C as in CI and holds its code at the crossing. The tables below give
+the wake and the off state by crossing, with each run's wall time on one core of its own (five
+runs at once on 8 cores). No run crawled: with the pw2dn junctions out of the LO-static run
+through the off state (design failures, entry 52) the slowest wake run took 216 s.
+
+| crossing | code | Re(Zin) settled, ohm | at 2 us, ohm | from settled, ohm | gain from settled, dB | rail excess, wake, V | wake run, s |
+|---|---|---|---|---|---|---|---|
+| ss_fastrc_lowv_cold | 9 | 97.27 | 97.24 | 0.031 | 0.015 | 0.071 | 187 |
+| ss_fastrc_hiv_cold | 9 | 94.58 | 94.61 | 0.029 | 0.006 | 0.056 | 215 |
+| ss_fastrc_lowv_hot | 9 | 111.68 | 111.79 | 0.115 | 0.018 | 0.042 | 188 |
+| ss_fastrc_hiv_hot | 9 | 100.68 | 100.99 | 0.312 | 0.022 | 0.063 | 216 |
+| ff_slowrc_lowv_cold | 26 | 97.90 | 97.97 | 0.070 | 0.007 | 0.050 | 148 |
+| ff_slowrc_hiv_cold | 26 | 96.71 | 96.74 | 0.037 | 0.000 | 0.058 | 175 |
+| ff_slowrc_lowv_hot | 26 | 105.14 | 105.06 | 0.080 | 0.009 | 0.043 | 156 |
+| ff_slowrc_hiv_hot | 26 | 104.66 | 104.91 | 0.246 | 0.000 | 0.045 | 188 |
+
+| crossing | off current, uA | from 1 us after en falls, uA | output at the LO, dBm | output at 3.8 GHz, dBm | rail excess, off, V | off run, s |
+|---|---|---|---|---|---|---|
+| ss_fastrc_lowv_cold | 0.218 | 0.96 | -74.0 | -120.2 | 0.074 | 28 |
+| ss_fastrc_hiv_cold | 0.212 | 0.81 | -74.0 | -120.2 | 0.035 | 29 |
+| ss_fastrc_lowv_hot | 0.200 | 0.81 | -74.0 | -121.7 | 0.026 | 29 |
+| ss_fastrc_hiv_hot | 0.205 | 0.56 | -74.0 | -121.6 | 0.029 | 27 |
+| ff_slowrc_lowv_cold | 0.189 | 1.46 | -72.5 | -119.5 | 0.047 | 34 |
+| ff_slowrc_hiv_cold | 0.182 | 1.32 | -72.5 | -119.6 | 0.021 | 31 |
+| ff_slowrc_lowv_hot | 0.245 | 0.97 | -72.5 | -119.9 | 0.024 | 38 |
+| ff_slowrc_hiv_hot | 0.264 | 0.79 | -72.4 | -119.9 | 0.028 | 40 |
+
+Every power-mode row of the project holds at every crossing: the wake lies within 0.31 ohm and
+0.022 dB of its settled values, the off current under 0.27 uA, and no device more than 0.074 V over
+the crossing's supply. One locked row misses at one crossing: at ss_fastrc_lowv_hot (slow devices,
+1.62 V, 85 C, fast passives) the trimmed Re(Zin) reads 111.7 ohm settled, over the
+specification's 110 ohm. It is the drift of R0 from the trim's 1.8 V and 27 C that the revision of
+the first cut set out to shrink (design review, section 2), and at that crossing it adds up. It
+is listed in signoff/pending and not mended in this step. The 1.98 V device rows miss at the
+1.98 V crossings as they do at ff_cold, by at most 0.035 V.

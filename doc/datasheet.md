@@ -83,44 +83,46 @@ with low R and C; ff at 1.62 V and 85 C with high R and C) and, where marked, ov
 fixed-seed mismatch samples at tt, each trimmed on its own. Typical is the tt corner. Rows marked
 extracted core run on Magic's extraction of the drawn core with the bias block, DAC and clamps
 as schematics (the sign-off tool's own table labels these runs schematic, because of those
-blocks); model rows come from the link model, whose bench runs the same netlists. R8 is
-`.ci/run` on a fresh clone of commit 3942e7b. The limits in parentheses are the project's own.
+blocks); model rows come from the link model, whose bench runs the same netlists. R9 is
+`.ci/run` on a fresh clone of commit 5db983b. The limits in parentheses are the project's own.
 
 | row | limit | least | typical | greatest | unit | from | bench |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.32 | 0.317 | 0.951 | dB | extracted core, R8 | conv |
-| Conversion gain at typical (stretch) | at least 0 | 0.317 | 0.317 | 0.317 | dB | extracted core, R8 | conv |
-| Gain flatness, IF 10 to 510 MHz | within 2 | 0.508 | 0.678 | 0.79 | dB | model, R8 | model |
-| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 93.5 | 97.9 | 107.1 | ohm | extracted core, R8 | zin |
-| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 96.8 |  | 98 | ohm | extracted core, R8 | zin |
-| Input reflection to 510 MHz (stretch) | at most -10 | -27.9 | -24.6 | -19.8 | dB | extracted core, R8 | zin |
-| Input 1 dB compression | at least -15 | -10.9 | -7.86 | -6.56 | dBm | model, R8 | model |
-| Model gain against transistors at 3.8 GHz | within 1 | 0.00427 | 0.0433 | 0.103 | dB | model, R8 | model |
-| Supply-tone spur rejection | at least 30 | 36.2 | 40.1 | 40.1 | dB | extracted core, R8 | spur |
-| Supply-tone spur rejection, mismatch | at least 30 | 39.1 |  | 40.9 | dB | extracted core, R8 | spur |
-| Supply power at typical | at most 25 | 21.5 | 21.5 | 21.5 | mW | extracted core, R8 | conv |
-| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, R8 | stab |
-| Feedback loop gain margin | at least 10 | 14.2 | 35.4 | 36.1 | dB | extracted core, R8 | stab |
-| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 |  | 0 | us | schematic, R8 | startup |
-| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, R8 | cosim |
-| Compression at -15 dBm, transistors | (at most 1) | 0.0524 | 0.136 | 0.425 | dB | extracted core, R8 | model |
-| Compression at -15 dBm, model |  | 0.11 | 0.155 | 0.38 | dB | model, R8 | model |
-| Output noise floor at 3.8 GHz, estimate |  | -156.8 | -155.2 | -154.4 | dBm/Hz | model, R8 | model |
+| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.37 | 0.345 | 0.958 | dB | extracted core, R9 | conv |
+| Conversion gain at typical (stretch) | at least 0 | 0.345 | 0.345 | 0.345 | dB | extracted core, R9 | conv |
+| Gain flatness, IF 10 to 510 MHz | within 2 | 0.572 | 0.753 | 0.881 | dB | model, R9 | model |
+| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 94.3 | 98.5 | 105.6 | ohm | extracted core, R9 | zin |
+| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 97.9 |  | 99.4 | ohm | extracted core, R9 | zin |
+| Input reflection to 510 MHz (stretch) | at most -10 | -28.5 | -24.5 | -19.7 | dB | extracted core, R9 | zin |
+| Input 1 dB compression | at least -15 | -10.7 | -7.7 | -6.24 | dBm | model, R9 | model |
+| Model gain against transistors at 3.8 GHz | within 1 | 0.0235 | 0.0598 | 0.112 | dB | model, R9 | model |
+| Supply-tone spur rejection | at least 30 | 36.1 | 39.9 | 40.3 | dB | extracted core, R9 | spur |
+| Supply-tone spur rejection, mismatch | at least 30 | 39.4 |  | 41 | dB | extracted core, R9 | spur |
+| Supply power at typical | at most 25 | 21.4 | 21.4 | 21.4 | mW | extracted core, R9 | conv |
+| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, R9 | stab |
+| Feedback loop gain margin | at least 10 | 13.6 | 35 | 35.6 | dB | extracted core, R9 | stab |
+| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 | 0 | 0 | us | schematic, R9 | startup |
+| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, R9 | cosim |
+| Compression at -15 dBm, transistors | (at most 1) | 0.0237 | 0.128 | 0.454 | dB | extracted core, R9 | model |
+| Compression at -15 dBm, model |  | 0.021 | 0.11 | 0.346 | dB | model, R9 | model |
+| Output noise floor at 3.8 GHz, estimate |  | -157.1 | -155.5 | -154.5 | dBm/Hz | model, R9 | model |
 
 The register's bench, reset test and flow are judged once, with no corners (section 8).
-The project's own rows gate the stack at every corner; their least values in R8 are v_b2 0.408 V
-under vdd (ss_hot, at least 0.3 V), the DAC sinks' V_DS at code 31 0.222 V (ss_cold, at least
+The project's own rows gate the stack at every corner; their least values in R9 are v_b2 0.408 V
+under vdd (ss_hot, at least 0.3 V), the DAC sinks' V_DS at code 31 0.214 V (ss_cold, at least
 0.2 V), M1's V_DS 0.202 V, the cascode's 0.195 V and the tail's 0.173 V (at least 0.15 V each),
-and M2's least current with a -15 dBm IF 0.62 mA (ss_cold). The power modes' rows are in
-section 7.
+and M2's least current with a -15 dBm IF 0.60 mA (ss_cold). The flatness reads 0.57 to 0.88 dB,
+against 0.51 to 0.79 dB in R8; the model bench at 6 ps with the previous trim target (M6,
+characterisation note, section 11) read R8's values, and the cause of the change was not
+isolated. The power modes' rows are in section 7.
 
 ## 5. Typical performance
 
 The curves below come from the link model of each corner, with the transistors' figures as dots
 where a run made them (the model curves and dots at 3.8 GHz are M8, the model bench at the five
 corners on commit 8459bfb, before the power modes; the RF sweep's dots are X6 in
-doc/characterisation.md). The power modes left the active circuit's figures within 0.04 dB of
-them (section 4, R8).
+doc/characterisation.md). The active circuit's gain at 3.8 GHz in R9 lies within 0.1 dB of
+R8's at every corner (section 4).
 
 ![Gain against IF frequency](gain_if.png)
 
@@ -134,29 +136,30 @@ them (section 4, R8).
 
 The match is trimmed once in production, at 1.8 V and 27 C with the LO held at its common mode
 (LO off). Re(Zin) is read at 100 MHz from an AC sweep of the 32 codes and the code whose value is
-nearest the target of 99.73 ohm is kept, ties going to the lower code (trim/procedure.py). The
-target sits under 100 ohm because the LO-running Re(Zin) differs from the LO-static one by 1 to
-3%; it was centred on the whole spread of the extracted core (`make trim-target`). A sweep that
+nearest the target of 100.45 ohm is kept, ties going to the lower code (trim/procedure.py). The
+target is the LO-static value that centres the LO-running Re(Zin) of the whole spread of the
+extracted core on 100 ohm (`make trim-target`). A sweep that
 does not bracket the target is refused, so a part beyond the trim's reach is rejected rather
 than given an end code. The benches trim each corner and each mismatch sample this way at
 1.8 V and 27 C and hold the code at the corner's own supply and temperature.
 
 The table below gives the spreads of Re(Zin), untrimmed as the trim reads it (code 16, LO
-static, at the corner's supply and temperature) and trimmed with the LO running (R8, `make
+static, at the corner's supply and temperature) and trimmed with the LO running (R9, `make
 spreads`).
 
 | set | untrimmed (code 16), ohm | trimmed, ohm | trimmed, worst margin to 90 or 110 ohm |
 |---|---|---|---|
-| five corners | 93.2 (ff_cold) to 127.3 (ff_hot) | 93.5 (ff_cold) to 107.1 (ss_hot) | 2.9 ohm |
-| ten mismatch samples at tt | 102.2 to 111.8 | 96.8 to 98.0 | 6.8 ohm |
+| five corners | 88.4 (ff_cold) to 120.1 (ff_hot) | 94.3 (ff_cold) to 105.6 (ss_hot) | 4.3 ohm |
+| ten mismatch samples at tt | 96.4 to 103.1 | 97.9 to 99.4 | 7.9 ohm |
 
-The codes picked were 15 (ff_cold) to 31 (ff_hot), and 21 at tt. The target, centred on the
-spread, would have fallen to 99.40 ohm, under ff_hot's code-31 value of 99.43 ohm, where the trim
-could no longer reach ff_hot; `make trim-target` therefore holds it at that value plus 0.3 ohm
-(99.73 ohm). Beyond the five corners, the crossings of the ranges (slow devices at 1.98 V and
--40 C with fast passives, fast devices at 1.62 V and 85 C with slow passives, and sf and fs at
-both temperatures) trimmed to 94.0 to 106.0 ohm on the previous core (X1 in
-doc/characterisation.md).
+The codes picked run from 10 (ff_cold) to 26 (ff_hot), 16 at tt and 12 to 18 over the samples, so
+every corner and sample trims inside codes 2 to 29 and the DAC keeps at least three codes of reach at each end. With I_0
+at 0.81 mA the fast hot corner had trimmed to code 31, the DAC's last; I_0 is now 0.99 mA. At the
+eight crossings of the ranges with the passives against the devices the codes are 9 (ss with
+fast passives) and 26 (ff with slow passives). The trimmed Re(Zin) there lies between 94.6 and
+105.1 ohm except at slow devices, 1.62 V and 85 C with fast passives, where it reads 111.7 ohm,
+over the specification's 110 ohm (X10 in doc/characterisation.md; listed in signoff/pending).
+On the previous core the crossings of zin's own run (X1) trimmed to 94.0 to 106.0 ohm.
 
 ## 7. Power modes
 
@@ -189,67 +192,84 @@ The table below gives the two states.
 The wake is judged in CI from an LO-static transient: the macro runs, en falls, it stays off for
 5 us, en rises, and the state reached 0.5 us and 2 us later is carried into the usual LO-only run
 and measured window, whose gain at 3.8 GHz and Re(Zin) are compared with the same bench's settled
-values. The table below gives the wake by corner in R8.
+values. The run through the off state leaves out the four p-well to deep n-well junctions, whose
+model draws a false current in ngspice at small reverse bias; the settled run and the measured
+windows keep them. The table below gives the wake by corner in R9.
 
-| corner | settled gain, dB | gain at 2 us, from settled, dB | Re(Zin) settled, ohm | Re(Zin) at 2 us, ohm | gain at 0.5 us, from settled, dB | Re(Zin) at 0.5 us, ohm | energy, nJ |
-|---|---|---|---|---|---|---|---|
-| tt | 0.32 | 0.03 | 97.9 | 97.7 | 2.7 | 81.3 | 30.5 |
-| ss_hot | -0.65 | 0.24 | 107.0 | 103.5 | 44.2 | 87.4 | 22.4 |
-| ss_cold | -0.78 | 0.58 | 93.5 | 85.0 | 36.1 | 80.9 | 12.6 |
-| ff_hot | -2.32 | 0.17 | 105.7 | 102.0 | 4.7 | 97.2 | 23.0 |
-| ff_cold | 0.95 | 0.03 | 93.5 | 93.3 | 2.1 | 73.5 | 36.6 |
+| corner | settled gain, dB | gain at 2 us, from settled, dB | Re(Zin) settled, ohm | Re(Zin) at 2 us, ohm | Re(Zin) at 2 us, from settled, ohm | gain at 0.5 us, from settled, dB | Re(Zin) at 0.5 us, ohm | energy, nJ |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.35 | 0.005 | 98.5 | 98.4 | 0.05 | 2.7 | 95.2 | 30.9 |
+| ss_hot | -0.73 | 0.013 | 105.5 | 105.5 | 0.00 | 1.4 | 97.1 | 22.7 |
+| ss_cold | -0.71 | 0.002 | 94.9 | 95.0 | 0.12 | 2.0 | 74.6 | 15.4 |
+| ff_hot | -2.36 | 0.009 | 105.1 | 105.1 | 0.08 | 4.8 | 105.5 | 23.4 |
+| ff_cold | 0.96 | 0.002 | 94.2 | 94.2 | 0.01 | 2.0 | 85.6 | 37.5 |
 
-At 2 us the gain lies within 1 dB of its settled value at every corner, and Re(Zin) lies inside
-90 to 110 ohm except at ss_cold, where it reads 85.0 ohm. There the pfet wake switches, whose
-bodies sit at vdd, conduct only weakly near v_b2, so M2's gate has not reached v_b2 when the pulse
-ends and the port recovers through the 200 kohm resistor (design failures note, entry 45; the row
-stands in signoff/pending). At 0.5 us the wake pulse is still on at every corner, so the 0.5 us
-rows (stretch) miss. The LO-running wake at typical (`make wake-full`, X9 in the characterisation
-note) was started but had not finished when these figures were taken.
+At 2 us the gain lies within 0.013 dB of its settled value and Re(Zin) within 0.12 ohm at every
+corner, so the part is the part that was trimmed. At 0.5 us the wake pulse is still on at every
+corner, so the 0.5 us rows (stretch) miss. At the eight crossings of the ranges the wake lies
+within 0.31 ohm of settled (X10, characterisation note, section 12). With the LO and IF running
+from just before the pulse ends at typical (X9, section 10 of that note) the gain and Re(Zin)
+lie within 0.012 dB and 0.28 ohm of their settled values from 1.25 us on.
 
 The table below gives the power modes' figures over the five corners. Limits in parentheses are
 the project's own.
 
 | row | limit | least | typical | greatest | unit | from | bench |
 |---|---|---|---|---|---|---|---|
-| Supply current with en low, typical | (at most 1) | 0.185 | 0.185 | 0.185 | uA | extracted core, R8 | off |
-| Supply current with en low, other corners | (at most 20) | 0.178 |  | 0.268 | uA | extracted core, R8 | off |
-| Supply current from 1 us after en falls | (at most 10) | 1.16 | 1.59 | 2.39 | uA | extracted core, R8 | off |
-| Output at 3.8 GHz with en low | (at most -60) | -120.8 | -120.8 | -119.2 | dBm | extracted core, R8 | off |
-| Output at 3.7 GHz (LO) with en low | (at most -60) | -73.8 | -73.2 | -72.5 | dBm | extracted core, R8 | off |
-| IF port common mode with en low |  | 3.83e-05 | 5.73e-05 | 8.65e-05 | V | extracted core, R8 | off |
-| Output common mode with en low |  | 1.6200 | 1.8000 | 1.9800 | V | extracted core, R8 | off |
-| Gain 2 us after en rises, from settled | (within 1) | 0.0312 | 0.0336 | 0.576 | dB | extracted core, R8 | wake |
-| Re(Zin) 2 us after en rises | (90 to 110) | 93.3 | 97.7 | 103.5 | ohm | extracted core, R8 | wake |
-| Re(Zin) 2 us after en rises, ss_cold | (90 to 110) | 85 |  | 85 | ohm | extracted core, R8 | wake |
-| Gain 0.5 us after en rises (stretch) | (within 1) | 2.07 | 2.69 | 44.2 | dB | extracted core, R8 | wake |
-| Re(Zin) 0.5 us after en rises (stretch) | (90 to 110) | 73.5 | 81.3 | 97.2 | ohm | extracted core, R8 | wake |
-| Energy from vdd over 2 us from en rising |  | 12.6 | 30.5 | 36.6 | nJ | extracted core, R8 | wake |
-| Bias settled after en rises | (at most 2) | 0.633 | 0.808 | 1.09 | us | schematic, R8 | startup |
-| Wake pulse from en rising |  | 0.573 | 0.708 | 1.08 | us | schematic, R8 | startup |
-| Largest V_GS, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R8 | conv |
-| Largest V_GD, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R8 | conv |
-| Largest V_DS, conversion window | (at most 1.98) | 1.6166 | 1.7973 | 1.7973 | V | extracted core, R8 | conv |
-| Largest V_GB, conversion window |  | 2.0314 | 2.2078 | 2.3835 | V | extracted core, R8 | conv |
-| Largest V_GS, off runs | (at most 1.98) | 1.6399 | 1.8277 | 1.8277 | V | extracted core, R8 | off |
-| Largest V_GD, off runs | (at most 1.98) | 1.6520 | 1.8275 | 1.8275 | V | extracted core, R8 | off |
-| Largest V_DS, off runs | (at most 1.98) | 1.6399 | 1.8277 | 1.8277 | V | extracted core, R8 | off |
-| Largest V_GS, wake run | (at most 1.98) | 1.7253 | 1.8629 | 1.8629 | V | extracted core, R8 | wake |
-| Largest V_GD, wake run | (at most 1.98) | 1.7249 | 1.9061 | 1.9061 | V | extracted core, R8 | wake |
-| Largest V_DS, wake run | (at most 1.98) | 1.6738 | 1.8733 | 1.8733 | V | extracted core, R8 | wake |
-| Largest V_GS, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, R8 | conv |
-| Largest V_GD, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, R8 | conv |
-| Largest V_DS, conversion window, ff_cold | (at most 1.98) | 1.9789 |  | 1.9789 | V | extracted core, R8 | conv |
-| Largest V_GS, off runs, ff_cold | (at most 1.98) | 2.0009 |  | 2.0009 | V | extracted core, R8 | off |
-| Largest V_GD, off runs, ff_cold | (at most 1.98) | 2.0225 |  | 2.0225 | V | extracted core, R8 | off |
-| Largest V_DS, off runs, ff_cold | (at most 1.98) | 2.0063 |  | 2.0063 | V | extracted core, R8 | off |
-| Largest V_GS, wake run, ff_cold | (at most 1.98) | 2.1242 |  | 2.1242 | V | extracted core, R8 | wake |
-| Largest V_GD, wake run, ff_cold | (at most 1.98) | 2.1222 |  | 2.1222 | V | extracted core, R8 | wake |
-| Largest V_DS, wake run, ff_cold | (at most 1.98) | 2.0663 |  | 2.0663 | V | extracted core, R8 | wake |
-| Largest V_GB, off runs |  | 2.0391 | 2.2165 | 2.3933 | V | extracted core, R8 | off |
-| Largest V_GB, wake run |  | 1.7253 | 1.8629 | 2.1242 | V | extracted core, R8 | wake |
+| Supply current with en low, typical | (at most 1) | 0.183 | 0.183 | 0.183 | uA | extracted core, R9 | off |
+| Supply current with en low, other corners | (at most 20) | 0.177 |  | 0.245 | uA | extracted core, R9 | off |
+| Supply current from 1 us after en falls | (at most 10) | 0.841 | 0.925 | 1.5 | uA | extracted core, R9 | off |
+| Output at 3.8 GHz with en low | (at most -60) | -120.8 | -120.8 | -119.2 | dBm | extracted core, R9 | off |
+| Output at 3.7 GHz (LO) with en low | (at most -60) | -73.8 | -73.1 | -72.5 | dBm | extracted core, R9 | off |
+| IF port common mode with en low |  | 3.87e-05 | 5.92e-05 | 8.76e-05 | V | extracted core, R9 | off |
+| Output common mode with en low |  | 1.6200 | 1.8000 | 1.9800 | V | extracted core, R9 | off |
+| Gain 2 us after en rises, from settled | (within 1) | 0.00205 | 0.00468 | 0.0135 | dB | extracted core, R9 | wake |
+| Re(Zin) 2 us after en rises | (90 to 110) | 94.2 | 98.4 | 105.5 | ohm | extracted core, R9 | wake |
+| Re(Zin) 2 us after en rises, from settled | (within 1.5) | 0.00472 | 0.0504 | 0.117 | ohm | extracted core, R9 | wake |
+| Gain 0.5 us after en rises (stretch) | (within 1) | 1.41 | 2.72 | 4.78 | dB | extracted core, R9 | wake |
+| Re(Zin) 0.5 us after en rises (stretch) | (90 to 110) | 74.6 | 95.2 | 105.5 | ohm | extracted core, R9 | wake |
+| Re(Zin) 0.5 us after en rises, from settled (stretch) | (within 1.5) | 0.412 | 3.22 | 20.3 | ohm | extracted core, R9 | wake |
+| Energy from vdd over 2 us from en rising |  | 15.4 | 30.9 | 37.5 | nJ | extracted core, R9 | wake |
+| Bias settled after en rises | (at most 2) | 0.625 | 0.808 | 1.08 | us | schematic, R9 | startup |
+| Wake pulse from en rising |  | 0.981 | 1.22 | 1.7 | us | schematic, R9 | startup |
+| Largest V_GS, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R9 | conv |
+| Largest V_GD, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R9 | conv |
+| Largest V_DS, conversion window | (at most 1.98) | 1.6166 | 1.7973 | 1.7973 | V | extracted core, R9 | conv |
+| Largest V_GB, conversion window |  | 2.0314 | 2.2079 | 2.3834 | V | extracted core, R9 | conv |
+| Largest V_GS, off runs | (at most 1.98) | 1.6384 | 1.8224 | 1.8224 | V | extracted core, R9 | off |
+| Largest V_GD, off runs | (at most 1.98) | 1.6440 | 1.8263 | 1.8263 | V | extracted core, R9 | off |
+| Largest V_DS, off runs | (at most 1.98) | 1.6392 | 1.8221 | 1.8221 | V | extracted core, R9 | off |
+| Largest V_GS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, R9 | wake |
+| Largest V_GD, wake run | (at most 1.98) | 1.6626 | 1.8469 | 1.8469 | V | extracted core, R9 | wake |
+| Largest V_DS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, R9 | wake |
+| Largest V_GS, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, R9 | conv |
+| Largest V_GD, conversion window, ff_cold | (at most 1.98) | 1.9805 |  | 1.9805 | V | extracted core, R9 | conv |
+| Largest V_DS, conversion window, ff_cold | (at most 1.98) | 1.9789 |  | 1.9789 | V | extracted core, R9 | conv |
+| Largest V_GS, off runs, ff_cold | (at most 1.98) | 2.0114 |  | 2.0114 | V | extracted core, R9 | off |
+| Largest V_GD, off runs, ff_cold | (at most 1.98) | 2.0084 |  | 2.0084 | V | extracted core, R9 | off |
+| Largest V_DS, off runs, ff_cold | (at most 1.98) | 2.0114 |  | 2.0114 | V | extracted core, R9 | off |
+| Largest V_GS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, R9 | wake |
+| Largest V_GD, wake run, ff_cold | (at most 1.98) | 2.0341 |  | 2.0341 | V | extracted core, R9 | wake |
+| Largest V_DS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, R9 | wake |
+| Largest device voltage over the supply, conversion window | (at most 0.1) | 0.000188 | 0.000292 | 0.000469 | V | extracted core, R9 | conv |
+| Largest device voltage over the supply, off runs | (at most 0.1) | 0.024 | 0.0263 | 0.0586 | V | extracted core, R9 | off |
+| Largest device voltage over the supply, wake run | (at most 0.1) | 0.0426 | 0.0469 | 0.0586 | V | extracted core, R9 | wake |
+| Largest V_GB, off runs |  | 2.0391 | 2.2164 | 2.3931 | V | extracted core, R9 | off |
+| Largest V_GB, wake run |  | 1.6475 | 1.8317 | 2.0228 | V | extracted core, R9 | wake |
 
-At typical the macro draws 21.5 mW awake (conv, LO and IF running) and 0.18 uA (0.33 uW) off, so a part awake 1% of the time averages 0.216 mW and one awake 10% 2.15 mW. Each wake draws 16.9 nC from vdd over the 2 us from en rising (30.5 nJ), less than 2 us at full current (43 nJ), because the currents rise through the pulse; bursts at 1 kHz would add 30 uW for the wakes. With en low the output at 3.8 GHz lies at -119 dBm or less and the LO's own leakage at -72.5 dBm or less, over 30 dB under the UWB emission limit of -41.3 dBm/MHz.
+No transistor's |V_GS|, |V_GD| or |V_DS| exceeds its corner's supply by more than 0.059 V in the
+conversion window, the off runs or the wake run. The kit's 1.8 V device models are valid to
+|V_DS| and |V_GS| of 1.95 V (the kit's device details, "1.8V NMOS FET"), under the
+specification's 1.98 V, so at ff_cold, where the supply is 1.98 V itself, every gate driven rail
+to rail sits at the supply plus its ripple and the 1.98 V rows stand unmet by analysis
+(signoff/pending).
+
+At typical the macro draws 21.4 mW awake (conv, LO and IF running) and 0.18 uA (0.33 uW) off, so
+a part awake 1% of the time averages 0.217 mW and one awake 10% 2.14 mW. Each wake draws 17.2 nC
+from vdd over the 2 us from en rising (30.9 nJ), less than 2 us at full current (43 nJ), because
+the currents rise through the pulse; bursts at 1 kHz would add 31 uW for the wakes. With en low
+the output at 3.8 GHz lies at -119 dBm or less and the LO's own leakage at -72.5 dBm or less,
+over 30 dB under the UWB emission limit of -41.3 dBm/MHz.
 
 ## 8. Register
 
@@ -296,7 +316,7 @@ points. The register goes through the kit's stock OpenROAD flow on sky130hd (flo
 fast (ff, 1.95 V, -40 C) Liberty views of the kit. The flow's own `make lvs` fails as installed
 (a pin-count mismatch in the platform's CDL) and is not run.
 
-The table below gives the logic's figures in R8.
+The table below gives the logic's figures in R9.
 
 | figure | value | limit |
 |---|---|---|
@@ -309,7 +329,7 @@ The table below gives the logic's figures in R8.
 | hold slack, fast corner, 5% derate | 0.16 ns | at least 0 |
 | register into DAC, wrong codes, every corner | 0 | 0 |
 
-At typical the co-simulation read 814.3 uA at code 0 and 42.33 uA a code; after reset each sink carried under 0.0001% of I_0 at every corner, and the written codes lay within 0.017 LSB of their currents.
+At typical the co-simulation read 995.3 uA at code 0 and 42.33 uA a code; after reset each sink carried under 0.0001% of I_0 at every corner, and the written codes lay within 0.017 LSB of their currents.
 
 The worst setup path runs from addr to rdata (8 ns of input delay and 4 ns of output delay leave
 8 ns for the read multiplexer). The flow's parasitics are one nominal extraction for both
@@ -402,13 +422,20 @@ The table below gives the terms and results at each corner.
 
 | corner | code | model gain, dB | transistors, dB | error, dB | flatness, dB | P1dB, dBm | eta | lo_factor | sf_factor | R0, ohm | AC Re(Zin), ohm | noise (estimate), dBm/Hz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 21 | 0.27 | 0.31 | 0.034 | 0.66 | -7.9 | 1.042 | 1.029 | 0.923 | 102.1 | 99.9 | -155.0 |
-| ss_hot | 29 | -0.67 | -0.65 | 0.016 | 0.77 | -9.9 | 1.056 | 1.053 | 0.924 | 108.0 | 104.5 | -155.6 |
-| ss_cold | 29 | -0.83 | -0.77 | 0.060 | 0.77 | -11.1 | 1.197 | 1.022 | 0.866 | 99.0 | 95.4 | -156.6 |
-| ff_hot | 30 | -2.36 | -2.31 | 0.051 | 0.77 | -7.4 | 1.018 | 1.053 | 0.933 | 110.2 | 107.9 | -156.0 |
-| ff_cold | 15 | 0.84 | 0.92 | 0.087 | 0.49 | -6.7 | 1.029 | 1.045 | 0.909 | 96.2 | 94.2 | -154.2 |
+| tt | 16 | -0.20 | -0.14 | 0.060 | 0.75 | -7.7 | 1.041 | 1.030 | 0.935 | 103.1 | 101.0 | -155.5 |
+| ss_hot | 25 | -1.35 | -1.33 | 0.023 | 0.88 | -9.7 | 1.056 | 1.048 | 0.934 | 108.0 | 104.5 | -156.2 |
+| ss_cold | 25 | -1.28 | -1.22 | 0.059 | 0.88 | -10.7 | 1.196 | 1.032 | 0.885 | 99.0 | 95.5 | -157.1 |
+| ff_hot | 26 | -3.00 | -2.97 | 0.027 | 0.87 | -7.1 | 1.025 | 1.048 | 0.942 | 110.3 | 108.0 | -156.6 |
+| ff_cold | 10 | 0.49 | 0.60 | 0.112 | 0.57 | -6.2 | 1.028 | 1.045 | 0.920 | 97.5 | 95.5 | -154.5 |
 
-(Run M8.)
+(Run R9.)
+
+The transistors' column is the model bench's own whole-circuit run at -27 dBm, which the model
+is judged against. In R9 it reads 0.36 to 0.60 dB under the conv bench's gain at the same corner
+(conv reads 0.34 dB at tt, section 4), so the model lies within 0.64 dB of conv's figures. The two
+runs share the netlist and code. On the previous design the model bench's run read 0.22 dB under
+conv at ff_cold with the port's voltage and current equal within 0.04% (S1, characterisation
+note, section 11), and within 0.03 dB in M8. The cause was not found.
 
 eta is taken against the load of the held phase (one switch of each pair on at its gate bias)
 and reads 1.02 to 1.20, so the commutating quad loads op and on less than the held one does; the
