@@ -299,7 +299,8 @@ in the datasheet's power-mode section.
        to step with no trend.
      - R8 on eight cores: 32 min 27 s, user + sys 171.2 min. The review's two-core run of e5cd5af:
        85 min 48 s. R9, ``.ci/run`` on a fresh clone of 5db983b on two cores (``taskset -c 0,1``):
-       green in 67 min 58 s, user + sys 127.1 min (characterisation note, section 4).
+       green in 67 min 58 s, user + sys 127.1 min; R10 on eight cores 24 min 12 s, user + sys
+       140.2 min (characterisation note, section 4).
    * - R3-2
      - The quad's gates reach 2.39 V over vss at ff_cold, and no bench printed device voltages.
      - medium

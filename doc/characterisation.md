@@ -120,7 +120,10 @@ The planted faults of fatmix took 269 s and the core's whole configuration (DRC,
 extraction, conv at five corners and its layout fault) about 4 min. The 6 ps step saved most in
 spur, zin and conv. The start-up deck is unchanged but took 23% longer. Its runs came early in
 R9, while X9 and X10 shared the machine, and the bias block now has more devices; the two causes
-were not separated.
+were not separated. **R10**, `.ci/run` on a fresh clone of commit 3cc7dda (R9's circuit and benches
+with one shared command-line helper, the docs and the crossing's row in signoff/pending) on 8
+cores under `/usr/bin/time -v`, was green in 24 min 12 s with 140.2 min of user and system time,
+under the 170 minutes allowed there, and its values equal R9's row for row.
 
 ## 5. Input P1dB on the transistors
 
