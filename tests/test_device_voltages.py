@@ -154,13 +154,19 @@ def test_known_voltages_of_each_device():
     assert table["x1.xa.xp.xm1"]["vgb"] == pytest.approx(3.0)
 
 
-@pytest.mark.parametrize("larger", ["x1.one", "x1.two"])
-def test_the_worst_is_the_larger_in_either_order(larger):
+def two_nfets(larger, high, low):
+    """Two nfets x1.one and x1.two with sources and bodies at ground, a time axis, and two
+    constant traces: (high, low) in that order where larger is x1.one, else (low, high)."""
     devices = [Mosfet("x1.one", "sky130_fd_pr__nfet_01v8", "d1", "g1", "0", "0"),
                Mosfet("x1.two", "sky130_fd_pr__nfet_01v8", "d2", "g2", "0", "0")]
     t = np.linspace(0, 1e-9, 11)
-    high, low = np.full_like(t, 1.3), np.full_like(t, 1.1)
-    one, two = (high, low) if larger == "x1.one" else (low, high)
+    high, low = np.full_like(t, high), np.full_like(t, low)
+    return devices, t, *((high, low) if larger == "x1.one" else (low, high))
+
+
+@pytest.mark.parametrize("larger", ["x1.one", "x1.two"])
+def test_the_worst_is_the_larger_in_either_order(larger):
+    devices, t, one, two = two_nfets(larger, 1.3, 1.1)
     nodes = {"g1": one, "g2": two, "d1": 0.5 * two, "d2": 0.5 * one}
     _, worst = dv.maxima(devices, t, nodes, (0.0, 1e-9))
     assert worst["vgs"] == (pytest.approx(1.3), larger)
@@ -214,11 +220,7 @@ def test_rail_excess_leaves_out_the_gate_to_body_voltage():
 @pytest.mark.parametrize("larger", ["x1.one", "x1.two"])
 def test_rail_excess_takes_the_larger_in_either_order(larger):
     # one device's worst is its V_DS, the other's its V_GS
-    devices = [Mosfet("x1.one", "sky130_fd_pr__nfet_01v8", "d1", "g1", "0", "0"),
-               Mosfet("x1.two", "sky130_fd_pr__nfet_01v8", "d2", "g2", "0", "0")]
-    t = np.linspace(0, 1e-9, 11)
-    high, low = np.full_like(t, 2.05), np.full_like(t, 1.9)
-    one, two = (high, low) if larger == "x1.one" else (low, high)
+    devices, t, one, two = two_nfets(larger, 2.05, 1.9)
     nodes = {"d1": one, "g1": np.full_like(t, 0.9), "g2": two, "d2": np.full_like(t, 1.0)}
     _, worst = dv.maxima(devices, t, nodes, (0.0, 1e-9))
     value, name = dv.rail_excess(worst, 1.98)
