@@ -526,12 +526,15 @@ def run(kind, folder):
         code = session.trim()
         params, rf = session.measured(code)
         if kind in ("conv", "zin"):
-            t, d, stop = session.transient(params, "run", window, stress=kind == "conv")
+            extra = ("v(rf_p)", "v(rf_n)") if kind == "conv" else ()
+            t, d, stop = session.transient(params, "run", window, extra=extra, stress=kind == "conv")
             t0 = session.checks(t, d, stop, params, rf, window)
             p_if = P_IF_DBM[kind]
             figures["gain_db"] = dbm(abs(phasor(t, d["out"], F_LO + F_IF, t0, stop))) - p_if
             figures["lsb_db"] = dbm(abs(phasor(t, d["out"], F_LO - F_IF, t0, stop))) - p_if
             figures["lo_leak_dbm"] = dbm(abs(phasor(t, d["out"], F_LO, t0, stop)))
+            if kind == "conv":
+                figures |= second_harmonic(t, d, t0, stop, figures["gain_db"] + p_if)
             figures["pdc_mw"] = 1e3 * session.vdd * -window_mean(t, d["i_sup"], t0, stop)
             figures["re_zin_ohm"] = re_zin(t, d, t0, stop)
             if kind == "conv":
@@ -573,6 +576,17 @@ def run(kind, folder):
     finally:
         session.close()
     return figures
+
+
+def second_harmonic(t, d, t0, stop, wanted_dbm):
+    """2 f_LO at the output against the wanted sideband, and its common-mode and differential
+    parts at rf_p and rf_n."""
+    rf_p, rf_n = d["v(rf_p)"], d["v(rf_n)"]
+    out = dbm(abs(phasor(t, d["out"], 2 * F_LO, t0, stop)))
+    common = abs(phasor(t, (rf_p + rf_n) / 2, 2 * F_LO, t0, stop))
+    differential = abs(phasor(t, rf_p - rf_n, 2 * F_LO, t0, stop))
+    return {"lo2_dbm": out, "lo2_dbc": out - wanted_dbm,
+            "lo2_cm_mv": 1e3 * common, "lo2_diff_mv": 1e3 * differential}
 
 
 def spur_products(at0, at90):
