@@ -44,6 +44,8 @@ OFF_TIME     = 5e-6           # off this long before the wake: the coupling caps
 R_EN_DRIVE   = 1e3            # output resistance of the register cell driving en
 
 CORE = "x1.xcore"
+# M1's drains are ports of the core, so ngspice names them by fatmix's nets
+M1_DRAIN = ("x1.lod_p", "x1.lod_n")
 PROBE_IREF = "@m.x1.xbias.xmr.msky130_fd_pr__nfet_01v8[id]"
 
 
@@ -601,7 +603,7 @@ def op_table(spice, vdd, params, core):
     names = {
         "op_v":       f"v({core.net('op')})",
         "s_v":        f"v({core.net('s_p')})",
-        "m1_drain_v": f"v({core.net('d1p', 'xgm')})",
+        "m1_drain_v": f"v({M1_DRAIN[0]})",
         "tail_v":     f"v({core.net('tail', 'xgm')})",
         "sink_vds_v": "v(rf_p)",
         "dac_vds_v":  "v(if_p)",

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import mixer  # noqa: E402
-from mixer import BenchError, Session, dbm, if_emf, phasor, read_wrdata, set_params  # noqa: E402
+from mixer import M1_DRAIN, BenchError, Session, dbm, if_emf, phasor, read_wrdata, set_params  # noqa: E402
 from model import fit, link  # noqa: E402
 from model.balun import Balun  # noqa: E402
 from trim import procedure as trim  # noqa: E402
@@ -97,7 +97,7 @@ def block_runs(session, code):
     spice, core, folder = session.spice, session.core, session.folder
     static = session.base(code) | session.static_ics
     port = "v(if_p,if_n)"
-    d1 = f"v({core.net('d1p', 'xgm')},{core.net('d1n', 'xgm')})"
+    d1 = f"v({M1_DRAIN[0]},{M1_DRAIN[1]})"
     g2 = f"v({core.net('g2p', 'xgm')},{core.net('g2n', 'xgm')})"
     m2 = f"v({core.net('m2p', 'xgm')},{core.net('m2n', 'xgm')})"
 

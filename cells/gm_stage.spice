@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------------------------
 * Mirror units: nb biases nfet 2/0.5 at 20 uA, pb biases pfet 4/0.5 at 20 uA (bias block).
 * Sizes at tt, 1.8 V, 27 C. W and L in um.
-.subckt gm_stage if_p if_n s_p s_n v_g1 v_b2 v_cas nb pb wkb vdd vss
+.subckt gm_stage if_p if_n s_p s_n d1p d1n v_g1 v_b2 v_cas nb pb wkb vdd vss
 
 * ---- input pair M1 ----
 * 1.4 mA a side at 20 uA/um; 70 um keeps the loop's return ratio under -10 dB at every crossing

@@ -23,7 +23,7 @@ LINK      = 2.3               # met2 to met3 vdd link beside the follower
 BUS_X     = (53.0, 56.5)      # vss in met2 beside the quad and follower
 FOOT_X    = (55.9, 57.4)      # vss stack onto the gm stage's bottom strap
 RISE      = 2.0               # vss bus to rail stack above the quad's strap, clear of the gm caps
-JOG_Y     = QUAD_Y + 12.8     # op/on jog, clear of the quad's cap plates
+JOG_Y     = FOLLOW_Y + 0.1    # op/on jog over the vdd strap, clear of the quad's cap plates
 JOG_WIDTH = 0.4
 NB_WIDTH  = 0.4
 
@@ -61,11 +61,12 @@ def draw(layout):
         rect(core, "met3", lower.left, lower.top, lower.right, upper.bottom)
         text(core, "met3", name, lower.center().x, lower.top)
 
-    # ==== op/on: thin jog under the quad's top edge into the follower's landing ================
-    # The jog runs 2 um above the LO cap plates: at 0.5 um it coupled 0.7 fF more of g_p than of
-    # g_n into op, which unbalances the LO feedthrough.
+    # ==== op/on: thin jog over the quad's top edge into the follower's landing ================
+    # The jog runs over the vdd strap, 5 um above the LO cap plates: 2 um above them it still
+    # coupled 0.12 fF more of g_p than of g_n into op, which the balun passes as LO leakage.
     track, landing = sw["op"][1], fol["op"][1]
     leg = (landing.center().x - JOG_WIDTH / 2, landing.center().x + JOG_WIDTH / 2)
+    both(core, "met3", track.left, track.top, track.right, JOG_Y + JOG_WIDTH)
     both(core, "met3", track.right, JOG_Y, leg[0], JOG_Y + JOG_WIDTH)
     both(core, "met3", leg[0], JOG_Y, leg[1], landing.bottom + 0.5)
     text(core, "met3", "op", (track.left + leg[1]) / 2, JOG_Y + JOG_WIDTH / 2)
@@ -112,7 +113,7 @@ def draw(layout):
     rect(core, "boundary", -EDGE, 0.0, EDGE, TOP)
 
     # ==== ports ================================================================================
-    pins = {name: gm[name] for name in ("if_p", "if_n", "v_g1", "v_b2", "v_cas", "nb", "pb", "wkb")}
+    pins = {name: gm[name] for name in ("if_p", "if_n", "d1p", "d1n", "v_g1", "v_b2", "v_cas", "nb", "pb", "wkb")}
     pins.update({name: fol[name] for name in ("rf_p", "rf_n")})
     pins["lo_p"] = ("met4", db.DBox(-EDGE, lo.bottom, -EDGE + 1.0, lo.top))
     pins["lo_n"] = ("met4", db.DBox(EDGE - 1.0, lo.bottom, EDGE, lo.top))

@@ -13,7 +13,8 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 # ---- devices (fingers a side; the schematic's W is fingers x width) ----
-M1_FINGERS    = 14      # 5 um fingers, one row with the n side, end dummies
+M1_SLOTS      = "ABBAABBDAABBAAB"   # pairs of 5 um fingers, 7 a side, end dummies
+M1_SIDES      = {"A": "p", "B": "n"}
 CAS_FINGERS   = 16      # 5 um fingers, end dummies
 TAIL_FINGERS  = 14      # 2 um fingers a half row, end dummies
 TAIL_ROWS     = 5
@@ -63,6 +64,9 @@ B2_TAP_X  = (-53.85, -53.44)  # n-tap of the v_b2 well
 B2_WELL_X = (-55.4, -53.26)
 W1_WELL_X = (-51.99, -50.7)   # 1.27 from the v_b2 well, 4.5 from M2's deep n-well
 
+# M1's crossings on the axis: met2 jog half width, n side's met2 ends, met3 bridge half width
+CROSS      = (0.15, 0.45, 0.82)
+
 # vertical met3 tracks in the centre (x0, x1)
 TAIL_TRACK = (-0.6, 0.6)
 VCAS_TRACK = (-4.0, -3.2)
@@ -71,7 +75,8 @@ PB_TRACK   = (3.2, 4.0)
 VB2_TRACK  = (4.6, 5.4)
 SP_TRACK   = (-2.8, -1.8)
 D1_RISER   = (-11.2, -10.2)
-WKB_TRACK  = (6.0, 6.8)
+WKB_TRACK  = (7.0, 7.8)
+D1_TRACK   = (-6.4, -5.8)     # d1p down to its port, on M1's own band (d1n mirrored)
 VB2_DROP   = (-53.25, -52.91)   # met1, v_b2 switch up to T3
 
 # wkb in met2: down the side edge, along the vss strap, over the nb stub on the axis. The way
@@ -161,37 +166,59 @@ def short_row(layout, name, count):
 
 
 def pair_cell(layout):
-    """M1 of both sides in one row: tail on odd strips, drains alternate p and n."""
-    count = 2 * M1_FINGERS
+    """M1 of both sides in one row of finger pairs, ABBAABB D AABBAAB (A = p side).
+
+    The sequence is common-centroid and mirrors onto itself with p and n swapped. D is a dummy
+    pair on the axis, all on the tail. Drains and gates of each side use one level in the left
+    half and the other in the right, crossing on the axis, so the row is a mirror image of
+    itself but for the two crossings."""
+    count = 2 * len(M1_SLOTS)
     cell, xs, gx, last = short_row(layout, "gm_stage_pair", count)
 
     # bottom gate contacts idle: met1 grown to the minimum area
     for j in range(2, count + 1, 2):
         rect(cell, "met1", gx[j] - 0.145, -3.06, gx[j] + 0.145, -2.66)
 
+    # levels: tail band lowest, then the inner and outer drain bands; gate buses above the row
+    band = {"t": (-2.4, -0.9), "inner": (-0.7, 0.7), "outer": (0.9, 2.4)}
+    bus = {"inner": (3.3, 3.9), "outer": (4.2, 4.8)}
+
+    def level(side, x):
+        """A side's band or bus level: inner on its own half, outer on the other."""
+        return "inner" if (side == "p") == (x < 0) else "outer"
+
     # pairs (2k-1, 2k) strapped in poly on top, reached from the odd finger's contact
-    bus = {"p": (3.3, 3.9), "n": (4.2, 4.8)}
-    for k in range(1, count // 2 + 1):
-        side = "p" if (k - 1) % 2 == 0 else "n"
+    for k, slot in enumerate(M1_SLOTS, start=1):
         left, right = gx[2 * k - 1], gx[2 * k]
         rect(cell, "poly", left - 0.165, 2.6, right + 0.075, 2.94)
-        y0, y1 = bus[side]
+        if slot == "D":
+            rect(cell, "met1", xs[2 * k - 1] - 0.13, 2.4, xs[2 * k] + 0.13, 3.0)
+            continue
+        y0, y1 = bus[level(M1_SIDES[slot], left)]
         rect(cell, "met1", left - 0.145, 2.66, left + 0.145, y1)
         cuts(cell, "via", left - 0.145, y0, left + 0.145, y1, enclosure=0.07)
-    for y0, y1 in bus.values():
-        rect(cell, "met2", xs[0] - 0.13, y0, xs[-1] + 0.13, y1)
-
-    # bands: d1p low, d1n middle, tail high
-    band = {"p": (-2.4, -0.9), "n": (-0.7, 0.7), "t": (0.9, 2.4)}
-    for y0, y1 in band.values():
-        rect(cell, "met2", xs[0] - 0.13, y0, xs[-1] + 0.13, y1)
     for index in range(last + 1):
-        if index % 2 or index in (0, last):
-            net = "t"
-        else:
-            net = "p" if ((index - 2) // 2) % 2 == 0 else "n"
-        strip_vias(cell, xs[index], *band[net])
-    return cell, bus, band, xs
+        slot = M1_SLOTS[index // 2 - 1] if index % 2 == 0 and 0 < index < last else "D"
+        name = "t" if slot == "D" else level(M1_SIDES[slot], xs[index])
+        strip_vias(cell, xs[index], *band[name])
+
+    # drains and gates: the p side runs inner to outer across the axis in met2, the n side outer
+    # to inner over a met3 bridge
+    rect(cell, "met2", xs[0] - 0.13, band["t"][0], xs[-1] + 0.13, band["t"][1])
+    for levels in (band, bus):
+        (i0, i1), (o0, o1) = levels["inner"], levels["outer"]
+        rect(cell, "met2", xs[0] - 0.13, i0, CROSS[0], i1)
+        rect(cell, "met2", -CROSS[0], i0, CROSS[0], o1)
+        rect(cell, "met2", -CROSS[0], o0, xs[-1] + 0.13, o1)
+        rect(cell, "met2", xs[0] - 0.13, o0, -CROSS[1], o1)
+        rect(cell, "met2", CROSS[1], i0, xs[-1] + 0.13, i1)
+        # the bridge is kept thin, as its area over the axis loads the n side alone
+        bottom = i0 + 0.15 if levels is band else i0
+        rect(cell, "met3", -CROSS[2], o0, CROSS[2], o0 + 0.4)
+        rect(cell, "met3", CROSS[1], bottom, CROSS[2], o0 + 0.4)
+        cuts(cell, "via2", -CROSS[2], o0, -CROSS[1], o0 + 0.4)
+        cuts(cell, "via2", CROSS[1], bottom, CROSS[2], i1)
+    return cell, {"p": bus["inner"], "n": bus["inner"]}, {"p": band["inner"], "n": band["inner"], "t": band["t"]}, xs
 
 
 def cascode_cell(layout):
@@ -390,12 +417,11 @@ def side_cell(layout):
 
     # d1: riser from M1's band to the cascode's, landing on Rs
     stack(cell, D1_RISER[0], rsy - 0.6, D1_RISER[1], rsy + 0.6, "met1", "met3")
-    rect(cell, "met3", D1_RISER[0], M1_Y - 2.4, D1_RISER[1], CAS_Y - 0.3)
-    rect(cell, "met2", D1_RISER[0] - 0.2, M1_Y - 2.4, D1_RISER[1] + 0.2, M1_Y + 0.7)
-    cuts(cell, "via2", D1_RISER[0], M1_Y - 2.4, D1_RISER[1], M1_Y + 0.7)
+    rect(cell, "met3", D1_RISER[0], M1_Y - 0.7, D1_RISER[1], CAS_Y - 0.3)
+    rect(cell, "met2", D1_RISER[0] - 0.2, M1_Y - 0.7, D1_RISER[1] + 0.2, M1_Y + 0.7)
+    cuts(cell, "via2", D1_RISER[0], M1_Y - 0.7, D1_RISER[1], M1_Y + 0.7)
     rect(cell, "met2", D1_RISER[0] - 0.2, CAS_Y - 2.4, -7.0, CAS_Y - 0.3)
     cuts(cell, "via2", D1_RISER[0], CAS_Y - 2.4, D1_RISER[1], CAS_Y - 0.3)
-    marks["d1"] = db.DPoint((D1_RISER[0] + D1_RISER[1]) / 2, M1_Y + 5.0)
 
     # Cl's bottom plate onto the top tail row's source bus (vss)
     row_y = TAIL_Y + (TAIL_ROWS - 1) * ROW_PITCH
@@ -519,7 +545,6 @@ def draw(layout):
     box("met1", -0.3, rows[0] - 2.2, 0.3, rows[-1] + 1.6)
     box("met2", -0.5, 0.0, 0.5, rows[0] - 1.6)
     cuts(top, "via", -0.3, rows[0] - 2.2, 0.3, rows[0] - 1.6, enclosure=0.085)
-    box("met3", TAIL_TRACK[0], rows[0], TAIL_TRACK[1], M1_Y + 2.4)
     tap_ring(top, "p", -RING_X, RING_Y[0], RING_X, RING_Y[1])
 
     # p-tap across under M1, whose centre is otherwise over 15 um from a tap (LU.2)
@@ -529,6 +554,7 @@ def draw(layout):
     # ==== M1 pair and cascodes =================================================================
     pair, bus, band, pxs = pair_cell(layout)
     place(top, pair, 0.0, M1_Y)
+    box("met3", TAIL_TRACK[0], rows[0], TAIL_TRACK[1], M1_Y + band["t"][1])
     cuts(top, "via2", TAIL_TRACK[0], M1_Y + band["t"][0], TAIL_TRACK[1], M1_Y + band["t"][1])
     plate = -(C1_AT[0] + 15.93 - 1.05)
     box("met2", -plate, M1_Y + bus["p"][0], pxs[0], M1_Y + bus["p"][1])
@@ -569,7 +595,8 @@ def draw(layout):
             rect(top, "met2", min(x0, sign * (BLEED_X - bxs[-3])), y + bdrain[0],
                  max(x1, sign * (BLEED_X - bxs[-3])), y + bdrain[1])
             cuts(top, "via2", x0, y + bdrain[0], x1, y + bdrain[1])
-    box("met3", VCAS_TRACK[0], 0.0, VCAS_TRACK[1], CAS_Y - 3.35)
+    # v_cas runs on up beside s_p as far as pb runs beside s_n, so both see the same neighbour
+    box("met3", VCAS_TRACK[0], 0.0, VCAS_TRACK[1], brows[-1] - 2.16)
     box("met3", VG1_TRACK[0], 0.0, VG1_TRACK[1], T2[1])
     box("met3", PB_TRACK[0], 0.0, PB_TRACK[1], brows[-1] - 2.16)
     box("met3", VB2_TRACK[0], 0.0, VB2_TRACK[1], T3[1])
@@ -578,12 +605,17 @@ def draw(layout):
     stack(top, VG1_TRACK[0], T2[0], VG1_TRACK[1], T2[1], "met2", "met3")
     stack(top, VB2_TRACK[0], T3[0], VB2_TRACK[1], T3[1], "met2", "met3")
     box("met3", WKB_TRACK[0], 0.0, WKB_TRACK[1], WKB_CROSS[1] + 0.1)
+
+    # d1p/d1n straight down from M1's drain bands to the bottom edge, for the LO-leakage DAC
+    for sign in (1, -1):
+        x0, x1 = sorted((sign * D1_TRACK[0], sign * D1_TRACK[1]))
+        box("met3", x0, 0.0, x1, M1_Y + band["p"][1])
+        cuts(top, "via2", x0, M1_Y + band["p"][0], x1, M1_Y + band["p"][1])
     cuts(top, "via2", WKB_TRACK[0], WKB_CROSS[0], WKB_TRACK[1], WKB_CROSS[1], enclosure=0.05)
     rect(top, "boundary", -EDGE, 0.0, EDGE, TOP)
 
     # ==== probe labels =========================================================================
     for sign, suffix in ((-1, "p"), (1, "n")):
-        text(top, "met3", f"d1{suffix}", sign * marks["d1"].x, marks["d1"].y)
         text(top, "met2", f"g1{suffix}", sign * 12.0, M1_Y + bus[suffix][0] + 0.3)
         text(top, "met3", f"g2{suffix}", sign * marks["g2"].x, marks["g2"].y)
         text(top, "met4", f"x2{suffix}", sign * marks["x2"].x, marks["x2"].y)
@@ -597,6 +629,8 @@ def draw(layout):
         "if_n":  ("met4", db.DBox(-ifp.right, ifp.bottom, -ifp.left, ifp.top)),
         "s_p":   ("met3", db.DBox(SP_TRACK[0], TOP - 1.0, SP_TRACK[1], TOP)),
         "s_n":   ("met3", db.DBox(-SP_TRACK[1], TOP - 1.0, -SP_TRACK[0], TOP)),
+        "d1p":   ("met3", db.DBox(D1_TRACK[0], 0.0, D1_TRACK[1], 1.0)),
+        "d1n":   ("met3", db.DBox(-D1_TRACK[1], 0.0, -D1_TRACK[0], 1.0)),
         "v_g1":  ("met3", db.DBox(VG1_TRACK[0], 0.0, VG1_TRACK[1], 1.0)),
         "v_cas": ("met3", db.DBox(VCAS_TRACK[0], 0.0, VCAS_TRACK[1], 1.0)),
         "pb":    ("met3", db.DBox(PB_TRACK[0], 0.0, PB_TRACK[1], 1.0)),

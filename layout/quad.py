@@ -16,6 +16,9 @@ DUMMY_X     = -3650    # centre of the row-end dummy
 ROW_Y       = 2800     # row centres at +ROW_Y (row 1) and -ROW_Y (row 2)
 BUS_Y       = 400      # LO gate buses: g_p at +BUS_Y, g_n at -BUS_Y
 BUS_HALF    = 300
+BUS_REACH   = 9000     # far end of each bus, clear of the other side's bias resistor
+STRIP_Y     = {"inner": -1350, "middle": 0, "outer": 1350}   # strip levels from a row's centre
+STRIP_HALF  = 2705     # op and on strips reach over the outer source stripes
 RING_OUT    = (5015, 5940)
 RING_WIDTH  = 340
 LOAD_PITCH  = 4150     # guard rings of neighbouring loads touch; rpm keeps its 0.84 um spacing
@@ -36,6 +39,8 @@ VLO_Y       = (-6800, -6400)
 VSS_Y       = (BOTTOM, -7000)
 VDD_Y       = (14300, TOP)
 FREE_MET3_X = (-10200, -9400)   # bottom plate of cap_p outside capm, clear of its via3 column
+WALL_X      = (-8250, -7750)    # vss screen beside cap_p's inner edge (cap_n's is its mirror)
+WALL_Y      = (11750, 12250)    # its arm over the cap's top edge (capm.2b_a), out to the side edge
 
 # ---- cut rules: cut layer, size, space, enclosure (usual, least on a narrow side) -------------
 CUTS = {
@@ -195,28 +200,35 @@ def draw(layout):
         stub = db.Box(pad.left, min(pad.bottom, y - 160), pad.right, max(pad.top, y + 160))
         box("met1", stub.left, stub.bottom, stub.right, stub.top)
         via_stack(layout, top, db.Box(pad.left, y - 160, pad.right, y + 160), "met1", "met2")
-    contacts = {net: [pad.center().x for pad, other in pads if other == net] for net in bus_y}
-    box("met2", FREE_MET3_X[0], BUS_Y - BUS_HALF, max(contacts["g_p"]) + 145, BUS_Y + BUS_HALF)
-    box("met2", min(contacts["g_n"]) - 145, -BUS_Y - BUS_HALF, -FREE_MET3_X[0], -BUS_Y + BUS_HALF)
+    # Both buses cross the whole quad and stop short of the other side's bias resistor, so every
+    # switch, strip and track inside sees g_p and g_n alike; only the feeds to the caps differ.
+    box("met2", FREE_MET3_X[0], BUS_Y - BUS_HALF, BUS_REACH, BUS_Y + BUS_HALF)
+    box("met2", -BUS_REACH, -BUS_Y - BUS_HALF, -FREE_MET3_X[0], -BUS_Y + BUS_HALF)
 
     # vertical met3: op/on up to the loads and the top edge, s_p/s_n down to the bottom edge
-    strip_y = {"s": 1350, "op": 0, "on": -1350}
     tracks = {
-        "op": db.Box(OP_TRACK[0], -ROW_Y - 500, OP_TRACK[1], TOP),
-        "s_p": db.Box(SP_TRACK[0], BOTTOM, SP_TRACK[1], ROW_Y + strip_y["s"] + 500),
+        "op": db.Box(OP_TRACK[0], -ROW_Y - STRIP_Y["outer"] - 500, OP_TRACK[1], TOP),
+        "s_p": db.Box(SP_TRACK[0], BOTTOM, SP_TRACK[1], ROW_Y + STRIP_Y["inner"] + 500),
     }
     tracks["on"] = mirror(tracks["op"])
     tracks["s_n"] = mirror(tracks["s_p"])
     for track in tracks.values():
         box("met3", track.left, track.bottom, track.right, track.top)
 
-    # met2 strips across each row, one per net and no longer than its stripes and track need;
-    # the source strip is the outer one
+    # met2 strips across each row. The source strips are the inner ones and screen the gate
+    # buses from op and on. op and on span the whole row, so each crosses every finger of both
+    # gate nets, and they swap levels between the rows.
+    levels = {+1: {"op": "middle", "on": "outer"}, -1: {"op": "outer", "on": "middle"}}
     for row in (+1, -1):
         for net, track in tracks.items():
-            y = row * ROW_Y + row * strip_y["s" if net.startswith("s_") else net]
+            level = "inner" if net.startswith("s_") else levels[row][net]
+            y = row * ROW_Y + row * STRIP_Y[level]
             xs = [point.x for point, stripe_row, other in stripes if stripe_row == row and other == net]
-            box("met2", min(xs + [track.left + 145]) - 145, y - 500, max(xs + [track.right - 145]) + 145, y + 500)
+            if net.startswith("s_"):
+                x1, x2 = min(xs + [track.left + 145]) - 145, max(xs + [track.right - 145]) + 145
+            else:
+                x1, x2 = -STRIP_HALF, STRIP_HALF
+            box("met2", x1, y - 500, x2, y + 500)
             for x in xs:
                 via_stack(layout, top, db.Box(x - 145, y - 330, x + 145, y + 330), "met1", "met2")
             via_stack(layout, top, db.Box(track.left, y - 500, track.right, y + 500), "met2", "met3")
@@ -282,6 +294,17 @@ def draw(layout):
     for x1, x2 in ((-RING_OUT[0], -3500), (-1200, 1200), (3500, RING_OUT[0])):
         box("met1", x1, VSS_Y[1] - 10, x2, -RING_OUT[1] + RING_WIDTH)
     box("met2", LEFT, VDD_Y[0], -LEFT, VDD_Y[1])
+
+    # A cap's inner edge and its bottom plate's met4 bar reach op's load and tracks on their own
+    # side only: g_p coupled 0.25 fF more into op than into on, which the balun passes as LO
+    # leakage. A vss wall in met3 and met4 beside and over each cap takes that field.
+    for side in (+1, -1):
+        wall = db.Box(WALL_X[0], VSS_Y[0], WALL_X[1], WALL_Y[1])
+        arm = db.Box(LEFT, WALL_Y[0], WALL_X[0], WALL_Y[1])
+        wall, arm = (wall, arm) if side > 0 else (mirror(wall), mirror(arm))
+        via_stack(layout, top, db.Box(wall.left, VSS_Y[0], wall.right, VSS_Y[1]), "met1", "met3")
+        via_stack(layout, top, wall, "met3", "met4")
+        via_stack(layout, top, arm, "met3", "met4")
     rect(layout, top, "boundary", LEFT, BOTTOM, -LEFT, TOP)
 
     # ==== ports ================================================================================

@@ -375,3 +375,35 @@ of entry 46. W16 is the design that landed.
     the junctions, and their states are carried into the full top level through .ic; the settled
     run, the LO-only runs and the measured windows keep the junctions for their capacitance at
     3.8 GHz. At tt the supply current before the wake now reads 0.07 uA (2.41 uA with them).
+
+## LO leakage of the drawn core
+
+53. **The nominal part leaked -52.1 dBm of LO, out of a DC trim's reach.** conv at tt on the
+    extracted core (commit 283eb24): lo_leak_dbm = -52.1 with identical devices. Cause: the
+    core is a mirror image about its axis with the p side on the left, so g_p's coupling cap and
+    bias sat beside op's load, track and jog, and each gate bus ran beside one row's on strip. op
+    took 0.83 fF from g_p and 0.52 fF from g_n, on 0.79 and 1.17 fF. The balun passes
+    C(g_p, op) - C(g_n, op) - C(g_p, on) + C(g_n, on), 0.69 fF here, which a mirror image of the
+    layout does not cancel: it only equalises C(g_p, op) with C(g_n, on). With every LO coupling
+    balanced in a copy of the reduced netlist the part read -56.9 dBm. Fix: in the quad both gate
+    buses cross the whole quad, the source strips are the inner ones and screen the buses, op
+    and on span each row and swap levels between the rows, and a vss wall in met3 and met4
+    stands beside and over each LO cap; the op/on jog moved over the vdd strap, 5 um from the
+    caps. The residue is 0.054 fF (layout/coupling.py) and conv read -56.7 dBm.
+54. **Unequal loads on the quad's source nodes and M1's drains.** With the LO coupling balanced,
+    s_n carried 1.6 fF more than s_p (pb's track beside s_n alone), d1n 1.0 fF more than d1p and
+    g1n 0.6 fF more than g1p (M1's bands and buses at different levels for the two sides). The
+    source nodes swing at 2 f_LO, and an unequal load there commutates into f_LO. The same copy
+    with every net's total balanced as well read -66.1 dBm. Fix: v_cas's track runs up beside
+    s_p as far as pb's beside s_n, and M1 is one row of pairs ABBAABB D AABBAAB (common
+    centroid, D a dummy pair on the tail) whose drain bands and gate buses swap level at the
+    axis, so the row is its own mirror image but for the two crossings. Every pair of nets is
+    now within 0.17 fF side to side, and conv read -58.1 dBm at tt, -70.3 at ss_hot, -74.3 at
+    ss_cold, -61.9 at ff_hot and -57.3 at ff_cold (before: -53.3 at ff_hot, -51.2 at ff_cold).
+55. **At this level the figure is not resolved.** From the same reduced netlist, a shunt cap added
+    to both if_p and if_n read -58.4 dBm at 0.01, 0.04 and 0.1 fF but -70.0 and -69.9 dBm at
+    0.044 and 0.05 fF (-70.2 dBm at 0.044 fF and a 2 ps step), and a reordered netlist -58.4 dBm:
+    the read falls on one of two values, not on a trend. The spectrum bench's 110 ns window reads
+    -59.1 dBm (-52.4 dBm before), and the schematic core -65.2 dBm in conv. Open: the nominal part
+    against the -60 dBm stretch row needs a read that a change of this size does not move,
+    before more layout is spent on it.
