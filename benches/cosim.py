@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# cosim.py: register in Icarus driving the bias enable and trim DAC
+# cosim.py: register in Icarus driving the bias enable and both DACs
 # ----------------------------------------------------------------------------------------------
 import math
 import os
@@ -19,21 +19,31 @@ RELEASE       = 50            # rst_n released at this clock period (1.015 us)
 BURST         = 4             # clock cycles after each step
 WINDOW        = 100e-9        # sink current averaged over the last 100 ns of each hold
 PORT_CM       = 0.35          # port common mode, the sinks' V_DS
+DRAIN_LEVEL   = 0.5           # M1's drains, where the LO-leakage DAC's outputs sit
 R_DRIVE       = 1e3           # output resistance of the cell driving en or a trim input
 BRIDGE_EDGE   = 100e-12       # rise and fall of the register's outputs
 CLOCK_TO_Q    = 300e-12
 TOLERANCE_LSB = 0.25
-OFF_LIMIT     = 0.01          # of I_0, the most a sink may carry with EN low
+OFF_LIMIT     = 0.01          # of I_0 (or of the LO-leakage DAC's whole current), with EN low
 WAKE_LOAD     = 10e-15        # gates of the core's four wake switches on wkb
 
 # ---- steps -----------------------------------------------------------------------------------
-# Step 0 is the release of rst_n, and steps 1 to 4 are the writes below, each given as (address,
-# data). A check reads the last WINDOW of a step, and code None is the check that the DAC is off.
-TRIM_ADDR = 0
-CTRL_ADDR = 1
-WRITES = ((CTRL_ADDR, 1), (TRIM_ADDR, 1), (TRIM_ADDR, 16), (TRIM_ADDR, 31))
-CHECKS = (("off", None), ("enabled", 16), ("write1", 1), ("write16", 16), ("write31", 31))
+# Step 0 is the release of rst_n, and steps 1 to 4 are the writes below, each a list of (address,
+# data) written on consecutive clock cycles. A check reads the last WINDOW of a step and gives the
+# TRIM and LOTRIM codes expected there, and code None is the check that the DACs are off. LOTRIM
+# is written in the same steps as TRIM, because the LO-leakage DAC steers fixed currents and
+# settles in nanoseconds, so its codes add no hold time to the run.
+TRIM_ADDR   = 0
+CTRL_ADDR   = 1
+LOTRIM_ADDR = 2
+WRITES = (((CTRL_ADDR, 1),),
+          ((TRIM_ADDR, 1),  (LOTRIM_ADDR, 0)),
+          ((TRIM_ADDR, 16), (LOTRIM_ADDR, 31)),
+          ((TRIM_ADDR, 31), (LOTRIM_ADDR, 16)))
+CHECKS = (("off", None, None), ("enabled", 16, 16), ("write1", 1, 0), ("write16", 16, 31),
+          ("write31", 31, 16))
 SIDES  = ("p", "n")
+LO_SIDES = ("lo_p", "lo_n")
 
 # Clock periods from each step to the next. After EN rises the bias core runs its wake pulse and
 # starts, and the sinks come within 0.25 LSB about 1.1 us later at ss_cold, so that step is held
@@ -63,13 +73,18 @@ def expected_current(zero, lsb, code):
     return zero + code * lsb
 
 
+def expected_difference(offset, lsb, code):
+    return offset + code * lsb
+
+
 def count_wrong(measured, static, tolerance_lsb=TOLERANCE_LSB, off_limit=OFF_LIMIT):
-    """Checks that fail on either side: a code whose sink current is off I_0 + code x I_lsb by
-    more than the tolerance, or an off check whose sink carries more than off_limit x I_0.
-    Returns the count, the worst code error in LSB and the worst off current as a fraction of
-    I_0. measured maps (check, side) to the sink current, static maps side to (I_0, I_lsb)."""
+    """Checks that fail on either side of the trim DAC: a code whose sink current is off I_0 +
+    code x I_lsb by more than the tolerance, or an off check whose sink carries more than
+    off_limit x I_0. Returns the count, the worst code error in LSB and the worst off current as
+    a fraction of I_0. measured maps (check, side) to the sink current, static maps side to
+    (I_0, I_lsb)."""
     wrong, worst, worst_off = 0, 0.0, 0.0
-    for check, code in CHECKS:
+    for check, code, _ in CHECKS:
         bad = False
         for side in SIDES:
             zero, lsb = static[side]
@@ -87,6 +102,36 @@ def count_wrong(measured, static, tolerance_lsb=TOLERANCE_LSB, off_limit=OFF_LIM
                 error = abs(value - expected_current(zero, lsb, code)) / lsb
                 worst = max(worst, error)
                 bad = bad or error > tolerance_lsb
+        wrong += bad
+    return wrong, worst, worst_off
+
+
+def count_wrong_lo(measured, static, tolerance_lsb=TOLERANCE_LSB, off_limit=OFF_LIMIT):
+    """Checks that fail on the LO-leakage DAC: a code whose difference I(out_p) - I(out_n) is off
+    the static offset + code x I_lsb, or whose sum is off the static whole current, by more than
+    the tolerance, or an off check where either output carries more than off_limit x the whole
+    current. Code 16 steers no difference, so only its sum tells a live DAC from a dead one.
+    Returns the count, the worst code error in LSB and the worst off current as a fraction of
+    the whole current. measured maps (check, "lo_p" or "lo_n") to the output currents, and
+    static["lo"] is (offset, I_lsb, whole current), the offset being the difference at code 0."""
+    offset, lsb, whole = static["lo"]
+    if not all(map(math.isfinite, (offset, lsb, whole))) or lsb <= 0 or whole <= 0:
+        raise BenchError(f"LO-leakage DAC: the static I_lsb ({lsb:g} A) or whole current "
+                         f"({whole:g} A) is not a positive current")
+    wrong, worst, worst_off = 0, 0.0, 0.0
+    for check, _, code in CHECKS:
+        values = [measured.get((check, side)) for side in LO_SIDES]
+        if any(value is None or not math.isfinite(value) for value in values):
+            raise BenchError(f"no LO-leakage DAC current for {check}")
+        if code is None:
+            fraction = max(map(abs, values)) / whole
+            worst_off = max(worst_off, fraction)
+            bad = fraction > off_limit
+        else:
+            error = max(abs(values[0] - values[1] - expected_difference(offset, lsb, code)),
+                        abs(values[0] + values[1] - whole)) / lsb
+            worst = max(worst, error)
+            bad = error > tolerance_lsb
         wrong += bad
     return wrong, worst, worst_off
 
@@ -177,13 +222,15 @@ def stimulus(vdd):
     write_enable = []
     address = {bit: [] for bit in range(2)}
     data = {bit: [] for bit in range(5)}
-    for j, (where, value) in enumerate(WRITES, start=1):
-        start = falling(step_edge(j))
-        write_enable += [(start, 1), (start + PERIOD, 0)]
-        for bit in range(2):
-            address[bit].append((start, (where >> bit) & 1))
-        for bit in range(5):
-            data[bit].append((start, (value >> bit) & 1))
+    for j, writes in enumerate(WRITES, start=1):
+        for k, (where, value) in enumerate(writes):
+            start = falling(step_edge(j) + k)
+            write_enable.append((start, 1))
+            for bit in range(2):
+                address[bit].append((start, (where >> bit) & 1))
+            for bit in range(5):
+                data[bit].append((start, (value >> bit) & 1))
+        write_enable.append((falling(step_edge(j) + len(writes)), 0))
     lines.append(f"vwe we 0 {pwl(write_enable, vdd)}")
     lines += [f"va{bit} a{bit} 0 {pwl(address[bit], vdd)}" for bit in range(1, -1, -1)]
     lines += [f"vw{bit} w{bit} 0 {pwl(data[bit], vdd)}" for bit in range(4, -1, -1)]
@@ -193,17 +240,21 @@ def stimulus(vdd):
 # ---- decks -----------------------------------------------------------------------------------
 
 def circuit(header, netlist, supply):
-    """Bias block and DAC wired as in the top level, the port held at its common mode."""
+    """Bias block and both DACs wired as in the top level (the LO-leakage DAC as it is to be
+    wired, on pb), the port held at its common mode and M1's drains at their level."""
     return [
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
-        "* ---- supply, bias block and DAC ----",
+        "* ---- supply, bias block and DACs ----",
         f"vsupply vdd 0 {supply}",
         "xbias vdd 0 en nb nbo pb pbl i_dac v_g1 v_b2 v_cas wkb on bias",
         "xdac trim4 trim3 trim2 trim1 trim0 i_dac if_p if_n vdd 0 trim_dac",
         f"vportp if_p 0 dc {PORT_CM:g}",
         f"vportn if_n 0 dc {PORT_CM:g}",
+        "xlodac lt4 lt3 lt2 lt1 lt0 d1p d1n pb vdd 0 lo_dac",
+        f"vdrainp d1p 0 dc {DRAIN_LEVEL:g}",
+        f"vdrainn d1n 0 dc {DRAIN_LEVEL:g}",
         "",
         "* ---- mirror loads of the core ----",
         "* 440 nfet units on nbo and 56 pfet units on pbl (the bleed), as in the start-up bench",
@@ -216,26 +267,33 @@ def circuit(header, netlist, supply):
 
 
 def static_deck(header, netlist, vdd):
-    """Operating points of the DAC at codes 0 and 31, en and trim inputs on plain sources."""
+    """Operating points of both DACs at codes 0 and 31, en and the DACs' inputs on plain
+    sources."""
     return "\n".join([
-        "* fatmix cosim: static points of the trim DAC",
+        "* fatmix cosim: static points of the trim DAC and LO-leakage DAC",
         *circuit(header, netlist, f"dc {vdd:g}"),
         "",
-        "* ---- en and trim inputs ----",
+        "* ---- en, trim and lotrim inputs ----",
         f"ven en 0 dc {vdd:g}",
         *[f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(4, -1, -1)],
+        *[f"vlt{bit} lt{bit} 0 dc 0" for bit in range(4, -1, -1)],
         "",
         ".control",
         "set num_threads=1",
         "op",
         "let zero_p = -i(vportp)",
         "let zero_n = -i(vportn)",
-        "print zero_p zero_n",
+        "let lo_zero_p = -i(vdrainp)",
+        "let lo_zero_n = -i(vdrainn)",
+        "print zero_p zero_n lo_zero_p lo_zero_n",
         *[f"alter vtrim{bit} dc={vdd:g}" for bit in range(4, -1, -1)],
+        *[f"alter vlt{bit} dc={vdd:g}" for bit in range(4, -1, -1)],
         "op",
         "let full_p = -i(vportp)",
         "let full_n = -i(vportn)",
-        "print full_p full_n",
+        "let lo_full_p = -i(vdrainp)",
+        "let lo_full_n = -i(vdrainn)",
+        "print full_p full_n lo_full_p lo_full_n",
         ".endc",
         ".end", ""])
 
@@ -243,17 +301,18 @@ def static_deck(header, netlist, vdd):
 def windows():
     """Averaging window of each check and side, the last WINDOW of its hold."""
     return {(check, side): (hold_end(j) - WINDOW, hold_end(j))
-            for j, (check, _) in enumerate(CHECKS) for side in SIDES}
+            for j, (check, _, _) in enumerate(CHECKS) for side in SIDES + LO_SIDES}
 
 
-def cosim_deck(header, netlist, vdd, vvp, order=(4, 3, 2, 1, 0)):
-    """The register in Icarus driving the bias block's en and the DAC's trim inputs; order
-    lists the DAC input that each of trim[4:0] reaches."""
+def cosim_deck(header, netlist, vdd, vvp, order=(4, 3, 2, 1, 0), lo_order=(4, 3, 2, 1, 0)):
+    """The register in Icarus driving the bias block's en and both DACs' inputs; order lists
+    the trim DAC input that each of trim[4:0] reaches, and lo_order the LO-leakage DAC input
+    that each of lotrim[4:0] reaches."""
     stop = hold_end(len(WRITES))
     meas = [f"meas tran {check}_{side} avg sink_{side} from={start:.9g} to={end:.9g}"
             for (check, side), (start, end) in windows().items()]
     return "\n".join([
-        "* fatmix cosim: register driving the bias enable and trim DAC",
+        "* fatmix cosim: register driving the bias enable and both DACs",
         *circuit(header, netlist, f"pwl(0 0 {RAMP:g} {vdd:g})"),
         "",
         "* ---- clk, rst_n, we, addr and wdata ----",
@@ -264,20 +323,24 @@ def cosim_deck(header, netlist, vdd, vvp, order=(4, 3, 2, 1, 0)):
         "* state on every edge, and Verilog takes 0 to x and x to 1 as two rising edges.",
         "aadc [clk rst_n we a1 a0 w4 w3 w2 w1 w0] [dclk drst dwe da1 da0 dw4 dw3 dw2 dw1 dw0] sense",
         f".model sense adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p",
-        "areg [dclk drst dwe da1 da0 dw4 dw3 dw2 dw1 dw0] [qen q4 q3 q2 q1 q0] register",
+        "areg [dclk drst dwe da1 da0 dw4 dw3 dw2 dw1 dw0] [qen q4 q3 q2 q1 q0 ql4 ql3 ql2 ql1 ql0] "
+        "register",
         f'.model register d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={CLOCK_TO_Q:g}',
-        "adrv [qen q4 q3 q2 q1 q0] [den d4 d3 d2 d1 d0] drive",
+        "adrv [qen q4 q3 q2 q1 q0 ql4 ql3 ql2 ql1 ql0] [den d4 d3 d2 d1 d0 dl4 dl3 dl2 dl1 dl0] drive",
         f".model drive dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         f"t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
         f"rdriveen den en {R_DRIVE:g}",
         *[f"rdrive{bit} d{bit} trim{dac} {R_DRIVE:g}" for bit, dac in zip(range(4, -1, -1), order)],
+        *[f"rdrivel{bit} dl{bit} lt{dac} {R_DRIVE:g}" for bit, dac in zip(range(4, -1, -1), lo_order)],
         "",
         ".control",
         "set num_threads=1",
-        "save i(vportp) i(vportn)",
+        "save i(vportp) i(vportn) i(vdrainp) i(vdrainn)",
         f"tran 10n {stop:.9g}",
         "let sink_p = -i(vportp)",
         "let sink_n = -i(vportn)",
+        "let sink_lo_p = -i(vdrainp)",
+        "let sink_lo_n = -i(vdrainn)",
         *meas,
         ".endc",
         ".end", ""])
@@ -314,14 +377,19 @@ def run_ngspice(deck, folder):
 def static_points(folder, header, netlist, vdd):
     deck = folder / "cosim_static.sp"
     deck.write_text(static_deck(header, netlist, vdd))
-    found = read_values(run_ngspice(deck, folder), ["zero_p", "zero_n", "full_p", "full_n"])
-    return {side: (found[f"zero_{side}"], (found[f"full_{side}"] - found[f"zero_{side}"]) / 31)
-            for side in SIDES}
+    found = read_values(run_ngspice(deck, folder), ["zero_p", "zero_n", "full_p", "full_n", "lo_zero_p",
+                                                    "lo_zero_n", "lo_full_p", "lo_full_n"])
+    static = {side: (found[f"zero_{side}"], (found[f"full_{side}"] - found[f"zero_{side}"]) / 31)
+              for side in SIDES}
+    offset = found["lo_zero_p"] - found["lo_zero_n"]
+    full = found["lo_full_p"] - found["lo_full_n"]
+    static["lo"] = (offset, (full - offset) / 31, found["lo_zero_p"] + found["lo_zero_n"])
+    return static
 
 
 def register_run(folder, header, netlist, vdd, vvp):
     deck = folder / "cosim.sp"
-    deck.write_text(cosim_deck(header, netlist, vdd, vvp))
+    deck.write_text(cosim_deck(header, netlist, vdd, vvp.name))
     spans = {f"{check}_{side}": span for (check, side), span in windows().items()}
     found = read_averages(run_ngspice(deck, folder), spans)
     return {(check, side): found[f"{check}_{side}"] for check, side in windows()}
@@ -341,20 +409,32 @@ def main():
         static = static_points(folder, header, netlist, vdd)
         measured = register_run(folder, header, netlist, vdd, vvp)
         wrong, worst, worst_off = count_wrong(measured, static)
+        lo_wrong, lo_worst, lo_worst_off = count_wrong_lo(measured, static)
     except (BenchError, subprocess.TimeoutExpired, OSError) as error:
         print(f"cosim: no figures: {error}", file=sys.stderr)
         return 1
 
-    print(f"wrong_codes = {wrong}")
+    print(f"wrong_codes = {wrong + lo_wrong}")
+    print(f"trim_wrong_codes = {wrong}")
+    print(f"lo_wrong_codes = {lo_wrong}")
     print(f"worst_error_lsb = {worst:.4g}")
     print(f"off_worst_percent = {worst_off * 100:.4g}")
+    print(f"lo_worst_error_lsb = {lo_worst:.4g}")
+    print(f"lo_off_worst_percent = {lo_worst_off * 100:.4g}")
     for side in SIDES:
         zero, lsb = static[side]
         print(f"zero_{side}_ua = {zero * 1e6:.5g}")
         print(f"lsb_{side}_ua = {lsb * 1e6:.5g}")
-    for check, _ in CHECKS:
+    offset, lsb, whole = static["lo"]
+    print(f"lo_offset_ua = {offset * 1e6:.5g}")
+    print(f"lo_lsb_ua = {lsb * 1e6:.5g}")
+    print(f"lo_whole_ua = {whole * 1e6:.5g}")
+    for check, _, _ in CHECKS:
         for side in SIDES:
             print(f"{check}_{side}_ua = {measured[(check, side)] * 1e6:.5g}")
+        difference = measured[(check, "lo_p")] - measured[(check, "lo_n")]
+        print(f"{check}_lo_diff_ua = {difference * 1e6:.5g}")
+        print(f"{check}_lo_sum_ua = {(measured[(check, 'lo_p')] + measured[(check, 'lo_n')]) * 1e6:.5g}")
     return 0
 
 

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import device_voltages  # noqa: E402
+from trim import lo_leak  # noqa: E402
 from trim import procedure as trim  # noqa: E402
 
 USAGE = "usage: python3 benches/mixer.py conv|zin|spur|flat   (under signoff, which sets SIGNOFF_*)"
@@ -42,6 +43,9 @@ EN_EDGE      = 0.2e-9
 EN_FALL      = 20e-9          # en's first edge in the power-mode runs
 OFF_TIME     = 5e-6           # off this long before the wake: the coupling caps empty in 3 us
 R_EN_DRIVE   = 1e3            # output resistance of the register cell driving en
+LO_SETTLE    = 2e-9           # LO-leakage read: LO alone from the static point
+LO_WINDOW    = 8 / F_LO
+LO_ROW_DBM   = -55.0          # a fitted floor over this is a layout fault
 
 CORE = "x1.xcore"
 # M1's drains are ports of the core, so ngspice names them by fatmix's nets
@@ -72,6 +76,10 @@ def if_emf(p_dbm):
 
 def bits(code):
     return {f"b{k}": (code >> k) & 1 for k in range(5)}
+
+
+def lo_bits(code):
+    return {f"l{k}": (code >> k) & 1 for k in range(5)}
 
 
 # ---- the core's inner nets -----------------------------------------------------------------
@@ -136,9 +144,9 @@ def slow_nodes(core, carried=()):
 # ---- the deck ------------------------------------------------------------------------------
 
 def other_blocks(core):
-    """The bias block, trim DAC and clamp from their own files where the netlist lacks them (the
+    """The bias block, the two DACs and the clamp from their own files where the netlist lacks them (the
     core's own configuration lists fatmix_core alone)."""
-    return [f'.include "{ROOT}/cells/{name}.spice"' for name in ("bias", "trim_dac", "clamp")
+    return [f'.include "{ROOT}/cells/{name}.spice"' for name in ("bias", "trim_dac", "lo_dac", "clamp")
             if not re.search(rf"(?im)^\.subckt\s+{name}\b", core.text)]
 
 
@@ -159,14 +167,16 @@ def deck_text(header, netlist, kind, core, top=None, probes=(), if_grounded=Fals
         ".param vsup=1.8 ifamp=0 fif=%g flo=%g loamp=0 tone=0 tphase=0 acif=1 acrail=0 en0=1 en1=1 en2=1 ten=1n ten2=2n "
         % (F_IF, F_LO)
         + " ".join(f"b{k}=0" for k in range(5)) + " "
+        + " ".join(f"{name}={v}" for name, v in lo_bits(lo_leak.NO_CURRENT).items()) + " "
         + " ".join(f"ic{n}=0" for n in range(len(slow))),
         "* rail through 0.5 ohm and 1 nH",
         "vsupply rail 0 dc {vsup} ac {acrail} sin({vsup} {tone} %g 0 0 {tphase})" % F_TONE,
         "rrail rail rail1 0.5",
         "lrail rail1 vdd 1n",
-        "x1 vdd 0 if_p if_n lo_p lo_n rf_p rf_n t4 t3 t2 t1 t0 en "
+        "x1 vdd 0 if_p if_n lo_p lo_n rf_p rf_n t4 t3 t2 t1 t0 l4 l3 l2 l1 l0 en "
         + "".join(f"q_{probe_name(net)} " for net in PROBE_NETS if probes) + "fatmix",
         *[f"vt{k} t{k} 0 dc {{b{k}*vsup}}" for k in range(4, -1, -1)],
+        *[f"vl{k} l{k} 0 dc {{l{k}*vsup}}" for k in range(4, -1, -1)],
         "* en from a 1 kohm driver: en0 until ten, en1 until ten2, then en2, with %g ns edges" % (EN_EDGE * 1e9),
         "ven en_drive 0 dc {en0*vsup} pwl(0 {en0*vsup} {ten} {en0*vsup} {ten+%g} {en1*vsup} "
         "{ten2} {en1*vsup} {ten2+%g} {en2*vsup})" % (EN_EDGE, EN_EDGE),
@@ -380,6 +390,7 @@ class Session:
         self.sense = [self.core.net("x2p", "xgm"), self.core.net("x2n", "xgm")]
         self.m2_source = [self.core.net("m2p", "xgm"), self.core.net("m2n", "xgm")]
         self.figures = {}
+        self.lo_code = lo_leak.NO_CURRENT
         deck = folder / f"{name}.sp"
         if probes is not None:
             deck.write_text(probe_deck_text(self.header, self.netlist, kind, self.core, folder, probes))
@@ -413,11 +424,64 @@ class Session:
         figures["re_zin_ac_untrimmed_ohm"] = sweep[UNTRIMMED]
         return code
 
-    def base(self, code):
-        """Parameters of the corner's static point at one code: LO, IF and tone off."""
+    def base(self, code, lo_code=None):
+        """Parameters of the corner's static point at one code and the session's LO-leakage code
+        (or lo_code): LO, IF and tone off."""
+        lo_code = self.lo_code if lo_code is None else lo_code
         params = dict(vsup=self.vdd, ifamp=0.0, loamp=0.0, tone=0.0, tphase=0.0, en0=1.0, en1=1.0, en2=1.0,
-                      ten=EN_FALL, ten2=EN_FALL + OFF_TIME, **bits(code))
+                      ten=EN_FALL, ten2=EN_FALL + OFF_TIME, **bits(code), **lo_bits(lo_code))
         return params | {f"ic{n}": 0.0 for n in range(len(self.slow))}
+
+    def lo_read(self, code, lo_code, at_trim):
+        """Output power at f_LO (dBm) with the LO alone, from the static point at both codes, at
+        the trim's 1.8 V and 27 C or at the corner. The slow nodes keep their static values over
+        the few ns of the run, which the DC offset that the read depends on does not need."""
+        spice = self.spice
+        params = self.base(code, lo_code) | ({"vsup": TRIM_VDD} if at_trim else {})
+        temperature = [f"option temp={TRIM_TEMP}"] if at_trim else []
+        set_params(spice, **params)
+        spice.cmd(*temperature, "op")
+        static = self.state()
+        ics = {f"ic{n}": value for n, value in enumerate(static[:len(self.slow)])}
+        set_params(spice, **(params | ics | {"loamp": LO_EMF_PEAK}))
+        stop = LO_SETTLE + LO_WINDOW
+        spice.cmd(*temperature, "save v(out)", f"tran {T_STEP:g} {stop:g} 0 {T_STEP:g}")
+        spice.cmd(f"wrdata {self.folder}/lo_read.data v(out)")
+        t, (out,) = read_wrdata(self.folder / "lo_read.data", 1)
+        return dbm(abs(phasor(t, out, F_LO, stop - LO_WINDOW, stop)))
+
+    def zin_at_trim(self, code, lo_code):
+        """LO-static Re(Zin) at 100 MHz at the trim's 1.8 V and 27 C."""
+        set_params(self.spice, **(self.base(code, lo_code) | {"vsup": TRIM_VDD}))
+        self.spice.cmd(f"option temp={TRIM_TEMP}", "op", f"ac lin 1 {F_IF:g} {F_IF:g}")
+        z, = self.spice.values("v(if_p,if_n)/(-i(vif))")
+        return complex(z).real
+
+    def lo_trim(self, code):
+        """Production LO-leakage trim after the match trim, at 1.8 V and 27 C: three reads, the
+        procedure's choice, its check read. Sets the session's LO-leakage code and returns it; the
+        untrimmed and trimmed leakage at the corner join the figures."""
+        figures = self.figures
+        reads = {lo: self.lo_read(code, lo, True) for lo in lo_leak.FIRST_CODES}
+        path = self.folder / "lo_reads.txt"
+        lo_leak.write_reads(path, reads, {"corner": self.corner, "vdd": TRIM_VDD, "temp": TRIM_TEMP,
+                                          "f_lo_hz": F_LO, "match_code": code})
+        chosen = lo_leak.choose_lo_code(path)
+        lo_leak.append_read(path, chosen, self.lo_read(code, chosen, True))
+        result = lo_leak.check_lo_code(path, LO_ROW_DBM)
+        figures["lo_code"] = result.code
+        figures["lo_floor_dbm"] = result.floor_dbm
+        figures["lo_layout_fault"] = int(result.layout_fault)
+        figures["lo_zin_shift_ohm"] = abs(self.zin_at_trim(code, result.code)
+                                          - self.zin_at_trim(code, lo_leak.NO_CURRENT))
+        if self.vdd == TRIM_VDD and self.temp == TRIM_TEMP:
+            figures["lo_leak_untrimmed_dbm"] = reads[lo_leak.NO_CURRENT]
+            figures["lo_leak_trimmed_dbm"] = result.fourth_dbm
+        else:
+            figures["lo_leak_untrimmed_dbm"] = self.lo_read(code, lo_leak.NO_CURRENT, False)
+            figures["lo_leak_trimmed_dbm"] = self.lo_read(code, result.code, False)
+        self.lo_code = result.code
+        return result.code
 
     def state(self):
         """Voltages of the slow nodes, then of the sense nodes, at the present operating point or
@@ -526,6 +590,8 @@ def run(kind, folder):
     figures, window = session.figures, WINDOW[kind]
     try:
         code = session.trim()
+        if kind == "zin":
+            session.lo_trim(code)
         params, rf = session.measured(code)
         if kind in ("conv", "zin"):
             extra = ("v(rf_p)", "v(rf_n)") if kind == "conv" else ()

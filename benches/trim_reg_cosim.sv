@@ -4,15 +4,13 @@
 `timescale 1ns / 1ps
 
 // One input and one output vector, because the co-simulation shim maps its pins by port order
-// and position, most significant bit first. lotrim and rdata drive nothing analog, so they stay
-// inside.
+// and position, most significant bit first. rdata drives nothing analog, so it stays inside.
 module trim_reg_cosim (
-    input  logic [9:0] pins,     // clk, rst_n, we, addr[1:0], wdata[4:0]
-    output logic [5:0] drive     // en, trim[4:0]
+    input  logic [9:0]  pins,    // clk, rst_n, we, addr[1:0], wdata[4:0]
+    output logic [10:0] drive    // en, trim[4:0], lotrim[4:0]
 );
 
     logic [4:0] rdata;
-    logic [4:0] lotrim;
 
     trim_reg register (
         .clk    (pins[9]),
@@ -21,9 +19,9 @@ module trim_reg_cosim (
         .addr   (pins[6:5]),
         .wdata  (pins[4:0]),
         .rdata  (rdata),
-        .trim   (drive[4:0]),
-        .en     (drive[5]),
-        .lotrim (lotrim)
+        .trim   (drive[9:5]),
+        .en     (drive[10]),
+        .lotrim (drive[4:0])
     );
 
 endmodule

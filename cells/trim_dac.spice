@@ -10,155 +10,44 @@ xmref i_ref i_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * The sinks are switched at their gates, so no switch carries sink current and every unit keeps
 * the whole V_DS under the port (0.35 V at tt). Every code step adds whole units, so the DAC is
-* monotonic by construction. Units are separate instances, so that mismatch is drawn per unit.
-* Unit widths are 3% over their ratio to the reference to make up for their lower V_DS.
+* monotonic by construction. Unit widths are 3% over their ratio to the reference to make up for
+* their lower V_DS.
+* Each group of units (I_0, and each bit) is one instance with m = mult = its unit count. m
+* multiplies the unit; the kit's mult scales the mismatch draw by 1/sqrt(mult), which is the
+* spread of that many independent units in parallel, so a group's current is drawn as the units'
+* sum is. One instance a group instead of one a unit takes 116 devices out of every whole-circuit
+* run.
 
 * ---- side p ----
 
 * I_0, 33 units of 30 uA (W=3.1, 1.5 reference units) on i_ref. With 27 the fast hot corner
 * trimmed to code 31, the DAC's last; 33 puts every corner and sample inside codes 2 to 29
-xu0p0  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p1  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p2  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p3  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p4  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p5  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p6  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p7  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p8  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p9  ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p10 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p11 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p12 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p13 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p14 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p15 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p16 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p17 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p18 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p19 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p20 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p21 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p22 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p23 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p24 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p25 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p26 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p27 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p28 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p29 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p30 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p31 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0p32 ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0p   ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78 mult=33 m=33
 * bit 0 (trim0), 1 unit on g0. Bit units are 42 uA (W=4.13, 2 reference units)
-xb0p0 ifb_p g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb0p   ifb_p g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
 * bit 1 (trim1), 2 units on g1
-xb1p0 ifb_p g1 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb1p1 ifb_p g1 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb1p   ifb_p g1 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=2 m=2
 * bit 2 (trim2), 4 units on g2
-xb2p0 ifb_p g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb2p1 ifb_p g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb2p2 ifb_p g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb2p3 ifb_p g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb2p   ifb_p g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=4 m=4
 * bit 3 (trim3), 8 units on g3
-xb3p0 ifb_p g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3p1 ifb_p g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3p2 ifb_p g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3p3 ifb_p g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3p4 ifb_p g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3p5 ifb_p g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3p6 ifb_p g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3p7 ifb_p g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb3p   ifb_p g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=8 m=8
 * bit 4 (trim4), 16 units on g4
-xb4p0  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p1  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p2  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p3  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p4  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p5  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p6  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p7  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p8  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p9  ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p10 ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p11 ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p12 ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p13 ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p14 ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4p15 ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb4p   ifb_p g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=16 m=16
 
 * ---- side n ----
 
 * I_0, 33 units on i_ref
-xu0n0  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n1  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n2  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n3  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n4  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n5  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n6  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n7  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n8  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n9  ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n10 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n11 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n12 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n13 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n14 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n15 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n16 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n17 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n18 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n19 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n20 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n21 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n22 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n23 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n24 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n25 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n26 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n27 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n28 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n29 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n30 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n31 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xu0n32 ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xu0n   ifb_n i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78 mult=33 m=33
 * bit 0 (trim0), 1 unit on g0
-xb0n0 ifb_n g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb0n   ifb_n g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
 * bit 1 (trim1), 2 units on g1
-xb1n0 ifb_n g1 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb1n1 ifb_n g1 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb1n   ifb_n g1 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=2 m=2
 * bit 2 (trim2), 4 units on g2
-xb2n0 ifb_n g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb2n1 ifb_n g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb2n2 ifb_n g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb2n3 ifb_n g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb2n   ifb_n g2 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=4 m=4
 * bit 3 (trim3), 8 units on g3
-xb3n0 ifb_n g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3n1 ifb_n g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3n2 ifb_n g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3n3 ifb_n g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3n4 ifb_n g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3n5 ifb_n g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3n6 ifb_n g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb3n7 ifb_n g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb3n   ifb_n g3 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=8 m=8
 * bit 4 (trim4), 16 units on g4
-xb4n0  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n1  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n2  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n3  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n4  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n5  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n6  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n7  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n8  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n9  ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n10 ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n11 ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n12 ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n13 ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n14 ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
-xb4n15 ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
+xb4n   ifb_n g4 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=16 m=16
 
 * ---- gate switches ----
 * One set a bit, shared by both sides. The pass nfet carries no DC current, so its weak drive at

@@ -150,7 +150,7 @@ The table below lists the project's folders and main files.
 | benches/device_voltages.py | every transistor's largest V_GS, V_GD, V_DS and V_GB in a run |
 | benches/model_runs.py | the model bench: block runs of the extracted core, the link model, the whole circuit beside it |
 | benches/stab.py, benches/startup.sp, benches/balun.spice | loop return ratio; start-up deck; balun bench model |
-| benches/cosim.py, benches/trim_reg_cosim.sv | the trim register in Icarus (d_cosim) driving the DAC's transistors |
+| benches/cosim.py, benches/trim_reg_cosim.sv | the trim register in Icarus (d_cosim) driving both DACs' transistors |
 | benches/logic.py, benches/logic/ | the trim register's self-checking testbench and Icarus reset test |
 | benches/flow.py, flow/ | the trim register through the stock OpenROAD flow (sky130hd), and its timing at two corners |
 | benches/sweeps.py, sweeps/ | the runs outside CI (crossings, flatness, P1dB, LO power, RF band, LO turn-on, spectra) |

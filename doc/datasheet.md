@@ -36,11 +36,12 @@ lumped LC lattice with inductors of Q = 10, outside the macro; every figure belo
                      cascode ---+   (gate v_cas)
                         d1p, d1n --140 ohm, 3 pF--> M2 gates
  if_p, if_n --MIM--> M1 pair, 2.8 mA tail          M2 followers --RF 10 ohm--> if_p, if_n
- trim[4:0], en <-- register (clk, rst_n, we, addr[1:0], wdata[4:0] -> rdata[4:0])
+ trim[4:0], lotrim[4:0], en <-- register (clk, rst_n, we, addr[1:0], wdata[4:0] -> rdata[4:0])
  trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (M2's current, 0.99 mA + code x 42 uA)
+ lotrim[4:0] --> 5-bit steering DAC --> sinks at d1p, d1n ((code - 16) x 6.5 uA differential, 104 uA in all)
  en --> constant-gm bias and start-up --> nb, pb, DAC reference, v_g1, v_b2, v_cas
         wake pulse (0.6 to 1.1 us) --> wkb: switches across M1's and M2's gate resistors
-        mirror lines through 40 kohm --> nbo (tail, sinks), pbl (bleed, DAC reference)
+        mirror lines through 40 kohm --> nbo (tail, sinks), pbl (bleed, DAC references)
         on (en and not wake) --> clamps: if_p, if_n to vss and rf_p, rf_n to vdd while off
 ```
 
@@ -60,13 +61,14 @@ placed beside it) have the ports below.
 | macro | lo_p, lo_n | input | LO, -3 dBm a side from 50 ohm, AC-coupled inside |
 | macro | rf_p, rf_n | output | follower outputs, 100 ohm differential into the balun, which carries the DC blocks |
 | macro | trim4 to trim0 | input | trim code, 1.8 V CMOS, static in use, trim4 the MSB |
+| macro | lotrim4 to lotrim0 | input | LO-leakage trim code, 1.8 V CMOS, static in use, offset binary (16 = none) |
 | macro | en | input | enable, 1.8 V CMOS, high = active; low holds every current off (section 7) |
 | register | clk | input | 50 MHz bus clock |
 | register | rst_n | input | reset, active low, asserted asynchronously and released synchronously |
 | register | we, addr[1:0], wdata[4:0] | input | write enable, field and value |
 | register | rdata[4:0] | output | the addressed field |
 | register | trim[4:0], en | output | to the macro's trim4 to trim0 and en |
-| register | lotrim[4:0] | output | for a later step's LO-leakage DAC, unused |
+| register | lotrim[4:0] | output | to the macro's lotrim4 to lotrim0 |
 
 The IF source must leave the port's common mode free (a floating or transformer-coupled source,
 or DC blocks), because the macro sets that common mode itself and the DAC's sinks work under it.
@@ -287,7 +289,7 @@ The table below gives its ports.
 | rdata | 5 | the addressed field, combinational from the held registers |
 | trim | 5 | TRIM, to the macro's trim4 to trim0 |
 | en | 1 | CTRL.EN, to the macro's en |
-| lotrim | 5 | LOTRIM, for the LO-leakage DAC of a later step; the macro does not use it yet |
+| lotrim | 5 | LOTRIM, to the LO-leakage DAC (lotrim4 to lotrim0) |
 
 The register map is given below. Reserved bits read 0.
 
@@ -308,10 +310,13 @@ The register passes a self-checking testbench around a reference model (directed
 3, reset during a write to each field and near an edge, we without a clock edge) and a reset test
 in Icarus that counts unknown or high-impedance outputs after reset, every field and every
 address's read included. The mixed-signal bench runs it in Icarus through ngspice's d_cosim into
-the bias block's en and the DAC's transistors at every corner: after reset (EN = 0) each sink
-must carry under 1% of I_0, and after EN is written and after writes of 1, 16 and 31 each side's
-sink current must lie within 0.25 LSB of I_0 + code x I_lsb taken from the DAC's own static
-points. The register goes through the kit's stock OpenROAD flow on sky130hd (flow/run.sh) on a
+the bias block's en and both DACs' transistors at every corner: after reset (EN = 0) each sink
+must carry under 1% of I_0 and each output of the LO-leakage DAC under 1% of its whole current.
+After EN is written and after writes of TRIM 1, 16 and 31, each side's sink current must lie
+within 0.25 LSB of I_0 + code x I_lsb taken from the trim DAC's own static points. LOTRIM is
+checked at its reset value of 16 and after writes of 0, 31 and 16, made in the same steps as
+TRIM's: the LO-leakage DAC's difference current must lie within 0.25 LSB of its code-0 value +
+code x I_lsb, and its sum within 0.25 LSB of its static whole current. The register goes through the kit's stock OpenROAD flow on sky130hd (flow/run.sh) on a
 50 x 50 um die, timed one corner at a time with a 5% derate at the slow (ss, 1.60 V, 100 C) and
 fast (ff, 1.95 V, -40 C) Liberty views of the kit. The flow's own `make lvs` fails as installed
 (a pin-count mismatch in the platform's CDL) and is not run.

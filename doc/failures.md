@@ -376,7 +376,7 @@ of entry 46. W16 is the design that landed.
     run, the LO-only runs and the measured windows keep the junctions for their capacitance at
     3.8 GHz. At tt the supply current before the wake now reads 0.07 uA (2.41 uA with them).
 
-## LO leakage of the drawn core
+## Spectral purity
 
 53. **The nominal part leaked -52.1 dBm of LO, out of a DC trim's reach.** conv at tt on the
     extracted core (commit 283eb24): lo_leak_dbm = -52.1 with identical devices. Cause: the
@@ -407,3 +407,41 @@ of entry 46. W16 is the design that landed.
     -59.1 dBm (-52.4 dBm before), and the schematic core -65.2 dBm in conv. Open: the nominal part
     against the -60 dBm stretch row needs a read that a change of this size does not move,
     before more layout is spent on it.
+56. **2 f_LO at the output lies 8 dB over the wanted sideband.** conv at tt on the extracted core
+    (run P1, `signoff sim signoff/fatmix.toml conv --corner tt`) reads -18.5 dBm at 7.4 GHz
+    against -26.7 dBm wanted (+8.2 dBc), with 47.6 mV of 2 f_LO in common mode and 35.9 mV
+    differential at rf_p and rf_n; the schematic reads +7.9 dBc (P2), so the layout adds little.
+    The quad's sources follow the higher of the two gates less V_GS, so s_p and s_n carry
+    90.6 mV of 2 f_LO in common mode. Zero-volt sources placed in a copy of the schematic (P3,
+    tt) split the common-mode 2 f_LO current that enters the quad from the gm stage: 0.239 mA
+    from the cascode's drain and 0.147 mA from the bleed's, 0.385 mA in all (about 91 fF at the
+    sources' swing), against 0.297 mA of 2 f_LO in each load resistor and 118 mV at op and on.
+    The lattice balun's two arms differ at 7.4 GHz (series L against series C), so the common
+    mode reaches its output, and the followers' unequal loads turn part of it differential.
+    Three attempts, each on the schematic at tt with the trim run as in conv:
+    - P4, the bleed's drains moved from s_p, s_n to M1's drains: 2 f_LO -19.7 dBm (+6.0 dBc),
+      op's common mode 92 mV. The cascode then carries 0.84 mA and its lower gm pulls the
+      LO-static Re(Zin) at code 16 from 98.0 to 86.2 ohm, so the target sits near code 6.
+    - P5, P4 with the cascode halved (40 um): -22.2 dBm (+3.5 dBc), op 70 mV; Re(Zin) at code 0
+      is 100.9 ohm, at the edge of the trim's reach.
+    - P6, the switches halved (8 um): -19.6 dBm (+6.4 dBc) with 0.24 dB less gain; 12 um
+      (P7): -18.2 dBm. P4 to P6 together (P8) leave the target (100.45 ohm) out of the trim's
+      reach (67.6 to 99.0 ohm).
+    Extrapolated from P3 to P5, about 30% of the common mode at op comes from the quad's own
+    gate-drain and source charge, so even no capacitance at all on the gm side would leave about
+    37 mV there, about -2 dBc. The remedy that reaches the row moves the match (the
+    cascode's gm sets the loop's RL'), and with it the trim's range and target at every corner,
+    which did not fit this step. The row second_harmonic stays pending with the landed figures.
+57. **The diode gave units 23% low, and as one multi-finger device it did not simulate.** Block
+    DC runs of lo_dac at tt (a DC deck on the sign-off tool's corner header, not kept): a single
+    6.15 um diode at L = 2 against 1 um units read 80 uA of whole current where 104 uA was
+    meant. Cause: the kit's nfet is binned by width, so the wide diode and the narrow units
+    follow different fits. The same diode drawn as nf = 6 is binned by its total width too, and
+    that bin's fit at L = 2 fails BSIM's parameter check (Pclm negative), so no operating point
+    came out. Fix: the diode is six separate units of the sinks' own size, and I_lsb is set by
+    how many there are (102.4 uA whole, 6.40 uA LSB from an ideal 20 uA at tt).
+58. **The register bench could not load its register from a folder named with capitals.**
+    `signoff sim ... cosim --out DIR` with capitals in DIR stopped with "Unable to open input
+    file" for the lowercased path of trim_reg_cosim.vvp. Cause: ngspice lowercases the d_cosim model's sim_args, and
+    the bench passed the compiled register by its absolute path. Fix: the bench passes the file's
+    bare name, because ngspice runs in the bench's own folder.
