@@ -470,13 +470,14 @@ class Session:
         lo_leak.append_read(path, chosen, self.lo_read(code, chosen, True))
         result = lo_leak.check_lo_code(path, LO_ROW_DBM)
         figures["lo_code"] = result.code
-        figures["lo_floor_dbm"] = result.floor_dbm
+        # a floor under the reads' own error (none left to see) is printed at the reads' floor
+        figures["lo_floor_dbm"] = max(result.floor_dbm, lo_leak.READ_FLOOR_DBM)
         figures["lo_layout_fault"] = int(result.layout_fault)
         figures["lo_zin_shift_ohm"] = abs(self.zin_at_trim(code, result.code)
                                           - self.zin_at_trim(code, lo_leak.NO_CURRENT))
         if self.vdd == TRIM_VDD and self.temp == TRIM_TEMP:
             figures["lo_leak_untrimmed_dbm"] = reads[lo_leak.NO_CURRENT]
-            figures["lo_leak_trimmed_dbm"] = result.fourth_dbm
+            figures["lo_leak_trimmed_dbm"] = result.code_dbm
         else:
             figures["lo_leak_untrimmed_dbm"] = self.lo_read(code, lo_leak.NO_CURRENT, False)
             figures["lo_leak_trimmed_dbm"] = self.lo_read(code, result.code, False)

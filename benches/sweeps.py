@@ -399,6 +399,7 @@ def run_spectrum(folder):
     session, code = trimmed("spectrum", folder)
     figures = session.figures
     try:
+        session.lo_trim(code)
         params, rf = session.measured(code, p_if_dbm=P_SMALL_DBM)
         t, d, stop = session.transient(params, "spectrum", SPECTRUM_WINDOW, extra=("v(rf_p)", "v(rf_n)"))
         start = session.checks(t, d, stop, params, rf, SPECTRUM_WINDOW)

@@ -31,6 +31,12 @@ ROWS = [
     ("compression_large_signal", "Compression at -15 dBm, transistors",         "(at most 1)",   "dB",     "extracted core", "model"),
     ("compression_model",        "Compression at -15 dBm, model",               "",              "dB",     "model",          "model"),
     ("noise_floor_estimate",     "Output noise floor at 3.8 GHz, estimate",     "",              "dBm/Hz", "model",          "model"),
+    ("lo_leak_trimmed",          "LO leakage after both trims, ten samples",    "(at most -50)", "dBm",    "extracted core", "zin"),
+    ("lo_leak_untrimmed",        "LO leakage before the LO trim, ten samples",  "",              "dBm",    "extracted core", "zin"),
+    ("lo_leak_nominal",          "LO leakage of the nominal part (stretch)",    "(at most -60)", "dBm",    "extracted core", "zin"),
+    ("lo_trim_zin_shift",        "Re(Zin) moved by the LO trim",                "(at most 1)",   "ohm",    "extracted core", "zin"),
+    ("second_harmonic",          "2 f_LO at the output, from the wanted",       "(at most 0)",   "dBc",    "extracted core", "conv"),
+    ("second_harmonic_common_mode", "2 f_LO common mode at rf_p, rf_n",         "",              "mV",     "extracted core", "conv"),
 ]
 
 # the power modes' rows (section 7), with the same columns

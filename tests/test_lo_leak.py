@@ -150,7 +150,8 @@ def test_floor_under_zero_within_the_read_error_reads_minus_infinity():
 # ---- check read ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, words", [
-    ("over_least",  ["over the least first read", "-49.39 dBm at code 16", "4.39 dB"]),
+    # over the least first read, and so far off the fit that the fit's check refuses it first
+    ("over_least",  ["-45.00 dBm at code 19", "off the fit's -61.42 dBm"]),
     ("off_fit",     ["off the fit's -61.42 dBm", "reads' own error"]),
     ("wrong_code",  ["code 20", "fit picks code 19"]),
 ])
@@ -381,3 +382,34 @@ def test_cli_help_names_the_exit_codes():
     done = run("trim", "lo", "--help")
     assert done.returncode == 0 and "3  layout fault" in done.stdout
     assert "python -m trim lo" in run("trim", "--help").stdout
+
+
+def test_floor_is_placed_through_the_check_read(tmp_path):
+    # First reads of a part with its floor at -62 dBm, off by the read error the procedure allows
+    # (the middle one 0.12 dB high, the outer ones 0.12 dB low): the three-read floor comes out
+    # near -58 dBm, while the floor through the check read, true to 0.01 dB, lands within 0.5 dB
+    # of the part's own.
+    path = tmp_path / "tt.loreads"
+    reads = {code: power_dbm(21.7, -62.0, code) + (0.12 if code == 16 else -0.12) for code in FIRST_CODES}
+    write_reads(path, reads, HEADER)
+    first = lo_leak.fit_file(path)
+    assert first.floor_dbm > -59.0
+    append_read(path, first.code, power_dbm(21.7, -62.0, first.code) + 0.01)
+    result = check_lo_code(path)
+    assert result.code == 22
+    assert abs(result.floor_dbm + 62.0) < 0.5
+    assert not result.layout_fault
+
+
+def test_a_first_read_under_an_agreeing_check_read_is_kept(tmp_path):
+    # The reads of ff_hot sample 3 in the trim-target run T1 (design failures note, entry 60):
+    # the fit picks 23 and the check read there agrees with it, but code 24 read 2.7 dB less.
+    path = tmp_path / "ff_hot_sample_3.loreads"
+    write_reads(path, {8: -30.421235296597274, 16: -36.74317857248851, 24: -61.45421305763249}, HEADER)
+    assert choose_lo_code(path) == 23
+    append_read(path, 23, -58.725169537910716)
+    result = check_lo_code(path)
+    assert result.code == 24 and result.code_dbm == -61.45421305763249
+    assert result.fourth_dbm == -58.725169537910716
+    done = run("trim", "lo", str(path))
+    assert done.returncode == 0 and "kept = code 24" in done.stdout

@@ -64,6 +64,8 @@ def main_lo(argv):
             result = lo_leak.check_lo_code(args.reads, args.limit)
             code, floor_dbm, vertex = result.code, result.floor_dbm, result.vertex
             check = f"check = {result.fourth_dbm:.2f} dBm (fit {result.predicted_dbm:.2f} dBm)"
+            if result.code != reads.check[0]:
+                check += f"\nkept = code {result.code} ({result.code_dbm:.2f} dBm), which read less than the check"
     except TrimError as error:
         print(f"trim lo: {error}", file=sys.stderr)
         return 2

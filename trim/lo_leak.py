@@ -88,12 +88,13 @@ class Fit:
 
 @dataclass(frozen=True)
 class Result:
-    code:          int
+    code:          int           # the code kept: the check read's, or a first read's that read less
     floor_dbm:     float
     fourth_dbm:    float
     predicted_dbm: float
     layout_fault:  bool
     vertex:        float
+    code_dbm:      float         # the read at the code kept
 
 
 # ---- checks ----------------------------------------------------------------------------------
@@ -345,17 +346,6 @@ def _check(reads, limit_dbm):
         raise CheckReadError(f"check read at code {code}, but the fit picks code {result.code} "
                              f"(vertex {result.vertex:.3f})")
 
-    # The check read may lie over the least first read by the two reads' own error, so this fires
-    # only when the chosen code is truly worse than a code already read. The fit can choose so
-    # when a first read lies near the null.
-    least_code = min(reads, key=reads.get)
-    least = reads[least_code]
-    over = read_error_mw(_mw(least)) + read_error_mw(_mw(fourth))
-    if _mw(fourth) > _mw(least) + over:
-        raise CheckReadError(f"check read {fourth:.2f} dBm at code {code} is over the least first read "
-                             f"({least:.2f} dBm at code {least_code}) by {fourth - least:.2f} dB, more than "
-                             f"the {_dbm(_mw(least) + over) - least:.2f} dB that the two reads' own error allows")
-
     # against the fit
     codes = sorted(reads)
     predicted = result.power_mw(code)
@@ -366,7 +356,19 @@ def _check(reads, limit_dbm):
                              f"{_dbm(predicted):.2f} dBm by {abs(_mw(fourth) - predicted):.3g} mW, more than "
                              f"the {allowed:.3g} mW that the reads' own error allows ({low:.2f} to {high:.2f} dBm)")
 
-    return Result(code, result.floor_dbm, fourth, _dbm(predicted), result.floor_dbm > limit_dbm, result.vertex)
+    # A check read that agrees with the fit may still lie over a first read near the null by more
+    # than the two reads' own error, where the part is not quite a parabola (its response to the
+    # DAC differs by some percent between the two signs). The code that read less is kept then.
+    least_code = min(reads, key=reads.get)
+    least = reads[least_code]
+    over = read_error_mw(_mw(least)) + read_error_mw(_mw(fourth))
+    chosen, chosen_dbm = (least_code, least) if _mw(fourth) > _mw(least) + over else (code, fourth)
+
+    # The floor is placed through the check read, which lies within half a code of the vertex:
+    # from the first reads alone its error is the outer reads' own error, near -50 dBm when they
+    # read -35 dBm, and it is the floor that tells a layout fault from a trim miss.
+    floor = _dbm(_mw(fourth) - result.curvature * (code - result.vertex) ** 2)
+    return Result(chosen, floor, fourth, _dbm(predicted), floor > limit_dbm, result.vertex, chosen_dbm)
 
 
 # ---- writer ----------------------------------------------------------------------------------

@@ -5,6 +5,6 @@
 # LO-static AC value of differential Re(Zin) at 100 MHz that the trim aims at, scaled so that
 # the trimmed LO-running values of the corners and samples centre on 100 ohm, and held
 # where that would put it under a corner's code-31 value.
-# From build/signoff/fatmix.sim.zin/spec/values.csv: 15 values, 94.34 to 105.55 ohm, trimmed to 100.3937 ohm;
-# centred 100.4489 ohm, centred.
-TARGET_AC_OHM = 100.4489
+# From build/signoff/fatmix.sim.zin/spec/values.csv: 15 values, 93.86 to 106.59 ohm, trimmed to 100.6719 ohm;
+# centred 100.4475 ohm, centred.
+TARGET_AC_OHM = 100.4475

@@ -4,13 +4,13 @@ fatmix is a hard-macro, double-balanced up-conversion mixer on SKY130 for the ul
 transmitter of a sensor microcontroller. It takes a differential 10 to 510 MHz baseband to the
 3.1 to 4.2 GHz band on the 1.8 V rail that the CPU shares (1.62 to 1.98 V, -40 to 85 C). Its input
 is matched to 100 ohm differential by active feedback, with no inductor, and a 5-bit production
-trim sets that match.
+trim sets that match; a second trim nulls the LO leakage of each part.
 
-All five blocks are transistors (hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and
+All six blocks are transistors (hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and
 cap_mim_m3_1), and an enable turns the whole macro off between bursts and back on within 2 us. The mixer core is drawn by a klayout.db script, DRC-clean in Magic and KLayout and
 matched in netgen LVS, and every whole-circuit row is simulated on its extraction. A Python link
 model built from block runs of that extraction judges flatness and compression, and a
-SystemVerilog trim register, run through the stock OpenROAD flow, drives the trim DAC. The
+SystemVerilog trim register, run through the stock OpenROAD flow, drives both trim DACs. The
 datasheet is doc/datasheet.md; signoff/pending lists what is open.
 
 ![fatmix_core layout](doc/layout.png)
@@ -29,9 +29,10 @@ datasheet is doc/datasheet.md; signoff/pending lists what is open.
            M1 gates MIM-coupled from the port   balun model (Q = 10, bench) -> 50 ohm            |
            pfet bleed 0.56 mA into s_p, s_n                                                      |
  trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (0.99 mA + code x 42 uA: M2's current)           |
+ lotrim[4:0] --> steering DAC --> sinks at d1p, d1n ((code - 16) x 6.5 uA differential, 104 uA)  |
  en --> constant-gm bias (K = 8) + start-up --> nb, pb, replicas v_g1, v_b2, v_cas ---------------+
         wake pulse (1.0 to 1.7 us) --> wkb: pfet switches across M1's and M2's gate resistors
-        nbo, pbl (nb, pb through 40 kohm) --> tail, sinks, bleed, DAC reference
+        nbo, pbl (nb, pb through 40 kohm) --> tail, sinks, bleed, DAC references
         on (en, from 0.25 us before the pulse ends) --> clamps: if_p, if_n to vss, rf_p, rf_n to vdd
 ```
 
@@ -143,9 +144,10 @@ The table below lists the project's folders and main files.
 | cells/fatmix.spice | top level (core, bias, DAC, deep n-well junctions, decoupling); benches include it |
 | cells/fatmix_core.spice, gm_stage.spice, quad.spice, follower.spice | the drawn core and its blocks |
 | cells/bias.spice, cells/trim_dac.spice | constant-gm bias with start-up, replicas, enable and wake pulse; 5-bit trim DAC |
+| cells/lo_dac.spice | the LO-leakage trim's signed 5-bit steering DAC |
 | cells/clamp.spice | the port and output clamps of the off state |
-| layout/ | the core's klayout.db scripts (one a block, core.py assembles), the finger merge, the plot |
-| benches/mixer.py | the shared whole-circuit driver of conv, zin, spur and flat |
+| layout/ | the core's klayout.db scripts (one a block, core.py assembles), the finger merge, the plot, the coupling table (coupling.py) |
+| benches/mixer.py | the shared whole-circuit driver of conv, zin, spur and flat, with both production trims |
 | benches/power.py | the off and wake benches: runs through en's edges on that driver |
 | benches/device_voltages.py | every transistor's largest V_GS, V_GD, V_DS and V_GB in a run |
 | benches/model_runs.py | the model bench: block runs of the extracted core, the link model, the whole circuit beside it |
@@ -156,7 +158,7 @@ The table below lists the project's folders and main files.
 | benches/sweeps.py, sweeps/ | the runs outside CI (crossings, flatness, P1dB, LO power, RF band, LO turn-on, spectra) |
 | model/ | the link model (link.py: the equations; fit.py: parameters from block-run phasors; balun.py) |
 | rtl/trim_reg.sv | the trim register |
-| trim/ | production trim procedure, its target (generated), the spreads printout |
+| trim/ | the production trims (procedure.py for the match, lo_leak.py for the LO leakage), the match target (generated), the spreads printout |
 | signoff/ | both sign-off configurations, the locked limits' copies, the pending list |
 | tests/ | pytest tests; tests/cases (own inputs), tests/faults (deliberate-bug patches) |
 | doc/datasheet.md | the datasheet; its plots come from doc/plots.py and its characteristics table from doc/characteristics.py |

@@ -417,3 +417,62 @@ specification's 110 ohm. It is the drift of R0 from the trim's 1.8 V and 27 C th
 the first cut set out to shrink (design review, section 2), and at that crossing it adds up. It
 is listed in signoff/pending and not mended in this step. The 1.98 V device rows miss at the
 1.98 V crossings as they do at ff_cold, by at most 0.035 V.
+
+## 13. Spectral purity: LO leakage, its trim and 2 f_LO
+
+The runs of this section were made on 2026-12-21. **P1** is `signoff sim signoff/fatmix.toml conv
+--corner tt` on commit 283eb24 (the core before its redraw), **P2** the same with `--schematic`.
+**P3** to **P8** are copies of P2's deck with zero-volt sources at the quad's inputs and in the
+cascodes', bleeds' and loads' branches, and with the changes of the design failures note, entry 56
+(P4 bleed to M1's drains, P5 with the cascode halved, P6 and P7 switches of 8 and 12 um, P8 all
+three). **P9** is P2's deck with an ideal 20 uA source from d1p to d1n (40 uA of differential
+current into the quad), and **P10** an LO-leakage read of 10 ns with the LO alone on the
+schematic at tt, evaluated over windows of 6 to 16 LO periods after 1 to 8 ns. **L1** to **L4**
+are the layout runs of the redrawn core (conv at the five corners, entries 53 to 55), **D1** three
+pairs of conv runs at tt that time the LO-leakage DAC, **T0** and **T1** the two passes of
+`make trim-target` on the design of this landing (zin at the five corners, ten samples at tt and
+three at ss_hot and ff_hot, six at once), **F1** zin at tt on a copy of the tree with the planted
+fault lo_dac_sign_inverted applied, and **X11** `make spectra`.
+
+The table below gives the LO leakage at the output that the production trim reads (the LO alone,
+8 periods after 2 ns from the static point) and the codes over the ten samples at tt in T1.
+
+| part | match code | LO-leakage code | before the LO trim, dBm | after, dBm |
+|---|---|---|---|---|
+| nominal | 17 | 16 | -62.1 | -62.1 |
+| sample 1 | 16 | 11 | -39.0 | -63.5 |
+| sample 2 | 19 | 20 | -42.3 | -59.4 |
+| sample 3 | 13 | 23 | -35.3 | -58.8 |
+| sample 4 | 13 | 9 | -36.2 | -62.6 |
+| sample 5 | 16 | 14 | -44.5 | -59.4 |
+| sample 6 | 19 | 16 | -59.1 | -59.1 |
+| sample 7 | 15 | 14 | -45.5 | -62.3 |
+| sample 8 | 16 | 19 | -44.7 | -62.7 |
+| sample 9 | 17 | 20 | -41.7 | -62.6 |
+| sample 10 | 15 | 22 | -38.3 | -59.6 |
+
+The trim brings every sample from -59.1 to -35.3 dBm down to -63.5 to -58.8 dBm, and it moves
+the LO-static Re(Zin) by at most 0.012 ohm. The nominal part reads -62.1 dBm at tt, -66.4 at
+ss_hot, -68.3 at ss_cold, -64.1 at ff_hot and -63.7 at ff_cold. With the code found at 1.8 V and
+27 C held at the hot corners, the three samples read -52.8, -58.3 and -60.6 dBm at ss_hot and
+-55.3 and -67.8 dBm at ff_hot; T1 gave no figure for ff_hot sample 3, whose check read the
+procedure then refused (design failures note, entry 60, and the procedure's fix).
+
+The DAC's step was sized from P9: 40 uA of differential current moves the output at f_LO to
+-36.5 dBm at tt, so -35.3 dBm, the worst of T1's samples, is an offset of about 44 uA, and the
+worst of the 30 further samples of the issue (-32.4 dBm) about 64 uA. The DAC spans -104 to
++97 uA in steps of 6.5 uA at tt.
+
+P10 set the read's window. With the plain phasor over whole LO periods the read at code 18 came
+within 0.05 dB of its value after 8 ns once 2 ns had passed, and the read at code 16 (the
+nominal schematic, which leaks under -80 dBm) fell under -79 dBm from 1.5 ns on; 1 ns was not
+enough (-68 dBm). Taking out a quadratic trend first made the floor worse (-58 to -75 dBm),
+because the 2 f_LO line, 35 dB over the leakage, leaks into the fitted trend.
+
+D1, each pair run at once on a quiet machine: conv at tt took 72 s without the DAC and 100 s with
+it, when every unit of both DACs was an instance of its own; with each group of units one
+instance (m and the kit's mult) it took 57.6 s, with the same gain, power and Re(Zin) to
+0.001 dB, 0.001 mW and 0.001 ohm.
+
+F1: with the sign bit inverted the first reads are -35.3, -28.8 and -34.7 dBm at codes 8, 16 and
+24; the procedure refuses the curvature's sign and the bench gives no figure.

@@ -345,32 +345,72 @@ sky130hd unless padded.
 ## 9. Output spectrum and LO leakage
 
 The table below gives the output spectrum at typical with a -27 dBm, 100 MHz IF and the LO at
-3.7 GHz, over a 100 ns window (`signoff sim sweeps/spectrum.toml spectrum --corner tt`, the
-configuration of `make spectra`): at the balun's output into 50 ohm, and at the followers'
-outputs as the differential part (dBm into the balun's 100 ohm) and the common-mode part (dBV).
+3.7 GHz, over a 100 ns window, with both trims applied (X11, `make spectra`: at the balun's
+output into 50 ohm, and at the followers' outputs as the differential part, in dBm into the
+balun's 100 ohm, and the common-mode part in dBV).
 
 | product | frequency | out, dBm | rf_p - rf_n, dBm | (rf_p + rf_n)/2, dBV |
 |---|---|---|---|---|
-| wanted, f_LO + f_IF | 3.8 GHz | -26.7 | -26.1 | -62.8 |
-| lower sideband, f_LO - f_IF | 3.6 GHz | -26.5 | -25.8 | -62.6 |
-| LO leakage, f_LO | 3.7 GHz | -53.1 | -52.5 | -79.3 |
-| 2 f_LO | 7.4 GHz | -18.5 | -21.9 | -29.4 |
-| 3 f_LO - f_IF | 11.0 GHz | -42.3 | -41.4 | -66.4 |
-| 3 f_LO + f_IF | 11.2 GHz | -42.4 | -41.6 | -66.7 |
-| IF feedthrough | 100 MHz | -71.6 | -63.2 | -89.6 |
+| wanted, f_LO + f_IF | 3.8 GHz | -27.0 | -26.4 | -62.8 |
+| lower sideband, f_LO - f_IF | 3.6 GHz | -26.8 | -26.1 | -62.7 |
+| LO leakage, f_LO | 3.7 GHz | -59.4 | -58.7 | -90.4 |
+| 2 f_LO | 7.4 GHz | -18.5 | -22.0 | -29.4 |
+| 3 f_LO - f_IF | 11.0 GHz | -42.6 | -41.7 | -66.8 |
+| 3 f_LO + f_IF | 11.2 GHz | -42.7 | -41.9 | -67.1 |
+| IF feedthrough | 100 MHz | -72.9 | -64.4 | -86.2 |
 
-The mixer is double-sideband: the lower sideband is as strong as the wanted one, and the
-single-sideband output comes with the quadrature pair of a later version. The largest product is
-2 f_LO. The quad's outputs carry the LO's second harmonic in common mode (about 34 mV at
-rf_p and rf_n), which the lattice balun passes to its single-ended output at 7.4 GHz, so the
-output at 2 f_LO lies 8 dB over the wanted sideband; a transmitter built on fatmix needs its
-band filter to take it out.
+The mixer is double-sideband, so the lower sideband is as strong as the wanted one; the
+single-sideband output comes with the quadrature pair of a later version. Over the ten
+fixed-seed mismatch samples (X11) the LO leakage at the output lies between -74.6 and -56.8 dBm
+with both trims applied and the IF running.
 
 ![Output spectrum at typical](spectrum.png)
 
-Over the ten fixed-seed mismatch samples at tt (each trimmed on its own, `make spectra`, X7) the
-LO leakage at the output ranged from -48.4 to -35.9 dBm, against -53.1 dBm for the nominal
-part: mismatch in the quad and the loads, not the layout's own asymmetry, sets it.
+### 9.1 LO-leakage trim
+
+A part's own mismatch (M1's pair, the cascodes, the bleeds and the switches) leaves a DC
+difference between the quad's two input currents, and the quad commutates it to f_LO. Before the
+trim the ten samples leak -59.1 to -35.3 dBm at the output (T1). The LO-leakage DAC (lo_dac,
+register field LOTRIM) sinks a differential current of (code - 16) x 6.5 uA at typical from M1's
+drains, -104 to +97 uA over the codes, with its sum constant at 104 uA so that no code moves the
+match or the gain. It is fed from pbl through its own pfet unit, so it is off with the macro.
+
+The trim runs in production after the match trim, at 1.8 V and 27 C with the LO at -3 dBm a side
+and no IF (trim/lo_leak.py, `python -m trim lo FILE`). It proceeds as follows:
+
+1. The output power at f_LO is read at codes 8, 16 and 24, each from the static point with the LO
+   alone over 8 LO periods after 2 ns.
+2. The parabola of power (mW) against code is fitted through the three reads, and the code
+   nearest its vertex is read once more.
+3. That check read must agree with the fit within the reads' own error (0.12 dB and -80 dBm),
+   and the code that read least, the check's or a first read's, is kept.
+4. The floor, the fitted parabola placed through the check read, is the leakage that no DC
+   current reaches. A floor over -55 dBm is reported as a layout fault (exit code 3), not as a
+   trim miss.
+
+The reads file is refused when truncated, garbled, holding a duplicated code, a code outside 0 to
+31, a non-finite or repeated value, first reads at other codes, or reads whose parabola bends the
+wrong way. The table below gives the result over the ten samples at typical (T1, zin bench).
+
+| figure | limit | value |
+|---|---|---|
+| LO leakage after both trims, ten samples | at most -50 dBm (stretch -55 dBm) | -63.5 to -58.8 dBm |
+| LO leakage before the LO trim, ten samples | printed | -59.1 to -35.3 dBm |
+| nominal part, five corners | at most -60 dBm (stretch) | -68.3 to -62.1 dBm |
+| code held at ss_hot, three samples | printed | -60.6 to -52.8 dBm |
+| code held at ff_hot, two samples | printed | -67.8 to -55.3 dBm |
+| Re(Zin) moved by the LO trim | at most 1 ohm | 0.012 ohm |
+
+### 9.2 Emissions
+
+A UWB transmitter must keep every emission under -41.3 dBm/MHz (FCC Part 15, subpart F), and a
+tone puts all its power into one MHz. After the trim the LO tone lies 15 dB or more under that
+limit at typical over the samples, and the 3 f_LO products at 11 GHz lie near it (-42.6 dBm).
+2 f_LO does not: the quad's sources follow the higher of the two gates, so they swing at 2 f_LO in
+common mode, the gm stage's capacitance there draws that current through the loads, and the
+lattice balun passes the common mode at 7.4 GHz. The output at 2 f_LO is -18.5 dBm, 8.5 dB over
+the wanted sideband and 23 dB over the emission limit, so a transmitter built on fatmix needs a
+band filter that takes at least 25 dB out at 7.4 GHz. The 2 f_LO row (at most 0 dBc) is pending.
 
 ## 10. Noise
 

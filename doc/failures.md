@@ -445,3 +445,19 @@ of entry 46. W16 is the design that landed.
     file" for the lowercased path of trim_reg_cosim.vvp. Cause: ngspice lowercases the d_cosim model's sim_args, and
     the bench passed the compiled register by its absolute path. Fix: the bench passes the file's
     bare name, because ngspice runs in the bench's own folder.
+59. **The LO-leakage trim's floor read -inf and the zin bench gave no figures.** The first
+    `make trim-target` pass after the DAC landed (T0) lost 5 of the 10 samples at tt and 3 of the
+    6 hot samples: where the check read lay under the parabola through the first three reads, the
+    procedure's floor came out under 0 mW and the bench refused to print a figure that is not a
+    finite number. The same run showed the three-read floor 5 to 10 dB over the check read on
+    samples whose outer reads were near -35 dBm, because the outer reads' own error sets its level.
+    Fix: the floor is placed through the check read, within half a code of the vertex, and a floor
+    under the reads' own error is printed at their floor (-80 dBm).
+60. **The check read refused a trimmable part.** In T1, the second pass of `make trim-target`,
+    ff_hot sample 3 read -30.4, -36.7 and -61.5 dBm at codes 8, 16 and 24; the fit put the vertex
+    at 23.5 and its check read at code 23 gave -58.7 dBm, 2.7 dB over code 24's first read, so the
+    procedure stopped and the bench gave no figures. Cause: the part's response to the DAC is not
+    quite a parabola of power. The leakage amplitude steps by 0.0156 sqrt(mW) from code 8 to 16 and
+    by 0.0137 from 16 to 24 on that sample (8% apart on the nominal part at tt), so the vertex falls
+    up to a code short. Fix: the check read is held against the fit first (a read off the fit is
+    still refused), and then the code that read less, the check read's or a first read's, is kept.
