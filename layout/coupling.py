@@ -12,19 +12,14 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from reduce import number  # noqa: E402
+
 USAGE = "usage: python3 layout/coupling.py EXTRACTED.spice [AGGRESSOR_P:VICTIM_P ...]"
-SCALE = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 LO_NETS = ["xquad_g_p", "lo_p"]
 VICTIMS = ["op", "rf_p", "s_p", "d1p", "xgm_d1p", "xgm_g1p", "xgm_g2p", "xgm_x2p"]
 LOADS = ["op", "s_p", "d1p", "xgm_d1p", "xgm_g1p", "xgm_x2p", "xgm_g2p", "xgm_m2p", "if_p", "rf_p", "xquad_g_p", "lo_p"]
 
-
-def number(text):
-    low = text.lower()
-    for suffix in sorted(SCALE, key=len, reverse=True):
-        if low.endswith(suffix):
-            return float(low[:-len(suffix)]) * SCALE[suffix]
-    return float(low)
 
 
 def mirror(net):

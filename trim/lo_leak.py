@@ -21,10 +21,9 @@
 import math
 import numbers
 import os
-import re
 from dataclasses import dataclass
 
-from .procedure import TrimError
+from .procedure import TrimError, read_rows, write_table
 
 FIRST_CODES = (8, 16, 24)
 NO_CURRENT  = 16             # offset binary: (code - 16) x I_lsb
@@ -53,9 +52,6 @@ READ_FLOOR_DBM = -80.0
 # the reads the bench prints hold ties to better than 1e-9 only when built to.
 TIE_CODE = 1e-9
 
-_INTEGER = re.compile(r"[+-]?\d+")
-_NUMBER  = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|[+-]?(?:nan|inf|infinity)", re.IGNORECASE)
-_TOKEN   = re.compile(r"[^\s=#]+")
 
 
 class LoTrimError(TrimError):
@@ -175,54 +171,24 @@ def check_reads(reads, where="reads"):
 # ---- reader ----------------------------------------------------------------------------------
 
 def read_reads(path):
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except UnicodeDecodeError as error:
-        raise LoTrimError(f"{path}: garbled reads: not UTF-8 text ({error.reason})") from None
-    except OSError as error:
-        raise LoTrimError(f"{path}: cannot read the reads: {error.strerror or error}") from None
-
     first, line_of, rows, check = {}, {}, [], None
-    state = "header"
-    for number, raw in enumerate(lines, 1):
-        where, text = f"{path}:{number}", raw.strip()
-        if state == "header":
-            if not text or text.startswith("#"):
-                continue
-            if tuple(text.split()) != COLUMNS:
-                raise LoTrimError(f"{where}: garbled header: expected the column line 'code lo_leak_dbm' "
-                                  f"before any row, found {text[:60]!r}")
-            state = "rows"
-        elif state == "rows":
-            if text == "end":
-                state = "end"
-                continue
-            if not text:
-                raise LoTrimError(f"{where}: garbled reads: blank line among the rows")
-            if text.startswith("#"):
-                raise LoTrimError(f"{where}: garbled reads: comment after the column line")
-            words = text.split()
-            if len(words) != 2 or not _INTEGER.fullmatch(words[0]) or not _NUMBER.fullmatch(words[1]):
-                raise LoTrimError(f"{where}: garbled row {text[:60]!r}: expected an integer code and a number")
-            code = _check_code(where, int(words[0]))
-            value = _check_value(where, code, float(words[1]))
-            if len(rows) == len(FIRST_CODES) + 1:
-                raise LoTrimError(f"{where}: garbled reads: a fifth read; the procedure takes the 3 first "
-                                  "reads and the check read")
-            if len(rows) < len(FIRST_CODES):
-                if code in first:
-                    raise LoTrimError(f"{where}: code {code} is duplicated (first on line {line_of[code]})")
-                first[code], line_of[code] = value, number
-            else:
-                check = (code, value)
-            rows.append((code, value, number))
-        elif text:
-            raise LoTrimError(f"{where}: garbled reads: {text[:60]!r} after the end line")
 
-    if state == "header":
-        raise LoTrimError(f"{path}: garbled header: no column line 'code lo_leak_dbm'")
-    if state == "rows":
+    def take(where, code, value, number):
+        nonlocal check
+        code = _check_code(where, code)
+        value = _check_value(where, code, value)
+        if len(rows) == len(FIRST_CODES) + 1:
+            raise LoTrimError(f"{where}: garbled reads: a fifth read; the procedure takes the 3 first "
+                              "reads and the check read")
+        if len(rows) < len(FIRST_CODES):
+            if code in first:
+                raise LoTrimError(f"{where}: code {code} is duplicated (first on line {line_of[code]})")
+            first[code], line_of[code] = value, number
+        else:
+            check = (code, value)
+        rows.append((code, value, number))
+
+    if not read_rows(path, COLUMNS, "reads", LoTrimError, take):
         raise LoTrimError(f"{path}: truncated reads: no end line ({len(rows)} reads)")
     _check_first(path, first)
     _check_stale(path, rows)
@@ -389,26 +355,7 @@ def write_reads(path, reads, header, check=None):
         raise LoTrimError(f"{path}: {len(first)} first reads, the procedure takes 3; pass the check read as check")
     _check_first(path, first)
 
-    pairs = []
-    for key, value in header.items():
-        key, value = str(key), str(value)
-        if not _TOKEN.fullmatch(key) or not _TOKEN.fullmatch(value):
-            raise LoTrimError(f"{path}: header entry {key}={value} must be single words without '=' or '#'")
-        pairs.append(f"{key}={value}")
-
-    # repr keeps every digit, so distinct values never print alike
-    lines = ["# fatmix LO-leakage reads"]
-    if pairs:
-        lines.append("# " + " ".join(pairs))
-    lines.append(" ".join(COLUMNS))
-    lines += [f"{code} {value!r}" for code, value in rows]
-    lines.append("end")
-
-    # whole file or none
-    partial = f"{path}.partial"
-    with open(partial, "w", encoding="utf-8") as stream:
-        stream.write("\n".join(lines) + "\n")
-    os.replace(partial, path)
+    write_table(path, "fatmix LO-leakage reads", header, COLUMNS, rows, LoTrimError)
 
 
 def append_read(path, code, dbm):

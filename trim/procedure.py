@@ -100,48 +100,60 @@ def check_sweep(sweep, where="sweep"):
 
 # ---- reader ----------------------------------------------------------------------------------
 
-def read_sweep(path):
+def read_rows(path, columns, noun, error, take):
+    """Reads a file of codes and values: comments and blank lines, the column line, the rows, the
+    end line. take(where, code, value, line) is called on each row in order; a file that is not
+    such a table raises error. Returns whether the end line came."""
     try:
         with open(path, encoding="utf-8") as stream:
             lines = stream.read().splitlines()
-    except UnicodeDecodeError as error:
-        raise TrimError(f"{path}: garbled sweep: not UTF-8 text ({error.reason})") from None
-    except OSError as error:
-        raise TrimError(f"{path}: cannot read the sweep: {error.strerror or error}") from None
+    except UnicodeDecodeError as failure:
+        raise error(f"{path}: garbled {noun}: not UTF-8 text ({failure.reason})") from None
+    except OSError as failure:
+        raise error(f"{path}: cannot read the {noun}: {failure.strerror or failure}") from None
 
-    sweep, line_of = {}, {}
+    column_line = " ".join(columns)
     state = "header"
     for number, raw in enumerate(lines, 1):
         where, text = f"{path}:{number}", raw.strip()
         if state == "header":
             if not text or text.startswith("#"):
                 continue
-            if tuple(text.split()) != COLUMNS:
-                raise TrimError(f"{where}: garbled header: expected the column line 'code re_zin_ohm' "
-                                f"before any row, found {text[:60]!r}")
+            if tuple(text.split()) != tuple(columns):
+                raise error(f"{where}: garbled header: expected the column line '{column_line}' "
+                            f"before any row, found {text[:60]!r}")
             state = "rows"
         elif state == "rows":
             if text == "end":
                 state = "end"
                 continue
             if not text:
-                raise TrimError(f"{where}: garbled sweep: blank line among the rows")
+                raise error(f"{where}: garbled {noun}: blank line among the rows")
             if text.startswith("#"):
-                raise TrimError(f"{where}: garbled sweep: comment after the column line")
+                raise error(f"{where}: garbled {noun}: comment after the column line")
             words = text.split()
             if len(words) != 2 or not _INTEGER.fullmatch(words[0]) or not _NUMBER.fullmatch(words[1]):
-                raise TrimError(f"{where}: garbled row {text[:60]!r}: expected an integer code and a number")
-            code = _check_code(where, int(words[0]))
-            if code in sweep:
-                raise TrimError(f"{where}: code {code} is duplicated (first on line {line_of[code]})")
-            sweep[code] = _check_value(where, code, float(words[1]))
-            line_of[code] = number
+                raise error(f"{where}: garbled row {text[:60]!r}: expected an integer code and a number")
+            take(where, int(words[0]), float(words[1]), number)
         elif text:
-            raise TrimError(f"{where}: garbled sweep: {text[:60]!r} after the end line")
+            raise error(f"{where}: garbled {noun}: {text[:60]!r} after the end line")
 
     if state == "header":
-        raise TrimError(f"{path}: garbled header: no column line 'code re_zin_ohm'")
-    if state == "rows":
+        raise error(f"{path}: garbled header: no column line '{column_line}'")
+    return state == "end"
+
+
+def read_sweep(path):
+    sweep, line_of = {}, {}
+
+    def take(where, code, value, number):
+        code = _check_code(where, code)
+        if code in sweep:
+            raise TrimError(f"{where}: code {code} is duplicated (first on line {line_of[code]})")
+        sweep[code] = _check_value(where, code, value)
+        line_of[code] = number
+
+    if not read_rows(path, COLUMNS, "sweep", TrimError, take):
         raise TrimError(f"{path}: truncated sweep: no end line ({len(sweep)} of 32 codes read)")
     _check_complete(path, sweep)
     _check_stale(path, sweep, line_of)
@@ -216,22 +228,27 @@ def write_sweep(path, values, header):
         rows[code] = float(value)
     _check_complete(path, rows)
 
+    write_table(path, "fatmix trim sweep", header, COLUMNS, [(code, rows[code]) for code in sorted(rows)], TrimError)
+
+
+def write_table(path, title, header, columns, rows, error):
+    """Writes a file that read_rows reads: the title and header comments, the column line, the
+    rows (code, value) and the end line, as a whole file or none."""
     pairs = []
     for key, value in header.items():
         key, value = str(key), str(value)
         if not _TOKEN.fullmatch(key) or not _TOKEN.fullmatch(value):
-            raise TrimError(f"{path}: header entry {key}={value} must be single words without '=' or '#'")
+            raise error(f"{path}: header entry {key}={value} must be single words without '=' or '#'")
         pairs.append(f"{key}={value}")
 
     # repr keeps every digit, so distinct values never print alike
-    lines = ["# fatmix trim sweep"]
+    lines = [f"# {title}"]
     if pairs:
         lines.append("# " + " ".join(pairs))
-    lines.append(" ".join(COLUMNS))
-    lines += [f"{code} {rows[code]!r}" for code in sorted(rows)]
+    lines.append(" ".join(columns))
+    lines += [f"{code} {value!r}" for code, value in rows]
     lines.append("end")
 
-    # whole file or none
     partial = f"{path}.partial"
     with open(partial, "w", encoding="utf-8") as stream:
         stream.write("\n".join(lines) + "\n")
