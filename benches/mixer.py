@@ -224,6 +224,8 @@ def with_ports(text, subckt, instance, nets, header=True):
     head = re.search(rf"(?im)^(\.subckt\s+{subckt}\b[^\n]*?)\s*$", text)
     if not head:
         raise BenchError(f"no .subckt {subckt} to bring {', '.join(nets)} out of")
+    if re.match(r"\s*\n\+", text[head.end():]):
+        raise BenchError(f".subckt {subckt} continues its ports on a '+' line: write its header on one line")
     if header:
         text = text[:head.start()] + head[1] + " " + " ".join(nets) + text[head.end():]
     if instance:

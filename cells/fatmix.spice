@@ -3,8 +3,7 @@
 * ----------------------------------------------------------------------------------------------
 * Benches include this file; the sign-off tool supplies the listed cells (fatmix_core, bias,
 * trim_dac, lo_dac, clamp) from their own files.
-.subckt fatmix vdd vss if_p if_n lo_p lo_n rf_p rf_n trim4 trim3 trim2 trim1 trim0
-+ lotrim4 lotrim3 lotrim2 lotrim1 lotrim0 en
+.subckt fatmix vdd vss if_p if_n lo_p lo_n rf_p rf_n trim4 trim3 trim2 trim1 trim0 lotrim4 lotrim3 lotrim2 lotrim1 lotrim0 en
 xcore if_p if_n lo_p lo_n rf_p rf_n lod_p lod_n v_g1 v_b2 v_cas nbo pbl wkb vdd vss fatmix_core
 xbias vdd vss en nb nbo pb pbl i_dac v_g1 v_b2 v_cas wkb on bias
 xdac  trim4 trim3 trim2 trim1 trim0 i_dac if_p if_n vdd vss trim_dac

@@ -314,3 +314,9 @@ def test_stab_refuses_a_netlist_without_m2():
     text = ".subckt fatmix_core a b\nr1 a b 1k\n.ends\n"
     with pytest.raises(mixer.BenchError):
         stab.probed_netlist(text, mixer.Core(text), 130)
+
+
+def test_ports_are_not_added_before_a_continued_header():
+    text = TOP.replace(" trim0\n", " trim0\n+ en\n", 1)
+    with pytest.raises(mixer.BenchError, match="continues its ports"):
+        mixer.with_ports(text, "fatmix", None, ["q_s_p"])
