@@ -462,29 +462,44 @@ class Session:
     def lo_trim(self, code):
         """Production LO-leakage trim after the match trim, at 1.8 V and 27 C: three reads, the
         procedure's choice, its check read. Sets the session's LO-leakage code and returns it; the
-        untrimmed and trimmed leakage at the corner join the figures."""
+        untrimmed and trimmed leakage at the corner join the figures. A part whose reads the
+        procedure refuses keeps the register's reset code, 16, as it would leave the tester, and
+        is flagged in lo_trim_refused."""
         figures = self.figures
         reads = {lo: self.lo_read(code, lo, True) for lo in lo_leak.FIRST_CODES}
+        if not all(math.isfinite(value) for value in reads.values()):
+            raise BenchError(f"an LO-leakage read is not a finite number: {reads}")
         path = self.folder / "lo_reads.txt"
         lo_leak.write_reads(path, reads, {"corner": self.corner, "vdd": TRIM_VDD, "temp": TRIM_TEMP,
                                           "f_lo_hz": F_LO, "match_code": code})
-        chosen = lo_leak.choose_lo_code(path)
-        lo_leak.append_read(path, chosen, self.lo_read(code, chosen, True))
-        result = lo_leak.check_lo_code(path, LO_ROW_DBM)
-        figures["lo_code"] = result.code
-        # a floor under the reads' own error (none left to see) is printed at the reads' floor
-        figures["lo_floor_dbm"] = max(result.floor_dbm, lo_leak.READ_FLOOR_DBM)
-        figures["lo_layout_fault"] = int(result.layout_fault)
-        figures["lo_zin_shift_ohm"] = abs(self.zin_at_trim(code, result.code)
+        try:
+            chosen = lo_leak.choose_lo_code(path)
+            check = self.lo_read(code, chosen, True)
+            if not math.isfinite(check):
+                raise BenchError(f"the LO-leakage check read at code {chosen} is not a finite number")
+            lo_leak.append_read(path, chosen, check)
+            result = lo_leak.check_lo_code(path, LO_ROW_DBM)
+        except lo_leak.LoTrimError as error:
+            print(f"LO-leakage trim refused the part, code {lo_leak.NO_CURRENT} kept: {error}", file=sys.stderr)
+            lo_code, trimmed_dbm = lo_leak.NO_CURRENT, reads[lo_leak.NO_CURRENT]
+            figures["lo_trim_refused"] = 1
+        else:
+            lo_code, trimmed_dbm = result.code, result.code_dbm
+            figures["lo_trim_refused"] = 0
+            # a floor under the reads' own error (none left to see) is printed at the reads' floor
+            figures["lo_floor_dbm"] = max(result.floor_dbm, lo_leak.READ_FLOOR_DBM)
+            figures["lo_layout_fault"] = int(result.layout_fault)
+        figures["lo_code"] = lo_code
+        figures["lo_zin_shift_ohm"] = abs(self.zin_at_trim(code, lo_code)
                                           - self.zin_at_trim(code, lo_leak.NO_CURRENT))
         if self.vdd == TRIM_VDD and self.temp == TRIM_TEMP:
             figures["lo_leak_untrimmed_dbm"] = reads[lo_leak.NO_CURRENT]
-            figures["lo_leak_trimmed_dbm"] = result.code_dbm
+            figures["lo_leak_trimmed_dbm"] = trimmed_dbm
         else:
             figures["lo_leak_untrimmed_dbm"] = self.lo_read(code, lo_leak.NO_CURRENT, False)
-            figures["lo_leak_trimmed_dbm"] = self.lo_read(code, result.code, False)
-        self.lo_code = result.code
-        return result.code
+            figures["lo_leak_trimmed_dbm"] = self.lo_read(code, lo_code, False)
+        self.lo_code = lo_code
+        return lo_code
 
     def state(self):
         """Voltages of the slow nodes, then of the sense nodes, at the present operating point or
