@@ -377,7 +377,8 @@ note, entries 46 to 52).
 
 The spectral-purity step answers the review findings V-2 and V-5 and the plan's second risk (the
 LO-leakage DAC's capacitance against 2 f_LO). Runs are named in the characterisation note,
-section 13; **R11** is ``.ci/run`` on a fresh clone of this landing.
+section 13; **R12** is ``.ci/run`` on a fresh clone of commit d2ba701 (characterisation note,
+section 4).
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +398,7 @@ section 13; **R11** is ``.ci/run`` on a fresh clone of this landing.
        row (ABBAABB D AABBAAB); every LO coupling to op, on, s_p and s_n is balanced to 0.05 fF
        and every net against its mirror to 0.17 fF (layout/coupling.py). The trim procedure
        reports its floor, through the check read; a floor over -55 dBm is a layout fault.
-     - Row lo_leak_nominal (stretch, at most -60 dBm) at the five corners: T1 reads -68.3 to
+     - Row lo_leak_nominal (stretch, at most -60 dBm) at the five corners: R12 reads -69.6 to
        -62.1 dBm; row lo_floor on the nominal part.
    * - V-2
      - The LO-leakage DAC needs M1's drains, so the core gains ports and would leave a stale
@@ -406,13 +407,13 @@ section 13; **R11** is ``.ci/run`` on a fresh clone of this landing.
      - fatmix_core gained d1p and d1n and was redrawn, extracted and signed on fatmix_core in the
        same landing (area unchanged, 15,098 um2); ``make trim-target`` re-centred the target
        (100.45 ohm, T1).
-     - fatmix_core's DRC, LVS and core_conv_gain in CI (R11).
+     - fatmix_core's DRC, LVS and core_conv_gain in CI (R12).
    * - risk 2
      - The DAC's capacitance at the quad's inputs would add to the 2 f_LO current.
      - medium
      - The DAC sinks from M1's drains, which the cascodes hold (5.5 mV of 2 f_LO there against
        91 mV at the quad's inputs, P3), so its 24 fF a side stays off the switching node.
-     - conv's lo2_dbc at the five corners (R11).
+     - conv's lo2_dbc at the five corners (R12).
    * - 2 f_LO
      - 2 f_LO at the output lies 8 dB over the wanted sideband (P1); the quad's inputs carry
        91 mV of it in common mode, and the gm stage's 0.385 mA into them flows through the loads.
@@ -421,13 +422,20 @@ section 13; **R11** is ``.ci/run`` on a fresh clone of this landing.
        the match out of the trim's centre; no capacitance at all on the gm side would still leave
        about -2 dBc. Pending with its best figure.
      - Rows second_harmonic (gate 0 dBc, pending) and second_harmonic_stretch at the five
-       corners, second_harmonic_common_mode printed (R11).
+       corners, second_harmonic_common_mode printed (R12).
    * - trim
      - A DC trim must null the samples' leakage without moving the match, and a slip in the DAC
        must not pass as a trimmed part.
      - high
      - lo_dac (signed 5-bit steering DAC, 6.5 uA steps at tt, sum constant) and trim/lo_leak.py
        (three reads, the parabola of power, a check read, the floor), run after the match trim.
-     - Rows lo_leak_trimmed (gate -50 dBm, stretch -55 dBm) over ten samples at tt: T1 reads
-       -63.5 to -58.8 dBm; lo_trim_zin_shift (at most 1 ohm), 0.012 ohm; tests/test_lo_leak.py;
-       the planted fault lo_dac_sign_inverted (F1, and in R11).
+     - Rows lo_leak_trimmed (gate -50 dBm, stretch -55 dBm) over ten samples at tt: R12 reads
+       -63.6 to -58.8 dBm; lo_trim_zin_shift (at most 1 ohm), 0.010 ohm; tests/test_lo_leak.py;
+       the planted fault lo_dac_sign_inverted (F1, and in R12).
+   * - wake
+     - The DAC's turn-on at M1's drains reaches M2's gates through C2 after the wake switches
+       open: Re(Zin) 2 us after en rises reads 1.29 ohm from settled at ss_hot (0.12 in R9).
+     - low
+     - Open (design failures note, entry 61): the row is met with 0.21 ohm to spare; W18 and W19
+       isolate the DAC.
+     - Row wake_zin_settled at the five corners (R12).

@@ -125,6 +125,32 @@ with one shared command-line helper, the docs and the crossing's row in signoff/
 cores under `/usr/bin/time -v`, was green in 24 min 12 s with 140.2 min of user and system time,
 under the 170 minutes allowed there, and its values equal R9's row for row.
 
+The spectral-purity landing adds the LO-leakage DAC to every whole-circuit run, the LO-leakage
+trim to zin (four or six short LO-only reads a run) and six zin runs at the hot corners, and
+draws each DAC's unit groups as one instance each (section 13, D1). **R11**, `.ci/run` on a
+fresh clone of commit 33c14f6 under `taskset -c 0,1`, failed: every row was met or pending, but
+the planted fault lo_dac_sign_inverted left its row without a value instead of failing it (the
+bench stopped on the procedure's refusal), which the sign-off tool does not count as caught.
+**R12**, on a fresh clone of commit d2ba701 (a refused part keeps code 16 and is flagged), with
+../shared beside it and an empty HOME, under `taskset -c 0,1 /usr/bin/time -v`, is green in
+53 min 28 s with 103.4 min of user and system time: fatmix SIGNOFF OPEN (spec 56 of 65, the
+nine failing items exactly the rows of signoff/pending; faults 5 of 5) and fatmix_core SIGNOFF
+PASS. The table below gives each bench's time summed over its runs in R12, from the run folders
+(the start-up deck's folders hold no such record and are left out).
+
+| bench | runs | R12, s | R9, s |
+|---|---|---|---|
+| spur    | 15 | 1754 | 1933 |
+| zin     | 21 | 1650 | 912  |
+| model   | 5  | 757  | 1600 |
+| wake    | 5  | 558  | 782  |
+| conv    | 5  | 250  | 374  |
+| flow    | 1  | 153  | 194  |
+| off     | 5  | 83   | 121  |
+| cosim, stab | 10 | 49 | 84 |
+
+The planted faults of fatmix took 182 s, and the core's configuration 187 s.
+
 ## 5. Input P1dB on the transistors
 
 X4 ran the whole circuit at 3.8 GHz at IF powers of -27, -15, -11, -8, -5, -2 and +1 dBm at
@@ -456,7 +482,8 @@ the LO-static Re(Zin) by at most 0.012 ohm. The nominal part reads -62.1 dBm at 
 ss_hot, -68.3 at ss_cold, -64.1 at ff_hot and -63.7 at ff_cold. With the code found at 1.8 V and
 27 C held at the hot corners, the three samples read -52.8, -58.3 and -60.6 dBm at ss_hot and
 -55.3 and -67.8 dBm at ff_hot; T1 gave no figure for ff_hot sample 3, whose check read the
-procedure then refused (design failures note, entry 60, and the procedure's fix).
+procedure then refused (design failures note, entry 60). With the procedure's fix R12 keeps code
+24 there, which reads -53.5 dBm held at ff_hot.
 
 The DAC's step was sized from P9: 40 uA of differential current moves the output at f_LO to
 -36.5 dBm at tt, so -35.3 dBm, the worst of T1's samples, is an offset of about 44 uA, and the

@@ -83,37 +83,44 @@ The table below gives every row of the specification over the five corners of th
 (tt at 1.8 V and 27 C; ss at 1.62 V, 85 C and -40 C with high R and C; ff at 1.98 V and -40 C
 with low R and C; ff at 1.62 V and 85 C with high R and C) and, where marked, over ten
 fixed-seed mismatch samples at tt, each trimmed on its own. Typical is the tt corner. Rows marked
-extracted core run on Magic's extraction of the drawn core with the bias block, DAC and clamps
+extracted core run on Magic's extraction of the drawn core with the bias block, both DACs and the clamps
 as schematics (the sign-off tool's own table labels these runs schematic, because of those
-blocks); model rows come from the link model, whose bench runs the same netlists. R9 is
-`.ci/run` on a fresh clone of commit 5db983b. The limits in parentheses are the project's own.
+blocks); model rows come from the link model, whose bench runs the same netlists. R12 is
+`.ci/run` on a fresh clone of commit d2ba701. The limits in parentheses are the project's own.
 
 | row | limit | least | typical | greatest | unit | from | bench |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.37 | 0.345 | 0.958 | dB | extracted core, R9 | conv |
-| Conversion gain at typical (stretch) | at least 0 | 0.345 | 0.345 | 0.345 | dB | extracted core, R9 | conv |
-| Gain flatness, IF 10 to 510 MHz | within 2 | 0.572 | 0.753 | 0.881 | dB | model, R9 | model |
-| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 94.3 | 98.5 | 105.6 | ohm | extracted core, R9 | zin |
-| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 97.9 |  | 99.4 | ohm | extracted core, R9 | zin |
-| Input reflection to 510 MHz (stretch) | at most -10 | -28.5 | -24.5 | -19.7 | dB | extracted core, R9 | zin |
-| Input 1 dB compression | at least -15 | -10.7 | -7.7 | -6.24 | dBm | model, R9 | model |
-| Model gain against transistors at 3.8 GHz | within 1 | 0.0235 | 0.0598 | 0.112 | dB | model, R9 | model |
-| Supply-tone spur rejection | at least 30 | 36.1 | 39.9 | 40.3 | dB | extracted core, R9 | spur |
-| Supply-tone spur rejection, mismatch | at least 30 | 39.4 |  | 41 | dB | extracted core, R9 | spur |
-| Supply power at typical | at most 25 | 21.4 | 21.4 | 21.4 | mW | extracted core, R9 | conv |
-| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, R9 | stab |
-| Feedback loop gain margin | at least 10 | 13.6 | 35 | 35.6 | dB | extracted core, R9 | stab |
-| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 | 0 | 0 | us | schematic, R9 | startup |
-| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, R9 | cosim |
-| Compression at -15 dBm, transistors | (at most 1) | 0.0237 | 0.128 | 0.454 | dB | extracted core, R9 | model |
-| Compression at -15 dBm, model |  | 0.021 | 0.11 | 0.346 | dB | model, R9 | model |
-| Output noise floor at 3.8 GHz, estimate |  | -157.1 | -155.5 | -154.5 | dBm/Hz | model, R9 | model |
+| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.71 | 0.0294 | 0.711 | dB | extracted core, R12 | conv |
+| Conversion gain at typical (stretch) | at least 0 | 0.0294 | 0.0294 | 0.0294 | dB | extracted core, R12 | conv |
+| Gain flatness, IF 10 to 510 MHz | within 2 | 0.59 | 0.771 | 0.899 | dB | model, R12 | model |
+| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 93.9 | 98.8 | 105.7 | ohm | extracted core, R12 | zin |
+| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 97.9 |  | 99.5 | ohm | extracted core, R12 | zin |
+| Input reflection to 510 MHz (stretch) | at most -10 | -28.3 | -24.6 | -19.7 | dB | extracted core, R12 | zin |
+| Input 1 dB compression | at least -15 | -10.8 | -7.81 | -6.28 | dBm | model, R12 | model |
+| Model gain against transistors at 3.8 GHz | within 1 | 0.0572 | 0.0583 | 0.112 | dB | model, R12 | model |
+| Supply-tone spur rejection | at least 30 | 35.9 | 40 | 40 | dB | extracted core, R12 | spur |
+| Supply-tone spur rejection, mismatch | at least 30 | 39.3 |  | 40.6 | dB | extracted core, R12 | spur |
+| Supply power at typical | at most 25 | 21.8 | 21.8 | 21.8 | mW | extracted core, R12 | conv |
+| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, R12 | stab |
+| Feedback loop gain margin | at least 10 | 13.8 | 34.8 | 35.5 | dB | extracted core, R12 | stab |
+| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 | 0 | 0 | us | schematic, R12 | startup |
+| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, R12 | cosim |
+| Compression at -15 dBm, transistors | (at most 1) | 0.0252 | 0.114 | 0.428 | dB | extracted core, R12 | model |
+| Compression at -15 dBm, model |  | 0.0594 | 0.165 | 0.373 | dB | model, R12 | model |
+| Output noise floor at 3.8 GHz, estimate |  | -157.2 | -155.6 | -154.6 | dBm/Hz | model, R12 | model |
+| LO leakage after both trims, ten samples | (at most -50) | -63.6 |  | -58.8 | dBm | extracted core, R12 | zin |
+| LO leakage before the LO trim, ten samples |  | -59.1 |  | -35.3 | dBm | extracted core, R12 | zin |
+| LO leakage of the nominal part (stretch) | (at most -60) | -69.6 | -62.1 | -62.1 | dBm | extracted core, R12 | zin |
+| Re(Zin) moved by the LO trim | (at most 1) | 0 | 0 | 0 | ohm | extracted core, R12 | zin |
+| 2 f_LO at the output, from the wanted | (at most 0) | 7.31 | 8.48 | 9.91 | dBc | extracted core, R12 | conv |
+| 2 f_LO common mode at rf_p, rf_n |  | 35.1 | 47.9 | 66.8 | mV | extracted core, R12 | conv |
 
 The register's bench, reset test and flow are judged once, with no corners (section 8).
-The project's own rows gate the stack at every corner; their least values in R9 are v_b2 0.408 V
+The project's own rows gate the stack at every corner; their least values in R12 are v_b2 0.408 V
 under vdd (ss_hot, at least 0.3 V), the DAC sinks' V_DS at code 31 0.214 V (ss_cold, at least
-0.2 V), M1's V_DS 0.202 V, the cascode's 0.195 V and the tail's 0.173 V (at least 0.15 V each),
-and M2's least current with a -15 dBm IF 0.60 mA (ss_cold). The flatness reads 0.57 to 0.88 dB,
+0.2 V), M1's V_DS 0.200 V, the cascode's 0.192 V and the tail's 0.172 V (at least 0.15 V each),
+and M2's least current with a -15 dBm IF 0.63 mA (ss_cold). The redrawn core and the LO-leakage
+DAC's 52 uA a side through the cascodes and loads cost 0.25 to 0.38 dB of gain against R9. The flatness reads 0.59 to 0.90 dB,
 against 0.51 to 0.79 dB in R8; the model bench at 6 ps with the previous trim target (M6,
 characterisation note, section 11) read R8's values, and the cause of the change was not
 isolated. The power modes' rows are in section 7.
@@ -121,10 +128,9 @@ isolated. The power modes' rows are in section 7.
 ## 5. Typical performance
 
 The curves below come from the link model of each corner, with the transistors' figures as dots
-where a run made them (the model curves and dots at 3.8 GHz are M8, the model bench at the five
-corners on commit 8459bfb, before the power modes; the RF sweep's dots are X6 in
-doc/characterisation.md). The active circuit's gain at 3.8 GHz in R9 lies within 0.1 dB of
-R8's at every corner (section 4).
+where a run made them (the model curves and dots at 3.8 GHz are R12's model bench at the five
+corners; the RF sweep's dots are X6 in doc/characterisation.md, on an earlier core). The active circuit's gain at 3.8 GHz in R12 lies 0.25 to 0.38 dB under
+R9's at every corner (section 4).
 
 ![Gain against IF frequency](gain_if.png)
 
@@ -146,16 +152,18 @@ than given an end code. The benches trim each corner and each mismatch sample th
 1.8 V and 27 C and hold the code at the corner's own supply and temperature.
 
 The table below gives the spreads of Re(Zin), untrimmed as the trim reads it (code 16, LO
-static, at the corner's supply and temperature) and trimmed with the LO running (R9, `make
+static, at the corner's supply and temperature) and trimmed with the LO running (R12, `make
 spreads`).
 
 | set | untrimmed (code 16), ohm | trimmed, ohm | trimmed, worst margin to 90 or 110 ohm |
 |---|---|---|---|
-| five corners | 88.4 (ff_cold) to 120.1 (ff_hot) | 94.3 (ff_cold) to 105.6 (ss_hot) | 4.3 ohm |
-| ten mismatch samples at tt | 96.4 to 103.1 | 97.9 to 99.4 | 7.9 ohm |
+| five corners | 89.1 (ff_cold) to 121.4 (ff_hot) | 93.9 (ff_cold) to 105.7 (ss_hot) | 3.9 ohm |
+| ten mismatch samples at tt | 97.3 to 104.1 | 97.9 to 99.5 | 7.9 ohm |
 
-The codes picked run from 10 (ff_cold) to 26 (ff_hot), 16 at tt and 12 to 18 over the samples, so
-every corner and sample trims inside codes 2 to 29 and the DAC keeps at least three codes of reach at each end. With I_0
+The codes picked run from 11 (ff_cold) to 27 (ff_hot), 17 at tt and 13 to 19 over the samples at
+tt, so every corner and sample at tt trims inside codes 2 to 29 and the DAC keeps at least two
+codes of reach at each end; the three samples run at each hot corner for the LO-leakage rows
+trim to codes 21 to 30. With I_0
 at 0.81 mA the fast hot corner had trimmed to code 31, the DAC's last; I_0 is now 0.99 mA. At the
 eight crossings of the ranges with the passives against the devices the codes are 9 (ss with
 fast passives) and 26 (ff with slow passives). The trimmed Re(Zin) there lies between 94.6 and
@@ -196,18 +204,21 @@ The wake is judged in CI from an LO-static transient: the macro runs, en falls, 
 and measured window, whose gain at 3.8 GHz and Re(Zin) are compared with the same bench's settled
 values. The run through the off state leaves out the four p-well to deep n-well junctions, whose
 model draws a false current in ngspice at small reverse bias; the settled run and the measured
-windows keep them. The table below gives the wake by corner in R9.
+windows keep them. The table below gives the wake by corner in R12.
 
 | corner | settled gain, dB | gain at 2 us, from settled, dB | Re(Zin) settled, ohm | Re(Zin) at 2 us, ohm | Re(Zin) at 2 us, from settled, ohm | gain at 0.5 us, from settled, dB | Re(Zin) at 0.5 us, ohm | energy, nJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.35 | 0.005 | 98.5 | 98.4 | 0.05 | 2.7 | 95.2 | 30.9 |
-| ss_hot | -0.73 | 0.013 | 105.5 | 105.5 | 0.00 | 1.4 | 97.1 | 22.7 |
-| ss_cold | -0.71 | 0.002 | 94.9 | 95.0 | 0.12 | 2.0 | 74.6 | 15.4 |
-| ff_hot | -2.36 | 0.009 | 105.1 | 105.1 | 0.08 | 4.8 | 105.5 | 23.4 |
-| ff_cold | 0.96 | 0.002 | 94.2 | 94.2 | 0.01 | 2.0 | 85.6 | 37.5 |
+| tt | 0.03 | 0.003 | 98.7 | 98.8 | 0.11 | 2.8 | 95.0 | 31.4 |
+| ss_hot | -1.11 | 0.044 | 105.6 | 104.3 | 1.29 | 1.4 | 99.3 | 23.0 |
+| ss_cold | -1.02 | 0.002 | 95.6 | 95.9 | 0.21 | 2.0 | 78.6 | 15.6 |
+| ff_hot | -2.71 | 0.026 | 104.5 | 104.2 | 0.38 | 4.8 | 105.8 | 23.7 |
+| ff_cold | 0.71 | 0.000 | 93.8 | 93.8 | 0.03 | 2.1 | 85.5 | 38.2 |
 
-At 2 us the gain lies within 0.013 dB of its settled value and Re(Zin) within 0.12 ohm at every
-corner, so the part is the part that was trimmed. At 0.5 us the wake pulse is still on at every
+At 2 us the gain lies within 0.044 dB of its settled value and Re(Zin) within 1.29 ohm at every
+corner (row wake_zin_settled, at most 1.5 ohm), so the part is the part that was trimmed. Before
+the LO-leakage DAC (R9) Re(Zin) came within 0.12 ohm; the DAC's turn-on at M1's drains reaches M2's
+gates through C2 and settles after the wake switches open at ss_hot (design failures note, entry
+61, open). At 0.5 us the wake pulse is still on at every
 corner, so the 0.5 us rows (stretch) miss. At the eight crossings of the ranges the wake lies
 within 0.31 ohm of settled (X10, characterisation note, section 12). With the LO and IF running
 from just before the pulse ends at typical (X9, section 10 of that note) the gain and Re(Zin)
@@ -218,46 +229,46 @@ the project's own.
 
 | row | limit | least | typical | greatest | unit | from | bench |
 |---|---|---|---|---|---|---|---|
-| Supply current with en low, typical | (at most 1) | 0.183 | 0.183 | 0.183 | uA | extracted core, R9 | off |
-| Supply current with en low, other corners | (at most 20) | 0.177 |  | 0.245 | uA | extracted core, R9 | off |
-| Supply current from 1 us after en falls | (at most 10) | 0.841 | 0.925 | 1.5 | uA | extracted core, R9 | off |
-| Output at 3.8 GHz with en low | (at most -60) | -120.8 | -120.8 | -119.2 | dBm | extracted core, R9 | off |
-| Output at 3.7 GHz (LO) with en low | (at most -60) | -73.8 | -73.1 | -72.5 | dBm | extracted core, R9 | off |
-| IF port common mode with en low |  | 3.87e-05 | 5.92e-05 | 8.76e-05 | V | extracted core, R9 | off |
-| Output common mode with en low |  | 1.6200 | 1.8000 | 1.9800 | V | extracted core, R9 | off |
-| Gain 2 us after en rises, from settled | (within 1) | 0.00205 | 0.00468 | 0.0135 | dB | extracted core, R9 | wake |
-| Re(Zin) 2 us after en rises | (90 to 110) | 94.2 | 98.4 | 105.5 | ohm | extracted core, R9 | wake |
-| Re(Zin) 2 us after en rises, from settled | (within 1.5) | 0.00472 | 0.0504 | 0.117 | ohm | extracted core, R9 | wake |
-| Gain 0.5 us after en rises (stretch) | (within 1) | 1.41 | 2.72 | 4.78 | dB | extracted core, R9 | wake |
-| Re(Zin) 0.5 us after en rises (stretch) | (90 to 110) | 74.6 | 95.2 | 105.5 | ohm | extracted core, R9 | wake |
-| Re(Zin) 0.5 us after en rises, from settled (stretch) | (within 1.5) | 0.412 | 3.22 | 20.3 | ohm | extracted core, R9 | wake |
-| Energy from vdd over 2 us from en rising |  | 15.4 | 30.9 | 37.5 | nJ | extracted core, R9 | wake |
-| Bias settled after en rises | (at most 2) | 0.625 | 0.808 | 1.08 | us | schematic, R9 | startup |
-| Wake pulse from en rising |  | 0.981 | 1.22 | 1.7 | us | schematic, R9 | startup |
-| Largest V_GS, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R9 | conv |
-| Largest V_GD, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R9 | conv |
-| Largest V_DS, conversion window | (at most 1.98) | 1.6166 | 1.7973 | 1.7973 | V | extracted core, R9 | conv |
-| Largest V_GB, conversion window |  | 2.0314 | 2.2079 | 2.3834 | V | extracted core, R9 | conv |
-| Largest V_GS, off runs | (at most 1.98) | 1.6384 | 1.8224 | 1.8224 | V | extracted core, R9 | off |
-| Largest V_GD, off runs | (at most 1.98) | 1.6440 | 1.8263 | 1.8263 | V | extracted core, R9 | off |
-| Largest V_DS, off runs | (at most 1.98) | 1.6392 | 1.8221 | 1.8221 | V | extracted core, R9 | off |
-| Largest V_GS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, R9 | wake |
-| Largest V_GD, wake run | (at most 1.98) | 1.6626 | 1.8469 | 1.8469 | V | extracted core, R9 | wake |
-| Largest V_DS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, R9 | wake |
-| Largest V_GS, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, R9 | conv |
-| Largest V_GD, conversion window, ff_cold | (at most 1.98) | 1.9805 |  | 1.9805 | V | extracted core, R9 | conv |
-| Largest V_DS, conversion window, ff_cold | (at most 1.98) | 1.9789 |  | 1.9789 | V | extracted core, R9 | conv |
-| Largest V_GS, off runs, ff_cold | (at most 1.98) | 2.0114 |  | 2.0114 | V | extracted core, R9 | off |
-| Largest V_GD, off runs, ff_cold | (at most 1.98) | 2.0084 |  | 2.0084 | V | extracted core, R9 | off |
-| Largest V_DS, off runs, ff_cold | (at most 1.98) | 2.0114 |  | 2.0114 | V | extracted core, R9 | off |
-| Largest V_GS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, R9 | wake |
-| Largest V_GD, wake run, ff_cold | (at most 1.98) | 2.0341 |  | 2.0341 | V | extracted core, R9 | wake |
-| Largest V_DS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, R9 | wake |
-| Largest device voltage over the supply, conversion window | (at most 0.1) | 0.000188 | 0.000292 | 0.000469 | V | extracted core, R9 | conv |
-| Largest device voltage over the supply, off runs | (at most 0.1) | 0.024 | 0.0263 | 0.0586 | V | extracted core, R9 | off |
-| Largest device voltage over the supply, wake run | (at most 0.1) | 0.0426 | 0.0469 | 0.0586 | V | extracted core, R9 | wake |
-| Largest V_GB, off runs |  | 2.0391 | 2.2164 | 2.3931 | V | extracted core, R9 | off |
-| Largest V_GB, wake run |  | 1.6475 | 1.8317 | 2.0228 | V | extracted core, R9 | wake |
+| Supply current with en low, typical | (at most 1) | 0.192 | 0.192 | 0.192 | uA | extracted core, R12 | off |
+| Supply current with en low, other corners | (at most 20) | 0.179 |  | 0.251 | uA | extracted core, R12 | off |
+| Supply current from 1 us after en falls | (at most 10) | 0.89 | 0.983 | 1.55 | uA | extracted core, R12 | off |
+| Output at 3.8 GHz with en low | (at most -60) | -121.3 | -120.9 | -119.9 | dBm | extracted core, R12 | off |
+| Output at 3.7 GHz (LO) with en low | (at most -60) | -96.4 | -96 | -95.2 | dBm | extracted core, R12 | off |
+| IF port common mode with en low |  | 3.9e-05 | 5.98e-05 | 8.81e-05 | V | extracted core, R12 | off |
+| Output common mode with en low |  | 1.6200 | 1.8000 | 1.9800 | V | extracted core, R12 | off |
+| Gain 2 us after en rises, from settled | (within 1) | 0.000109 | 0.00325 | 0.0437 | dB | extracted core, R12 | wake |
+| Re(Zin) 2 us after en rises | (90 to 110) | 93.8 | 98.8 | 104.3 | ohm | extracted core, R12 | wake |
+| Re(Zin) 2 us after en rises, from settled | (within 1.5) | 0.0311 | 0.114 | 1.29 | ohm | extracted core, R12 | wake |
+| Gain 0.5 us after en rises (stretch) | (within 1) | 1.43 | 2.77 | 4.8 | dB | extracted core, R12 | wake |
+| Re(Zin) 0.5 us after en rises (stretch) | (90 to 110) | 78.6 | 95 | 105.8 | ohm | extracted core, R12 | wake |
+| Re(Zin) 0.5 us after en rises, from settled (stretch) | (within 1.5) | 1.31 | 3.66 | 17 | ohm | extracted core, R12 | wake |
+| Energy from vdd over 2 us from en rising |  | 15.6 | 31.4 | 38.2 | nJ | extracted core, R12 | wake |
+| Bias settled after en rises | (at most 2) | 0.625 | 0.808 | 1.08 | us | schematic, R12 | startup |
+| Wake pulse from en rising |  | 0.981 | 1.22 | 1.7 | us | schematic, R12 | startup |
+| Largest V_GS, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R12 | conv |
+| Largest V_GD, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R12 | conv |
+| Largest V_DS, conversion window | (at most 1.98) | 1.6166 | 1.7973 | 1.7973 | V | extracted core, R12 | conv |
+| Largest V_GB, conversion window |  | 2.0278 | 2.2040 | 2.3792 | V | extracted core, R12 | conv |
+| Largest V_GS, off runs | (at most 1.98) | 1.6384 | 1.8221 | 1.8221 | V | extracted core, R12 | off |
+| Largest V_GD, off runs | (at most 1.98) | 1.6435 | 1.8261 | 1.8261 | V | extracted core, R12 | off |
+| Largest V_DS, off runs | (at most 1.98) | 1.6392 | 1.8220 | 1.8220 | V | extracted core, R12 | off |
+| Largest V_GS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, R12 | wake |
+| Largest V_GD, wake run | (at most 1.98) | 1.6626 | 1.8469 | 1.8469 | V | extracted core, R12 | wake |
+| Largest V_DS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, R12 | wake |
+| Largest V_GS, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, R12 | conv |
+| Largest V_GD, conversion window, ff_cold | (at most 1.98) | 1.9805 |  | 1.9805 | V | extracted core, R12 | conv |
+| Largest V_DS, conversion window, ff_cold | (at most 1.98) | 1.9788 |  | 1.9788 | V | extracted core, R12 | conv |
+| Largest V_GS, off runs, ff_cold | (at most 1.98) | 2.0115 |  | 2.0115 | V | extracted core, R12 | off |
+| Largest V_GD, off runs, ff_cold | (at most 1.98) | 2.0086 |  | 2.0086 | V | extracted core, R12 | off |
+| Largest V_DS, off runs, ff_cold | (at most 1.98) | 2.0115 |  | 2.0115 | V | extracted core, R12 | off |
+| Largest V_GS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, R12 | wake |
+| Largest V_GD, wake run, ff_cold | (at most 1.98) | 2.0341 |  | 2.0341 | V | extracted core, R12 | wake |
+| Largest V_DS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, R12 | wake |
+| Largest device voltage over the supply, conversion window | (at most 0.1) | 0.000194 | 0.000349 | 0.000467 | V | extracted core, R12 | conv |
+| Largest device voltage over the supply, off runs | (at most 0.1) | 0.0235 | 0.0261 | 0.0584 | V | extracted core, R12 | off |
+| Largest device voltage over the supply, wake run | (at most 0.1) | 0.0426 | 0.0469 | 0.0584 | V | extracted core, R12 | wake |
+| Largest V_GB, off runs |  | 2.0357 | 2.2127 | 2.3890 | V | extracted core, R12 | off |
+| Largest V_GB, wake run |  | 1.6475 | 1.8317 | 2.0228 | V | extracted core, R12 | wake |
 
 No transistor's |V_GS|, |V_GD| or |V_DS| exceeds its corner's supply by more than 0.059 V in the
 conversion window, the off runs or the wake run. The kit's 1.8 V device models are valid to
@@ -321,7 +332,7 @@ code x I_lsb, and its sum within 0.25 LSB of its static whole current. The regis
 fast (ff, 1.95 V, -40 C) Liberty views of the kit. The flow's own `make lvs` fails as installed
 (a pin-count mismatch in the platform's CDL) and is not run.
 
-The table below gives the logic's figures in R9.
+The table below gives the logic's figures in R12.
 
 | figure | value | limit |
 |---|---|---|
@@ -370,7 +381,7 @@ with both trims applied and the IF running.
 
 A part's own mismatch (M1's pair, the cascodes, the bleeds and the switches) leaves a DC
 difference between the quad's two input currents, and the quad commutates it to f_LO. Before the
-trim the ten samples leak -59.1 to -35.3 dBm at the output (T1). The LO-leakage DAC (lo_dac,
+trim the ten samples leak -59.1 to -35.3 dBm at the output (R12). The LO-leakage DAC (lo_dac,
 register field LOTRIM) sinks a differential current of (code - 16) x 6.5 uA at typical from M1's
 drains, -104 to +97 uA over the codes, with its sum constant at 104 uA so that no code moves the
 match or the gain. It is fed from pbl through its own pfet unit, so it is off with the macro.
@@ -390,16 +401,17 @@ and no IF (trim/lo_leak.py, `python -m trim lo FILE`). It proceeds as follows:
 
 The reads file is refused when truncated, garbled, holding a duplicated code, a code outside 0 to
 31, a non-finite or repeated value, first reads at other codes, or reads whose parabola bends the
-wrong way. The table below gives the result over the ten samples at typical (T1, zin bench).
+wrong way. The table below gives the result over the ten samples at typical (R12, zin bench;
+T1 gave the same figures but for the ff_hot sample that its procedure refused).
 
 | figure | limit | value |
 |---|---|---|
 | LO leakage after both trims, ten samples | at most -50 dBm (stretch -55 dBm) | -63.5 to -58.8 dBm |
 | LO leakage before the LO trim, ten samples | printed | -59.1 to -35.3 dBm |
-| nominal part, five corners | at most -60 dBm (stretch) | -68.3 to -62.1 dBm |
+| nominal part, five corners | at most -60 dBm (stretch) | -69.6 to -62.1 dBm |
 | code held at ss_hot, three samples | printed | -60.6 to -52.8 dBm |
-| code held at ff_hot, two samples | printed | -67.8 to -55.3 dBm |
-| Re(Zin) moved by the LO trim | at most 1 ohm | 0.012 ohm |
+| code held at ff_hot, three samples | printed | -67.8 to -53.5 dBm |
+| Re(Zin) moved by the LO trim | at most 1 ohm | 0.010 ohm |
 
 ### 9.2 Emissions
 
@@ -467,17 +479,17 @@ The table below gives the terms and results at each corner.
 
 | corner | code | model gain, dB | transistors, dB | error, dB | flatness, dB | P1dB, dBm | eta | lo_factor | sf_factor | R0, ohm | AC Re(Zin), ohm | noise (estimate), dBm/Hz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | -0.20 | -0.14 | 0.060 | 0.75 | -7.7 | 1.041 | 1.030 | 0.935 | 103.1 | 101.0 | -155.5 |
-| ss_hot | 25 | -1.35 | -1.33 | 0.023 | 0.88 | -9.7 | 1.056 | 1.048 | 0.934 | 108.0 | 104.5 | -156.2 |
-| ss_cold | 25 | -1.28 | -1.22 | 0.059 | 0.88 | -10.7 | 1.196 | 1.032 | 0.885 | 99.0 | 95.5 | -157.1 |
-| ff_hot | 26 | -3.00 | -2.97 | 0.027 | 0.87 | -7.1 | 1.025 | 1.048 | 0.942 | 110.3 | 108.0 | -156.6 |
-| ff_cold | 10 | 0.49 | 0.60 | 0.112 | 0.57 | -6.2 | 1.028 | 1.045 | 0.920 | 97.5 | 95.5 | -154.5 |
+| tt | 17 | -0.51 | -0.45 | 0.058 | 0.77 | -7.8 | 1.021 | 1.031 | 0.937 | 103.1 | 100.8 | -155.6 |
+| ss_hot | 26 | -1.75 | -1.69 | 0.057 | 0.90 | -9.5 | 1.033 | 1.049 | 0.937 | 108.0 | 104.4 | -156.5 |
+| ss_cold | 26 | -1.59 | -1.52 | 0.067 | 0.90 | -10.8 | 1.181 | 1.033 | 0.883 | 99.2 | 95.6 | -157.2 |
+| ff_hot | 27 | -3.36 | -3.29 | 0.069 | 0.89 | -7.1 | 1.000 | 1.047 | 0.945 | 110.5 | 108.1 | -156.7 |
+| ff_cold | 11 | 0.22 | 0.33 | 0.112 | 0.59 | -6.3 | 1.011 | 1.045 | 0.924 | 96.9 | 94.9 | -154.6 |
 
-(Run R9.)
+(Run R12.)
 
 The transistors' column is the model bench's own whole-circuit run at -27 dBm, which the model
-is judged against. In R9 it reads 0.36 to 0.60 dB under the conv bench's gain at the same corner
-(conv reads 0.34 dB at tt, section 4), so the model lies within 0.64 dB of conv's figures. The two
+is judged against. In R12 it reads 0.38 to 0.58 dB under the conv bench's gain at the same corner
+(conv reads 0.03 dB at tt, section 4), so the model lies within 0.65 dB of conv's figures. The two
 runs share the netlist and code. On the previous design the model bench's run read 0.22 dB under
 conv at ff_cold with the port's voltage and current equal within 0.04% (S1, characterisation
 note, section 11), and within 0.03 dB in M8. The cause was not found.

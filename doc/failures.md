@@ -461,3 +461,13 @@ of entry 46. W16 is the design that landed.
     by 0.0137 from 16 to 24 on that sample (8% apart on the nominal part at tt), so the vertex falls
     up to a code short. Fix: the check read is held against the fit first (a read off the fit is
     still refused), and then the code that read less, the check read's or a first read's, is kept.
+61. **Open: the LO-leakage DAC slows the wake at ss_hot.** In R11 the wake bench read Re(Zin) 2 us
+    after en rises 1.29 ohm from settled at ss_hot (row wake_zin_settled, at most 1.5 ohm; R9 read
+    0.12 ohm), and the 0.5 us stretch rows moved further off. Two wake runs at ss_hot on copies of
+    the tree isolate the DAC: without it (W19) the wake reads 0.05 ohm from settled, with its
+    reference on pb instead of pbl (W18) 1.11 ohm. The DAC sinks 52 uA a side from M1's drains, so
+    its turn-on moves the sense nodes that C2 couples into M2's gates; where that settles after the
+    wake switches open, it decays through the 200 kohm gate resistors. Not mended in this step:
+    the row is met with 0.21 ohm to spare, and the remedy (the DAC's current settled before the
+    switches open, or its reference taken from a line that rises with the pulse) needs a CI run
+    of its own.
