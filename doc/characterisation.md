@@ -150,6 +150,10 @@ PASS. The table below gives each bench's time summed over its runs in R12, from 
 | cosim, stab | 10 | 49 | 84 |
 
 The planted faults of fatmix took 182 s, and the core's configuration 187 s.
+**R13**, `.ci/run` on a fresh clone of commit c6d8111 (R12's circuit and benches with the docs
+from R12) on 8 cores under `/usr/bin/time -v` with an empty HOME, was green in 18 min 48 s with
+111.0 min of user and system time, under the 170 minutes allowed there, and its values equal
+R12's row for row.
 
 ## 5. Input P1dB on the transistors
 
