@@ -74,12 +74,10 @@ def if_emf(p_dbm):
     return math.sqrt(8 * R_SOURCE * 1e-3 * 10 ** (p_dbm / 10))
 
 
-def bits(code):
-    return {f"b{k}": (code >> k) & 1 for k in range(5)}
-
-
-def lo_bits(code):
-    return {f"l{k}": (code >> k) & 1 for k in range(5)}
+def bits(code, prefix="b"):
+    """The deck's parameters of a 5-bit code: b0 to b4 for the match trim, l0 to l4 (prefix l) for
+    the LO-leakage trim."""
+    return {f"{prefix}{k}": (code >> k) & 1 for k in range(5)}
 
 
 # ---- the core's inner nets -----------------------------------------------------------------
@@ -167,7 +165,7 @@ def deck_text(header, netlist, kind, core, top=None, probes=(), if_grounded=Fals
         ".param vsup=1.8 ifamp=0 fif=%g flo=%g loamp=0 tone=0 tphase=0 acif=1 acrail=0 en0=1 en1=1 en2=1 ten=1n ten2=2n "
         % (F_IF, F_LO)
         + " ".join(f"b{k}=0" for k in range(5)) + " "
-        + " ".join(f"{name}={v}" for name, v in lo_bits(lo_leak.NO_CURRENT).items()) + " "
+        + " ".join(f"{name}={v}" for name, v in bits(lo_leak.NO_CURRENT, "l").items()) + " "
         + " ".join(f"ic{n}=0" for n in range(len(slow))),
         "* rail through 0.5 ohm and 1 nH",
         "vsupply rail 0 dc {vsup} ac {acrail} sin({vsup} {tone} %g 0 0 {tphase})" % F_TONE,
@@ -431,7 +429,7 @@ class Session:
         (or lo_code): LO, IF and tone off."""
         lo_code = self.lo_code if lo_code is None else lo_code
         params = dict(vsup=self.vdd, ifamp=0.0, loamp=0.0, tone=0.0, tphase=0.0, en0=1.0, en1=1.0, en2=1.0,
-                      ten=EN_FALL, ten2=EN_FALL + OFF_TIME, **bits(code), **lo_bits(lo_code))
+                      ten=EN_FALL, ten2=EN_FALL + OFF_TIME, **bits(code), **bits(lo_code, "l"))
         return params | {f"ic{n}": 0.0 for n in range(len(self.slow))}
 
     def lo_read(self, code, lo_code, at_trim):

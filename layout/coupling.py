@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from reduce import number  # noqa: E402
+from reduce import joined, number  # noqa: E402
 
 USAGE = "usage: python3 layout/coupling.py EXTRACTED.spice [AGGRESSOR_P:VICTIM_P ...]"
 LO_NETS = ["xquad_g_p", "lo_p"]
@@ -34,7 +34,7 @@ def mirror(net):
 def couplings(text):
     """Coupling capacitors of the extracted core, summed by unordered net pair, in fF."""
     found = {}
-    for line in text.splitlines():
+    for line in joined(text):
         words = line.split()
         if len(words) < 4 or words[0][0] not in "cC":
             continue

@@ -205,6 +205,15 @@ def test_tolerances_pass_every_part_whose_reads_lie_within_the_read_error():
 
 # ---- bad reads -------------------------------------------------------------------------------
 
+def assert_refused(call, name, words):
+    with pytest.raises(LoTrimError) as caught:
+        call(case(name))
+    message = str(caught.value)
+    assert f"{name}.loreads" in message
+    for word in words:
+        assert word in message
+
+
 @pytest.mark.parametrize("name, words", [
     ("truncated_no_end",  ["truncated", "no end line"]),
     ("truncated_short",   ["truncated", "2 of the 3 first reads"]),
@@ -226,12 +235,7 @@ def test_tolerances_pass_every_part_whose_reads_lie_within_the_read_error():
 ])
 def test_bad_reads_are_rejected(name, words):
     for call in (read_reads, choose_lo_code, check_lo_code):
-        with pytest.raises(LoTrimError) as caught:
-            call(case(name))
-        message = str(caught.value)
-        assert f"{name}.loreads" in message
-        for word in words:
-            assert word in message
+        assert_refused(call, name, words)
 
 
 @pytest.mark.parametrize("name, words", [
@@ -241,12 +245,7 @@ def test_bad_reads_are_rejected(name, words):
 ])
 def test_reads_that_are_no_parabola_are_rejected(name, words):
     read_reads(case(name))
-    with pytest.raises(LoTrimError) as caught:
-        choose_lo_code(case(name))
-    message = str(caught.value)
-    assert f"{name}.loreads" in message
-    for word in words:
-        assert word in message
+    assert_refused(choose_lo_code, name, words)
 
 
 def test_each_step_takes_its_own_number_of_reads():

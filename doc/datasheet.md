@@ -356,7 +356,8 @@ sky130hd unless padded.
 ## 9. Output spectrum and LO leakage
 
 The table below gives the output spectrum at typical with a -27 dBm, 100 MHz IF and the LO at
-3.7 GHz, over a 100 ns window, with both trims applied (X11, `make spectra`: at the balun's
+3.7 GHz, over a 100 ns window, with both trims applied (X11, `make spectra`, extracted core with
+the other blocks as schematics: at the balun's
 output into 50 ohm, and at the followers' outputs as the differential part, in dBm into the
 balun's 100 ohm, and the common-mode part in dBV).
 

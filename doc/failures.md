@@ -471,3 +471,9 @@ of entry 46. W16 is the design that landed.
     the row is met with 0.21 ohm to spare, and the remedy (the DAC's current settled before the
     switches open, or its reference taken from a line that rises with the pulse) needs a CI run
     of its own.
+62. **The planted DAC fault was not counted as caught.** In R11 the fault lo_dac_sign_inverted
+    made the LO-leakage procedure refuse the reads, and the zin bench stopped without figures, so
+    its row had no value; the sign-off tool counts a fault as caught only where a row goes from
+    pass to fail. Fix: a part whose reads the procedure refuses keeps the register's reset code
+    16, as it would leave the tester, its leakage there is printed, and lo_trim_refused flags it
+    (rows lo_trim_accepted). With the fault the row reads -28.8 dBm against -50 dBm (R12).
