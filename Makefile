@@ -15,7 +15,7 @@ JOBS    ?= 8
 # Magic and the benches read SKY130 from $PDK_ROOT. Without it signoff gets as far as Magic, which
 # stops on a path under HOME, so every target that simulates or draws checks it here first.
 PDK_GOALS := all sim stab startup spur model cosim off wake gds layout layout-png signoff test \
-             trim-target crossings crossings-power flatness p1db lo-power rf-band spectra wake-full lo-turn-on
+             trim-target crossings crossings-power crossings-match flatness p1db lo-power rf-band spectra wake-full lo-turn-on
 PDK_FILES := sky130A/libs.tech/combined/sky130.lib.spice sky130A/libs.tech/magic/sky130A.tech \
              sky130A/libs.tech/magic/sky130A.magicrc
 PDK_NEEDS := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and the Magic tech under \
@@ -29,7 +29,7 @@ $(error PDK_ROOT is $(PDK_ROOT), which does not hold $(PDK_NEEDS))
 endif
 endif
 
-.PHONY: all venv sim test pytest gds layout layout-png signoff stab startup spur model cosim logic flow spreads trim-target crossings crossings-power flatness p1db lo-power rf-band spectra lo-turn-on wake-full off wake plots clean
+.PHONY: all venv sim test pytest gds layout layout-png signoff stab startup spur model cosim logic flow spreads trim-target crossings crossings-power crossings-match flatness p1db lo-power rf-band spectra lo-turn-on wake-full off wake plots clean
 
 all: sim
 
@@ -113,6 +113,11 @@ crossings: $(PY) layout
 CROSSINGS_POWER := ss_fastrc_hiv_cold,ss_fastrc_lowv_cold,ss_fastrc_hiv_hot,ss_fastrc_lowv_hot,ff_slowrc_hiv_cold,ff_slowrc_lowv_cold,ff_slowrc_hiv_hot,ff_slowrc_lowv_hot
 crossings-power: $(PY) layout
 	signoff sim sweeps/crossings.toml off wake --corner $(CROSSINGS_POWER) --samples 0 -j $(JOBS) --out build/crossings_power
+
+# the match at every crossing of the supply and temperature ranges (both ends and the middle) with
+# typical, slow and fast devices on their own passives, at the benches' 6 ps and at half of it
+crossings-match: $(PY) layout
+	signoff sim signoff/fatmix.toml zin --corner tt,ss_cold,ff_cold --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 --at step_ps=3,6 --samples 0 -j $(JOBS) --out build/crossings_match
 
 # ---- gain flatness over the IF band (outside CI, results in doc/) ----
 flatness: $(PY) layout

@@ -64,6 +64,22 @@ def env(name, default=None):
     return value
 
 
+def transient_step():
+    """The step of the LO-only run and the measured transients: T_STEP, or the step_ps that a row
+    sets (at = {step_ps = [...]}) to judge a figure at more than one step. The LO-leakage trim's
+    reads keep T_STEP, so the codes do not move with it."""
+    text = os.environ.get("SIGNOFF_STEP_PS")
+    if text is None:
+        return T_STEP
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_STEP_PS = {text!r} is not a step in ps") from None
+    if not (math.isfinite(value) and value > 0):
+        raise BenchError(f"SIGNOFF_STEP_PS = {text!r} is not a positive step in ps")
+    return value * 1e-12
+
+
 def dbm(amplitude_v, r=R_LOAD):
     power = amplitude_v ** 2 / (2 * r)
     return 10 * math.log10(power / 1e-3) if power > 0 else -math.inf
@@ -385,6 +401,7 @@ class Session:
         self.header, self.netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
         self.vdd, self.temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
         self.corner = env("SIGNOFF_CORNER", "tt")
+        self.step = transient_step()
         self.core = Core(Path(self.netlist).read_text())
         self.slow = slow_nodes(self.core, carried)
         self.sense = [self.core.net("x2p", "xgm"), self.core.net("x2n", "xgm")]
@@ -530,7 +547,7 @@ class Session:
         lo = {"loamp": lo_emf} | ({} if f_lo is None else {"flo": f_lo})
         lo_only = LO_ONLY if f_lo is None else 40 / f_lo
         set_params(spice, **(base | ics | lo))
-        spice.cmd(f"save v({sense[0]}) v({sense[1]})", f"tran {T_STEP:g} {lo_only:g} 0 {T_STEP:g}")
+        spice.cmd(f"save v({sense[0]}) v({sense[1]})", f"tran {self.step:g} {lo_only:g} 0 {self.step:g}")
         spice.cmd(f"wrdata {self.folder}/lo_only.data v({sense[0]}) v({sense[1]})")
         t, (xp, xn) = read_wrdata(self.folder / "lo_only.data", 2)
         t0 = lo_only - 20 / (f_lo or F_LO)
@@ -542,11 +559,12 @@ class Session:
         p_if = P_IF_DBM[self.kind] if p_if_dbm is None else p_if_dbm
         return base | ics | lo | {"ifamp": if_emf(p_if)}, rf
 
-    def transient(self, params, name, window, extra=(), settle=SETTLE, step=T_STEP, stress=False,
+    def transient(self, params, name, window, extra=(), settle=SETTLE, step=None, stress=False,
                   options=contextlib.nullcontext):
         """A measured transient: settle, then the window; returns time, vectors by name, stop.
         With stress, the device voltages over the window join the figures. options(spice) is a
-        context that sets ngspice's options for the run alone."""
+        context that sets ngspice's options for the run alone. step defaults to the session's."""
+        step = step or self.step
         set_params(self.spice, **params)
         vectors = ["v(out)", "v(if_p)", "v(if_n)", "i(vif)", "i(vsupply)",
                    f"v({self.m2_source[0]})", f"v({self.m2_source[1]})", PROBE_IREF, *extra]

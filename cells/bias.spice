@@ -156,9 +156,9 @@ xonn2 on  dlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xcon  on  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ---- outputs ----
-* xmd: I_ref into the trim DAC's diode (i_dac near 0.83 V), from pbl so that the DAC rises with
-* the other mirrors
-xmd i_dac pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* xmd: 1.35 I_ref into the trim DAC's reference (i_dac near 0.83 V), whose shunt resistor takes
+* a quarter of it at tt; from pbl so that the DAC rises with the other mirrors
+xmd i_dac pbl vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.5 ad=1.57 as=1.57 pd=11.38 ps=11.38
 
 * ---- replica gate biases ----
 * Each replica sits on a copy of I_ref through a res_high_po, so its level moves as I_ref x R,

@@ -1,12 +1,16 @@
 * ----------------------------------------------------------------------------------------------
 * trim_dac: 5-bit current DAC for the feedback followers M2
 * ----------------------------------------------------------------------------------------------
-* One sink a side, I_0 + code x I_lsb with trim4 the MSB. I_0 = 0.99 mA and I_lsb = 42 uA.
+* One sink a side, I_0 + code x I_lsb with trim4 the MSB. I_0 = 1.02 mA and I_lsb = 43.5 uA at tt.
 * Sizes at tt, 1.8 V, 27 C. W and L in um.
 .subckt trim_dac trim4 trim3 trim2 trim1 trim0 i_ref ifb_p ifb_n vdd vss
 
-* reference diode, I_ref of 20 uA from the bias block
+* ---- reference ----
+* 26 uA from the bias block. xrsh (139 kohm) takes V_GS/R of it, 6 uA at tt, which falls with
+* temperature while the constant-gm current rises, so the diode's 20 uA rises faster than I_ref
+* and cancels most of R0's drift with R_B's +0.05%/K away from the 27 C trim.
 xmref i_ref i_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsh  i_ref vss   vss sky130_fd_pr__res_high_po w=0.35 l=148
 
 * The sinks are switched at their gates, so no switch carries sink current and every unit keeps
 * the whole V_DS under the port (0.35 V at tt). Every code step adds whole units, so the DAC is

@@ -18,6 +18,7 @@ ROWS = [
     ("flatness",                 "Gain flatness, IF 10 to 510 MHz",             "within 2",      "dB",     "model",          "model"),
     ("zin",                      "Re(Zin) at 100 MHz after trim, LO running",   "90 to 110",     "ohm",    "extracted core", "zin"),
     ("zin_mismatch",             "Re(Zin) after trim, ten mismatch samples",    "90 to 110",     "ohm",    "extracted core", "zin"),
+    ("zin_ss_hiv_cold",          "Re(Zin) after trim, ss at 1.98 V and -40 C, 3 and 6 ps", "(90 to 110)", "ohm", "extracted core", "zin"),
     ("input_reflection",         "Input reflection to 510 MHz (stretch)",       "at most -10",   "dB",     "extracted core", "zin"),
     ("input_p1db",               "Input 1 dB compression",                      "at least -15",  "dBm",    "model",          "model"),
     ("model_vs_transistors",     "Model gain against transistors at 3.8 GHz",   "within 1",      "dB",     "model",          "model"),

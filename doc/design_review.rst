@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 to DR-12), again by case (S-1, S-2) and after the first cut (R-1 to R-5). The change of topology
 that this cut makes (a cascode between M1 and the quad, the switch gates biased at the rail, M2 at
 the bias unit's density) was reviewed the same way before it was built (R2-1 to R2-4). Repairs
-asked of this cut are rows F-1 to F-8. Each row gives the failing case, its severity, the fix or
+asked of this cut are rows F-1 to F-9. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it.
 
 Figures name their run. **R3** is ``make signoff`` (``signoff run`` of signoff/fatmix.toml and
@@ -241,6 +241,11 @@ The table below holds the repairs asked of the cut that draws the core.
      - low
      - Taken after trim at the corner's own supply and temperature.
      - zin's s11_db (R3).
+   * - F-9
+     - Trimmed Re(Zin) sat on 90 ohm at ss, 1.98 V, -40 C.
+     - medium
+     - A shunt across the trim DAC's reference cuts R0's temperature drift.
+     - Row zin_ss_hiv_cold at 3 and 6 ps (R15); ``make crossings-match`` (X12).
 
 4. Version 2: power modes
 -------------------------

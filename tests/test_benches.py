@@ -44,6 +44,23 @@ def test_dbm_of_a_sine_in_50_ohm():
     assert math.isclose(mixer.dbm(math.sqrt(2 * 50 * 1e-3)), 0.0, abs_tol=1e-9)
 
 
+def test_transient_step_defaults_to_the_benches_step(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_STEP_PS", raising=False)
+    assert mixer.transient_step() == mixer.T_STEP
+
+
+def test_transient_step_takes_a_rows_step_in_ps(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_STEP_PS", "3")
+    assert math.isclose(mixer.transient_step(), 3e-12, rel_tol=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "3ps", "nan", "inf", "0", "-6"])
+def test_transient_step_refuses_a_step_that_is_not_a_positive_number(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_STEP_PS", text)
+    with pytest.raises(mixer.BenchError, match="SIGNOFF_STEP_PS"):
+        mixer.transient_step()
+
+
 # ---- spur products ---------------------------------------------------------------------------
 
 # Each spur is A e^{jp} + B e^{-jp} in the tone's phase p. The first pair cancels at p = 0.

@@ -507,3 +507,79 @@ instance (m and the kit's mult) it took 57.6 s, with the same gain, power and Re
 
 F1: with the sign bit inverted the first reads are -35.3, -28.8 and -34.7 dBm at codes 8, 16 and
 24; the procedure refuses the curvature's sign and the bench gives no figure.
+
+## 14. Input match over the binding crossings
+
+The trim is taken at 1.8 V and 27 C and its code is held wherever the part runs, so the trimmed
+Re(Zin) must hold 90 to 110 ohm at every crossing of the supply and temperature ranges, on every
+process corner with its own passives. The runs of this section were made on 2026-12-22. **Z0** is
+`make crossings-match` (zin at tt, ss with high R and C and ff with low R and C, each at 1.62,
+1.8 and 1.98 V and -40, 27 and 85 C, at transient steps of 3 and 6 ps) on the design of commit
+ceafad2 with this landing's benches, together with zin at slow devices, 1.62 V and 85 C with
+fast passives. **Z1** is zin at ss_cold with the supply at 1.98 V at 2, 3, 4, 5 and 6 ps on the
+same design, and **Z2** zin at tt, ss_hot and ff_hot at 3 to 7 ps, with the ff_hot run repeated
+with the LO-only run's step and the measured window's step set apart. **Z3** is a design script
+on the benches' own driver (benches/mixer.py, outside the project): the production trim at
+1.8 V and 27 C, then the LO-static AC Re(Zin) and I_ref at the 45 crossings of tt, ss and ff with
+high and low R and C, for the split, the scan of the trim DAC's shunt and the attempt of the
+design failures note, entry 63. **X12** is `make crossings-match` on the design of this landing,
+and **X13** zin at ff_hot, ss_hot and the crossings of sweeps/crossings.toml with the passives
+against the devices, at 3 and 6 ps, on the same design. **T2** is `make trim-target` on the design of this
+landing (two passes), and **T3** `signoff run signoff/fatmix.toml` with the target that T2 gave.
+
+The table below gives the code, the LO-static value at the crossing and the trimmed LO-running
+Re(Zin) at both steps, in ohm, before (Z0) and after (X12) the trim DAC's shunt.
+
+| devices and passives | supply, V | temperature, C | before: code | LO static | 3 ps | 6 ps | after: code | LO static | 3 ps | 6 ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 | -40 | 17 | 98.8 | 95.3 | 100.1 | 16 | 104.1 | 100.4 | 102.2 |
+| tt | 1.80 | -40 | 17 | 96.1 | 96.0 | 93.8 | 16 | 100.1 | 98.3 | 96.4 |
+| tt | 1.98 | -40 | 17 | 94.0 | 92.9 | 93.0 | 16 | 97.2 | 94.3 | 95.2 |
+| tt | 1.62 | 27 | 17 | 103.0 | 101.2 | 101.2 | 16 | 103.4 | 102.0 | 101.7 |
+| tt | 1.80 | 27 | 17 | 100.8 | 99.3 | 98.8 | 16 | 100.7 | 99.3 | 98.7 |
+| tt | 1.98 | 27 | 17 | 99.0 | 97.1 | 96.3 | 16 | 98.4 | 96.7 | 96.5 |
+| tt | 1.62 | 85 | 17 | 103.8 | 102.1 | 105.5 | 16 | 102.2 | 102.3 | 101.9 |
+| tt | 1.80 | 85 | 17 | 101.8 | 100.2 | 100.1 | 16 | 100.0 | 97.4 | 98.2 |
+| tt | 1.98 | 85 | 17 | 100.5 | 96.1 | 98.4 | 16 | 98.4 | 96.4 | 95.9 |
+| ss, high R and C | 1.62 | -40 | 26 | 95.6 | 93.1 | 95.7 | 25 | 101.5 | 100.5 | 100.7 |
+| ss, high R and C | 1.80 | -40 | 26 | 93.3 | 92.5 | 90.9 | 25 | 97.9 | 95.9 | 96.3 |
+| ss, high R and C | 1.98 | -40 | 26 | 91.4 | 89.7 | 90.8 | 25 | 95.1 | 94.5 | 94.4 |
+| ss, high R and C | 1.62 | 27 | 26 | 101.5 | 101.1 | 101.7 | 25 | 102.7 | 102.8 | 103.0 |
+| ss, high R and C | 1.80 | 27 | 26 | 100.1 | 98.6 | 99.1 | 25 | 100.6 | 100.9 | 100.1 |
+| ss, high R and C | 1.98 | 27 | 26 | 98.6 | 97.4 | 100.0 | 25 | 98.6 | 97.7 | 100.2 |
+| ss, high R and C | 1.62 | 85 | 26 | 104.4 | 105.7 | 105.7 | 25 | 103.2 | 104.5 | 102.2 |
+| ss, high R and C | 1.80 | 85 | 26 | 103.6 | 101.5 | 100.0 | 25 | 102.0 | 101.5 | 102.1 |
+| ss, high R and C | 1.98 | 85 | 26 | 102.7 | 100.3 | 102.1 | 25 | 100.8 | 103.5 | 100.3 |
+| ff, low R and C | 1.62 | -40 | 11 | 97.9 | 97.2 | 98.7 | 9 | 103.2 | 100.8 | 102.4 |
+| ff, low R and C | 1.80 | -40 | 11 | 96.0 | 94.7 | 94.8 | 9 | 100.2 | 99.3 | 99.4 |
+| ff, low R and C | 1.98 | -40 | 11 | 94.9 | 92.1 | 93.9 | 9 | 98.4 | 97.2 | 97.6 |
+| ff, low R and C | 1.62 | 27 | 11 | 102.7 | 97.1 | 99.5 | 9 | 103.8 | 100.1 | 99.6 |
+| ff, low R and C | 1.80 | 27 | 11 | 100.2 | 97.4 | 96.8 | 9 | 100.6 | 97.9 | 98.0 |
+| ff, low R and C | 1.98 | 27 | 11 | 98.7 | 96.0 | 100.1 | 9 | 98.8 | 96.5 | 99.9 |
+| ff, low R and C | 1.62 | 85 | 11 | 107.1 | 103.5 | 103.5 | 9 | 106.2 | 102.7 | 102.2 |
+| ff, low R and C | 1.80 | 85 | 11 | 103.6 | 101.7 | 100.8 | 9 | 102.3 | 101.0 | 98.5 |
+| ff, low R and C | 1.98 | 85 | 11 | 101.8 | 98.6 | 98.3 | 9 | 100.3 | 97.0 | 97.1 |
+
+Before, the trimmed value ran from 89.7 ohm (ss at 1.98 V and -40 C, 3 ps) to 105.7 ohm (ss at
+1.62 V and 85 C); after, from 94.3 ohm (tt at 1.98 V and -40 C, 3 ps) to 104.5 ohm (ss at 1.62 V
+and 85 C, 3 ps), and ff_hot, ff with high R and C at 1.62 V and 85 C, reads 104.9 and 102.8 ohm
+(X13). At 1.8 V the LO-static value fell from its trim by 4 to 7% at -40 C and rose by 1 to 4%
+at 85 C before (6% at ff_hot), and it moves by -2.7 to +1.7% after. Its fall from 1.62 to 1.98 V
+at 27 C grew from 3 to 4% to 4 to 5% (6% for ss at -40 C), because the shunt does not follow the
+supply. The design failures note, entry 63, gives the cause and the fix.
+
+Z1 read 89.5, 89.7, 90.1, 90.7 and 90.8 ohm at 2 to 6 ps on the design before, and the
+specification's 90 ohm lies inside that spread. Z2 shows that the scatter is the measured
+transient's: at ff_hot 3, 4, 5, 6 and 7 ps read 103.1, 107.1, 105.2, 104.7 and 105.3 ohm, and
+with the LO-only run and the window at different steps the figure followed the window's step
+alone (103.1, 107.1 and 104.7 ohm at 3, 4 and 6 ps, whatever the LO-only run's), while M2's mean
+current stayed within 0.4%. At ss_hot the same steps spread over 104.2 to 107.5 ohm, at tt over
+98.7 to 100.1 ohm. The project row zin_ss_hiv_cold therefore judges that crossing at the
+benches' 6 ps and at 3 ps.
+
+At the crossings with the passives against the devices (X13) the trimmed value reads 97.9 and
+98.2 ohm for ss with fast passives at 1.98 V and -40 C, 100.6 and 100.3 ohm for ff with slow
+passives at 1.98 V and -40 C, and 109.6 and 110.7 ohm for ss with fast passives at 1.62 V and
+85 C, against 111.3 and 112.7 ohm before (Z0). There M1's V_DS falls to 0.18 V with the LO static
+because the pfet that feeds v_cas's replica has 0.20 V left; that crossing stays listed in
+signoff/pending.

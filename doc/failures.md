@@ -471,9 +471,47 @@ of entry 46. W16 is the design that landed.
     the row is met with 0.21 ohm to spare, and the remedy (the DAC's current settled before the
     switches open, or its reference taken from a line that rises with the pulse) needs a CI run
     of its own.
+    With the trim DAC's shunt (entry 63) R15 reads 0.39 ohm at ss_hot and 0.87 ohm at ff_hot.
 62. **The planted DAC fault was not counted as caught.** In R11 the fault lo_dac_sign_inverted
     made the LO-leakage procedure refuse the reads, and the zin bench stopped without figures, so
     its row had no value; the sign-off tool counts a fault as caught only where a row goes from
     pass to fail. Fix: a part whose reads the procedure refuses keeps the register's reset code
     16, as it would leave the tester, its leakage there is printed, and lo_trim_refused flags it
     (rows lo_trim_accepted). With the fault the row reads -28.8 dBm against -50 dBm (R12).
+
+## Input match over the binding crossings
+
+63. **The trimmed match sat on its 90 ohm limit at slow devices, 1.98 V and -40 C.** Z1: zin at
+    ss_cold with the supply at 1.98 V read 89.5, 89.7, 90.1, 90.7 and 90.8 ohm at steps of 2 to
+    6 ps (code 26); the five corners hold no slow corner at 1.98 V, and the target had been
+    centred on them alone. Over the 27 crossings of tt, ss and ff on their own passives with
+    1.62, 1.8 and 1.98 V and -40, 27 and 85 C (Z0) the trimmed value ran from 89.7 to 105.7 ohm.
+    Cause, split with the LO-static value at each crossing (Z0, Z3): from its 1.8 V, 27 C trim R0
+    fell 4 to 7% at -40 C and rose 1 to 4% at 85 C (6% at ff with high R and C), because gm02 follows 1/R_B and R0 follows
+    R_B's temperature coefficient (+0.05%/K, the body of res_high_po), and it fell 3 to 4% from
+    1.62 to 1.98 V, because I_ref rises 10% over the supply: the core's output pfet (xm3) sees
+    vdd - V(nb) while its diode sees its own V_SG, so the mirror's ratio moves by 3.5%. The
+    LO-running value then scatters by up to 4 ohm with the transient step (Z2), so a crossing
+    within 1 ohm of the limit misses at some step.
+    Attempt (Z3, schematic blocks on the extracted core, operating points only): the core's pfet
+    pair at L = 1 and 2 um, its gate line apart from pb, and pb made again by a diode fed from an
+    nfet unit on nb. I_ref's supply term fell from 9.8% to 5.6%, but the new branch's nfet added
+    its own channel-length modulation to every pfet mirror, the DAC's among them, and Re(Zin)'s
+    supply term at tt grew from 4.0 to 6.2 ohm. Left out. A cascoded core does not fit: at ss_cold
+    and 1.62 V the pfet's V_SG is 1.29 V and pb sits at 0.33 V.
+    Fix: a res_high_po of 139 kohm across the trim DAC's reference diode, with xmd widened to 1.35
+    units (26 uA) so that the diode keeps 20 uA at tt. The shunt takes V_GS/R, which falls with
+    temperature while the constant-gm current rises, so the DAC's current and gm02 rise faster
+    with temperature than I_ref and cancel most of R_B's term. Shunt currents of 20 to 40% of the
+    diode's were scanned (Z3): the LO-static spread over the crossings fell from 16.8 ohm to 13.8,
+    11.4 and 10.1 ohm at 20, 30 and 40%, and the codes of ss and ff with high R and C rose to 28
+    from 30% on, so 30% was kept, with xmd at 1.35 units to bring the codes back to 9 to 26 over
+    the corners. The shunt does not track the supply, so it amplifies the supply
+    term by about 1.3 (ss, -40 C: 6.3 ohm from 1.62 to 1.98 V, against 4.2), which the smaller
+    temperature term more than pays for (ss, 1.8 V: 2.7 ohm from 27 C to -40 C, against 6.8).
+    After it (X12, X13) the trimmed value runs from 94.3 to 104.9 ohm over the 27 crossings and
+    ff_hot at 3 and 6 ps, and the new row zin_ss_hiv_cold reads 94.5 and 94.4 ohm (R15). The
+    target was kept at 100.45 ohm: `make trim-target` (T2) moved it to 100.11 ohm, with which T3
+    read the typical Re(Zin) at 98.1 ohm and the typical gain at -0.002 dB, under the stretch row's
+    0 dB that R12 met, while the crossings centre at 99.6 ohm with the target kept.
+
