@@ -24,10 +24,10 @@ xrsh  i_ref vss   vss sky130_fd_pr__res_high_po w=0.35 l=148
 
 * ---- side p ----
 
-* I_0, 33 units of 30 uA (W=3.1, 1.5 reference units) on i_ref. With 27 the fast hot corner
+* I_0, 33 units of 31 uA (W=3.1, 1.5 reference units) on i_ref. With 27 the fast hot corner
 * trimmed to code 31, the DAC's last; 33 puts every corner and sample inside codes 2 to 29
 xu0p   ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78 mult=33 m=33
-* bit 0 (trim0), 1 unit on g0. Bit units are 42 uA (W=4.13, 2 reference units)
+* bit 0 (trim0), 1 unit on g0. Bit units are 43.5 uA (W=4.13, 2 reference units)
 xb0p   ifb_p g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
 * bit 1 (trim1), 2 units on g1
 xb1p   ifb_p g1 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=2 m=2

@@ -48,12 +48,12 @@ current and so gm02.
 The table below gives each row's worst figure over the five locked corners (tt 1.8 V 27 C; ss
 1.62 V 85 C and -40 C with high R and C; ff 1.98 V -40 C with low R and C; ff 1.62 V 85 C with
 high R and C), and the project's row at the crossing of slow devices with 1.98 V and -40 C.
-**R15** is `.ci/run` on a fresh clone of commit @R15COMMIT@ with ../shared beside it and an empty
+**R15** is `.ci/run` on a fresh clone of commit 223bebb with ../shared beside it and an empty
 HOME, on two cores (`taskset -c 0,1`): the extracted core (Magic's extraction with its parallel
 fingers merged) with the bias block, both DACs and the clamps as schematics, and the link model
 from block runs of the same netlists. It is green (fatmix SIGNOFF OPEN with only the rows of
 signoff/pending open, fatmix_core SIGNOFF PASS, the five planted faults of the macro and the
-layout fault of the core caught) in @R15TIME@ on two cores, with @R15CPU@ of user and system time
+layout fault of the core caught) in 23 min 53 s on two cores, with 45.6 min of user and system time
 (doc/characterisation.md, section 4). Mismatch rows are ten fixed-seed samples at tt, each
 trimmed on its own. The datasheet gives least, typical and greatest for every row.
 
@@ -77,7 +77,7 @@ trimmed on its own. The datasheet gives least, typical and greatest for every ro
 | register: bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | | R15, RTL in Icarus | logic |
 | register flow: router violations | 0 | 0 | | R15, OpenROAD | flow |
 | register flow: setup, hold slack, slow and fast, 5% derate | at least 0 ns | 0.16 ns (hold, fast) | 0.16 to 7.03 ns | R15, OpenROAD | flow |
-| core conversion gain (fatmix_core configuration) | at least -5 dB | @CORECONV@ | | R15, extracted | conv |
+| core conversion gain (fatmix_core configuration) | at least -5 dB | -2.79 dB (ff_hot) | | R15, extracted | conv |
 | off current, en low, LO and IF applied (project) | at most 1 uA at tt, 20 uA elsewhere | 0.25 uA (ff_hot) | 0.18 to 0.25 uA | R15, extracted | off |
 | supply current from 1 us after en falls (project) | at most 10 uA | 1.55 uA (ss_cold) | 0.89 to 1.55 uA | R15, extracted | off |
 | output with en low, 3.8 GHz and LO (project) | at most -60 dBm | -95.2 dBm (LO, ff_hot) | | R15, extracted | off |

@@ -155,6 +155,16 @@ from R12) on 8 cores under `/usr/bin/time -v` with an empty HOME, was green in 1
 111.0 min of user and system time, under the 170 minutes allowed there, and its values equal
 R12's row for row.
 
+**R15**, `.ci/run` on a fresh clone of commit 223bebb (the trim DAC's shunt and the row
+zin_ss_hiv_cold, section 14) with ../shared beside it and an empty HOME, under
+`taskset -c 0,1 /usr/bin/time -v`, is green in 23 min 53 s with 45.6 min of user and system time:
+fatmix SIGNOFF OPEN (spec 57 of 66, the nine failing items exactly the colon rows of
+signoff/pending; faults 5 of 5) and fatmix_core SIGNOFF PASS. Its values.csv equals, row for row,
+that of a `signoff run signoff/fatmix.toml` of the same tree made before it on 8 cores. X14, X15 and Z4
+ran on the other six cores during its first 20 minutes. The new row adds two zin runs at
+ss_cold, one of them at 3 ps. R15 took less than half of R12's 53 min 28 s and 103.4 min with the
+same benches and those two runs more; the cause of the difference was not investigated.
+
 ## 5. Input P1dB on the transistors
 
 X4 ran the whole circuit at 3.8 GHz at IF powers of -27, -15, -11, -8, -5, -2 and +1 dBm at
@@ -525,7 +535,9 @@ high and low R and C, for the split, the scan of the trim DAC's shunt and the at
 design failures note, entry 63. **X12** is `make crossings-match` on the design of this landing,
 and **X13** zin at ff_hot, ss_hot and the crossings of sweeps/crossings.toml with the passives
 against the devices, at 3 and 6 ps, on the same design. **T2** is `make trim-target` on the design of this
-landing (two passes), and **T3** `signoff run signoff/fatmix.toml` with the target that T2 gave.
+landing (two passes), and **T3** `signoff run signoff/fatmix.toml` with the target that T2 gave. **X14** is `make spectra` and **X15** `make crossings-power` on
+the design of this landing, and **Z4** the runs of `make crossings-power` on ceafad2, made beside
+them.
 
 The table below gives the code, the LO-static value at the crossing and the trimmed LO-running
 Re(Zin) at both steps, in ohm, before (Z0) and after (X12) the trim DAC's shunt.
@@ -583,3 +595,18 @@ passives at 1.98 V and -40 C, and 109.6 and 110.7 ohm for ss with fast passives 
 85 C, against 111.3 and 112.7 ohm before (Z0). There M1's V_DS falls to 0.18 V with the LO static
 because the pfet that feeds v_cas's replica has 0.20 V left; that crossing stays listed in
 signoff/pending.
+
+X15 and Z4 give the power modes at the eight crossings of section 12 after and before the shunt.
+Every power-mode row of the project that gates holds at each of them in both, but for Re(Zin) 2 us
+after en rises at the listed crossing (110.6 ohm after, 112.6 ohm before), and Re(Zin) lies
+within 0.87 ohm of its settled value 2 us after en rises (0.47 ohm before). The 0.5 us stretch
+rows read further off at ff with slow passives, 1.62 V and -40 C: Re(Zin) 159.1 ohm against
+127.5 ohm, 54.3 ohm from settled against 29.1, with the gain 38.1 dB from settled against 37.9.
+The shunt takes V_GS/R from the DAC's reference while xmd's current is still rising, so in the
+wake the DAC comes up later than the other mirrors. The 1.98 V device rows and the rail rows read
+as before (at most 2.043 V and 0.066 V).
+
+X14 repeats X11 on this design: at typical the wanted sideband reads -27.0 dBm, the lower
+sideband -26.8, the LO -59.4, 2 f_LO -18.5, 3 f_LO - f_IF and + f_IF -42.6 and -42.7, and the IF
+feedthrough -72.9 dBm, as in X11, and over the ten samples the LO leakage with the IF running
+lies between -68.6 and -55.8 dBm (X11: -74.6 to -56.8 dBm).

@@ -86,7 +86,7 @@ fixed-seed mismatch samples at tt, each trimmed on its own. Typical is the tt co
 extracted core run on Magic's extraction of the drawn core with the bias block, both DACs and the clamps
 as schematics (the sign-off tool's own table labels these runs schematic, because of those
 blocks); model rows come from the link model, whose bench runs the same netlists. R15 is
-`.ci/run` on a fresh clone of commit @R15COMMIT@. The limits in parentheses are the project's own.
+`.ci/run` on a fresh clone of commit 223bebb. The limits in parentheses are the project's own.
 The row at ss, 1.98 V and -40 C is a crossing of the ranges that the five corners do not hold,
 judged at the benches' 6 ps transient step and at 3 ps (section 6).
 
@@ -377,7 +377,7 @@ sky130hd unless padded.
 ## 9. Output spectrum and LO leakage
 
 The table below gives the output spectrum at typical with a -27 dBm, 100 MHz IF and the LO at
-3.7 GHz, over a 100 ns window, with both trims applied (X11, `make spectra`, extracted core with
+3.7 GHz, over a 100 ns window, with both trims applied (X14, `make spectra`, extracted core with
 the other blocks as schematics: at the balun's
 output into 50 ohm, and at the followers' outputs as the differential part, in dBm into the
 balun's 100 ohm, and the common-mode part in dBV).
@@ -386,15 +386,15 @@ balun's 100 ohm, and the common-mode part in dBV).
 |---|---|---|---|---|
 | wanted, f_LO + f_IF | 3.8 GHz | -27.0 | -26.4 | -62.8 |
 | lower sideband, f_LO - f_IF | 3.6 GHz | -26.8 | -26.1 | -62.7 |
-| LO leakage, f_LO | 3.7 GHz | -59.4 | -58.7 | -90.4 |
+| LO leakage, f_LO | 3.7 GHz | -59.4 | -58.7 | -90.3 |
 | 2 f_LO | 7.4 GHz | -18.5 | -22.0 | -29.4 |
 | 3 f_LO - f_IF | 11.0 GHz | -42.6 | -41.7 | -66.8 |
 | 3 f_LO + f_IF | 11.2 GHz | -42.7 | -41.9 | -67.1 |
-| IF feedthrough | 100 MHz | -72.9 | -64.4 | -86.2 |
+| IF feedthrough | 100 MHz | -72.9 | -64.5 | -86.1 |
 
 The mixer is double-sideband, so the lower sideband is as strong as the wanted one; the
 single-sideband output comes with the quadrature pair of a later version. Over the ten
-fixed-seed mismatch samples (X11) the LO leakage at the output lies between -74.6 and -56.8 dBm
+fixed-seed mismatch samples (X14) the LO leakage at the output lies between -68.6 and -55.8 dBm
 with both trims applied and the IF running.
 
 ![Output spectrum at typical](spectrum.png)
