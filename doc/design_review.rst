@@ -244,8 +244,8 @@ The table below holds the repairs asked of the cut that draws the core.
    * - F-9
      - Trimmed Re(Zin) sat on 90 ohm at ss, 1.98 V, -40 C.
      - medium
-     - A shunt across the trim DAC's reference cuts R0's temperature drift.
-     - Row zin_ss_hiv_cold at 3 and 6 ps (R15); ``make crossings-match`` (X12).
+     - lvt cascodes on the bias core's output pfet and the DAC's reference halve M2's supply term (attempt 3).
+     - Row zin_ss_hiv_cold at 3 and 6 ps (X16); ``make crossings-match`` (X17).
 
 4. Version 2: power modes
 -------------------------

@@ -37,17 +37,20 @@ lumped LC lattice with inductors of Q = 10, outside the macro; every figure belo
                         d1p, d1n --140 ohm, 3 pF--> M2 gates
  if_p, if_n --MIM--> M1 pair, 2.8 mA tail          M2 followers --RF 10 ohm--> if_p, if_n
  trim[4:0], lotrim[4:0], en <-- register (clk, rst_n, we, addr[1:0], wdata[4:0] -> rdata[4:0])
- trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (M2's current, 1.02 mA + code x 43.5 uA)
+ trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (M2's current, 1.06 mA + code x 45 uA)
  lotrim[4:0] --> 5-bit steering DAC --> sinks at d1p, d1n ((code - 16) x 6.5 uA differential, 104 uA in all)
  en --> constant-gm bias and start-up --> nb, pb, DAC reference, v_g1, v_b2, v_cas
-        wake pulse (0.6 to 1.1 us) --> wkb: switches across M1's and M2's gate resistors
+        wake pulse (1.0 to 1.7 us) --> wkb: switches across M1's and M2's gate resistors
         mirror lines through 40 kohm --> nbo (tail, sinks), pbl (bleed, DAC references)
         on (en and not wake) --> clamps: if_p, if_n to vss and rf_p, rf_n to vdd while off
 ```
 
 Each side of the input presents R0 = (1/gm02)(1 + RF gm02)/(1 + k RL' gm01), where gm01 and gm02
 are the transconductances of M1 and M2, RL' is the resistance at M1's drain (the cascode's
-input) and k is the share of M1's drain swing that the sense path passes to M2's gate.
+input) and k is the share of M1's drain swing that the sense path passes to M2's gate. R0 falls
+0.38 ohm for each percent of M2's current, so the bias core's output pfet and the DAC's reference
+pfet feed their diodes through lvt cascodes: M2's current then rises 5.5% from 1.62 to 1.98 V
+(ss, -40 C), where it rose 11% without them.
 
 ## 3. Ports
 
@@ -85,51 +88,53 @@ with low R and C; ff at 1.62 V and 85 C with high R and C) and, where marked, ov
 fixed-seed mismatch samples at tt, each trimmed on its own. Typical is the tt corner. Rows marked
 extracted core run on Magic's extraction of the drawn core with the bias block, both DACs and the clamps
 as schematics (the sign-off tool's own table labels these runs schematic, because of those
-blocks); model rows come from the link model, whose bench runs the same netlists. R15 is
-`.ci/run` on a fresh clone of commit 223bebb. The limits in parentheses are the project's own.
-The row at ss, 1.98 V and -40 C is a crossing of the ranges that the five corners do not hold,
-judged at the benches' 6 ps transient step and at 3 ps (section 6).
+blocks); model rows come from the link model, whose bench runs the same netlists. X16 is
+`signoff run sweeps/crossings.toml` on the tree of this design, which holds CI's whole run at the
+five corners (README, Results). The limits in parentheses are the project's own. The row at ss,
+1.98 V and -40 C is a crossing of the ranges that the five corners do not hold, judged at the
+benches' 6 ps transient step and at 3 ps (section 6).
 
 | row | limit | least | typical | greatest | unit | from | bench |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.79 | 0.0248 | 0.888 | dB | extracted core, R15 | conv |
-| Conversion gain at typical (stretch) | at least 0 | 0.0248 | 0.0248 | 0.0248 | dB | extracted core, R15 | conv |
-| Gain flatness, IF 10 to 510 MHz | within 2 | 0.593 | 0.771 | 0.909 | dB | model, R15 | model |
-| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 97.6 | 98.7 | 102.8 | ohm | extracted core, R15 | zin |
-| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 97.7 |  | 99.5 | ohm | extracted core, R15 | zin |
-| Re(Zin) after trim, ss at 1.98 V and -40 C, 3 and 6 ps | (90 to 110) | 94.4 |  | 94.5 | ohm | extracted core, R15 | zin |
-| Input reflection to 510 MHz (stretch) | at most -10 | -28.8 | -24.6 | -20.1 | dB | extracted core, R15 | zin |
-| Input 1 dB compression | at least -15 | -10.9 | -7.83 | -6.08 | dBm | model, R15 | model |
-| Model gain against transistors at 3.8 GHz | within 1 | 0.0297 | 0.0591 | 0.0907 | dB | model, R15 | model |
-| Supply-tone spur rejection | at least 30 | 35.1 | 40.1 | 40.1 | dB | extracted core, R15 | spur |
-| Supply-tone spur rejection, mismatch | at least 30 | 39.1 |  | 40.8 | dB | extracted core, R15 | spur |
-| Supply power at typical | at most 25 | 21.8 | 21.8 | 21.8 | mW | extracted core, R15 | conv |
-| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, R15 | stab |
-| Feedback loop gain margin | at least 10 | 13.8 | 34.7 | 35.1 | dB | extracted core, R15 | stab |
-| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 | 0 | 0 | us | schematic, R15 | startup |
-| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, R15 | cosim |
-| Compression at -15 dBm, transistors | (at most 1) | 0.018 | 0.115 | 0.374 | dB | extracted core, R15 | model |
-| Compression at -15 dBm, model |  | -0.0425 | 0.173 | 0.411 | dB | model, R15 | model |
-| Output noise floor at 3.8 GHz, estimate |  | -157.2 | -155.6 | -154.6 | dBm/Hz | model, R15 | model |
-| LO leakage after both trims, ten samples | (at most -50) | -71.2 |  | -58.2 | dBm | extracted core, R15 | zin |
-| LO leakage before the LO trim, ten samples |  | -63.2 |  | -35.3 | dBm | extracted core, R15 | zin |
-| LO leakage of the nominal part (stretch) | (at most -60) | -69.6 | -62 | -62 | dBm | extracted core, R15 | zin |
-| Re(Zin) moved by the LO trim | (at most 1) | 0 | 0 | 0 | ohm | extracted core, R15 | zin |
-| 2 f_LO at the output, from the wanted | (at most 0) | 7.09 | 8.48 | 9.73 | dBc | extracted core, R15 | conv |
-| 2 f_LO common mode at rf_p, rf_n |  | 35 | 47.9 | 66.7 | mV | extracted core, R15 | conv |
+| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.6 | 0.0407 | 0.75 | dB | extracted core, X16 | conv |
+| Conversion gain at typical (stretch) | at least 0 | 0.0407 | 0.0407 | 0.0407 | dB | extracted core, X16 | conv |
+| Gain flatness, IF 10 to 510 MHz | within 2 | 0.594 | 0.769 | 0.897 | dB | model, X16 | model |
+| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 95.2 | 98 | 104.9 | ohm | extracted core, X16 | zin |
+| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 97.8 |  | 99.2 | ohm | extracted core, X16 | zin |
+| Re(Zin) after trim, ss at 1.98 V and -40 C, 3 and 6 ps | (90 to 110) | 92.4 |  | 92.5 | ohm | extracted core, X16 | zin |
+| Input reflection to 510 MHz (stretch) | at most -10 | -28.8 | -24.8 | -20.1 | dB | extracted core, X16 | zin |
+| Input 1 dB compression | at least -15 | -10.6 | -7.69 | -6.41 | dBm | model, X16 | model |
+| Model gain against transistors at 3.8 GHz | within 1 | 0.0211 | 0.0612 | 0.124 | dB | model, X16 | model |
+| Supply-tone spur rejection | at least 30 | 36.1 | 40.2 | 40.3 | dB | extracted core, X16 | spur |
+| Supply-tone spur rejection, mismatch | at least 30 | 39.1 |  | 40.9 | dB | extracted core, X16 | spur |
+| Supply power at typical | at most 25 | 22 | 22 | 22 | mW | extracted core, X16 | conv |
+| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, X16 | stab |
+| Feedback loop gain margin | at least 10 | 33.3 | 34.5 | 35.1 | dB | extracted core, X16 | stab |
+| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 | 0 | 0 | us | schematic, X16 | startup |
+| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, X16 | cosim |
+| Compression at -15 dBm, transistors | (at most 1) | 0.0147 | 0.103 | 0.401 | dB | extracted core, X16 | model |
+| Compression at -15 dBm, model |  | 0.0536 | 0.129 | 0.323 | dB | model, X16 | model |
+| Output noise floor at 3.8 GHz, estimate |  | -157.2 | -155.6 | -154.7 | dBm/Hz | model, X16 | model |
+| LO leakage after both trims, ten samples | (at most -50) | -66.3 |  | -56.2 | dBm | extracted core, X16 | zin |
+| LO leakage before the LO trim, ten samples |  | -58.7 |  | -35.4 | dBm | extracted core, X16 | zin |
+| LO leakage of the nominal part (stretch) | (at most -60) | -69.6 | -62.9 | -62.9 | dBm | extracted core, X16 | zin |
+| Re(Zin) moved by the LO trim | (at most 1) | 0 | 0 | 0 | ohm | extracted core, X16 | zin |
+| 2 f_LO at the output, from the wanted | (at most 0) | 7.39 | 8.52 | 9.78 | dBc | extracted core, X16 | conv |
+| 2 f_LO common mode at rf_p, rf_n |  | 35.5 | 48.2 | 65.9 | mV | extracted core, X16 | conv |
 
 The register's bench, reset test and flow are judged once, with no corners (section 8).
-The project's own rows gate the stack at every corner; their least values in R15 are v_b2 0.408 V
-under vdd (ss_hot, at least 0.3 V), the DAC sinks' V_DS at code 31 0.225 V (ss_cold, at least
-0.2 V), M1's V_DS 0.200 V, the cascode's 0.192 V and the tail's 0.172 V (at least 0.15 V each),
-and M2's least current with a -15 dBm IF 0.49 mA (ss_cold). The power modes' rows are in
-section 7.
+The project's own rows gate the stack at every corner; their least values in X16 are v_b2 0.402 V
+under vdd (ss_hot, at least 0.3 V), the DAC sinks' V_DS at code 31 0.209 V (ss_cold, at least
+0.2 V), M1's V_DS 0.201 V, the cascode's 0.188 V and the tail's 0.173 V (at least 0.15 V each),
+and M2's least current with a -15 dBm IF 0.63 mA (ss_cold). The return ratio never reaches 0 dB
+(its peak is -11.4 to -12.2 dB over the corners at code 31); the gain margin is read where its
+phase crosses -180 degrees, at codes 0, 16 and 31. The power modes' rows are in section 7.
 
 ## 5. Typical performance
 
 The curves below come from the link model of each corner, with the transistors' figures as dots
-where a run made them (the model curves and dots at 3.8 GHz are R15's model bench at the five
-corners; the RF sweep's dots are X6 in doc/characterisation.md, on an earlier core).
+where a run made them (the model curves and dots at 3.8 GHz are X16's model bench at the five
+corners; the RF sweep's dots are X20 in doc/characterisation.md, section 14).
 
 ![Gain against IF frequency](gain_if.png)
 
@@ -150,46 +155,42 @@ does not bracket the target is refused, so a part beyond the trim's reach is rej
 than given an end code. The benches trim each corner and each mismatch sample this way at
 1.8 V and 27 C and hold the code at the corner's own supply and temperature.
 
-The trim holds its code over supply and temperature, so the match's drift away from 1.8 V and
-27 C is held small in the circuit. The constant-gm core sets gm02 by R_B, whose res_high_po body
-rises 0.05% a kelvin, and R0 follows it. A res_high_po of 139 kohm across the trim DAC's reference
-diode takes V_GS/R from the 26 uA that the bias block feeds it, 6 uA at typical, and that part
-falls with temperature while the core's current rises, so M2's current rises faster with
-temperature than I_ref and most of R_B's term cancels. Over the supply the core's current still
-rises about 10% from 1.62 to 1.98 V (its pfet mirror's output sees the supply, its diode does
-not), and Re(Zin) falls 4 to 6% with it.
-
 The table below gives the spreads of Re(Zin), untrimmed as the trim reads it (code 16, LO
-static, at the corner's supply and temperature) and trimmed with the LO running (R15, `make
+static, at the corner's supply and temperature) and trimmed with the LO running (X16, `make
 spreads`).
 
 | set | untrimmed (code 16), ohm | trimmed, ohm | trimmed, worst margin to 90 or 110 ohm |
 |---|---|---|---|
-| five corners | 89.7 (ff_cold) to 118.1 (ff_hot) | 97.6 (ff_cold) to 102.8 (ff_hot) | 7.2 ohm |
-| ten mismatch samples at tt | 95.2 to 103.1 | 97.7 to 99.5 | 7.7 ohm |
+| five corners | 87.6 (ff_cold) to 116.1 (ff_hot) | 95.2 (ss_cold) to 104.9 (ss_hot) | 5.1 ohm |
+| ten mismatch samples at tt | 94.4 to 105.5 | 97.8 to 99.2 | 7.8 ohm |
 
-The codes picked run from 9 (ff_cold) to 26 (ff_hot), 16 at tt and 11 to 18 over the samples at
+The codes picked run from 8 (ff_cold) to 24 (ff_hot), 15 at tt and 11 to 21 over the samples at
 tt, so every corner and sample at tt trims inside codes 2 to 29 and the DAC keeps at least two
 codes of reach at each end; the three samples run at each hot corner for the LO-leakage rows
-trim to codes 19 to 29.
+trim to codes 21 to 29. With I_0 at 0.81 mA the fast hot corner had trimmed to code 31, the DAC's
+last; I_0 is now 1.06 mA.
 
-The table below gives the trimmed Re(Zin) over every crossing of 1.62, 1.8 and 1.98 V with -40,
-27 and 85 C, for each process corner on its own passives and for ff_hot (ff with high R and C),
-with the LO running at the benches' 6 ps transient step and at 3 ps, whose results scatter by up
-to 4 ohm from one step to another (X12 and X13 in doc/characterisation.md, section 14).
+The code is held wherever the part runs, so the trimmed value moves with the supply and the
+temperature. The table below gives it at every crossing of 1.62, 1.8 and 1.98 V with -40, 27 and
+85 C, for each process corner on its own passives, at the benches' 6 ps transient step and, in
+parentheses, at 3 ps; the two differ by up to 5.1 ohm with no trend (X17 in doc/characterisation.md,
+section 14).
 
-| devices and passives | least (where), ohm | greatest (where), ohm |
-|---|---|---|
-| tt | 94.3 (1.98 V, -40 C, 3 ps) | 102.3 (1.62 V, 85 C, 3 ps) |
-| ss, high R and C | 94.4 (1.98 V, -40 C, 6 ps) | 104.5 (1.62 V, 85 C, 3 ps) |
-| ff, low R and C | 96.5 (1.98 V, 27 C, 3 ps) | 102.7 (1.62 V, 85 C, 3 ps) |
-| ff, high R and C, 1.62 V, 85 C | 102.8 (6 ps) | 104.9 (3 ps) |
+| devices and passives | -40 C, 1.62 / 1.8 / 1.98 V | 27 C, 1.62 / 1.8 / 1.98 V | 85 C, 1.62 / 1.8 / 1.98 V |
+|---|---|---|---|
+| tt | 99.1 (94.9) / 94.0 (96.2) / 94.0 (94.5) | 99.5 (99.5) / 98.0 (98.9) / 98.0 (97.8) | 104.1 (99.0) / 99.4 (99.3) / 99.0 (96.0) |
+| ss, high R and C | 95.2 (93.7) / 92.0 (93.6) / 92.4 (92.5) | 100.9 (101.0) / 100.0 (100.3) / 101.4 (99.1) | 104.9 (104.9) / 100.4 (101.2) / 103.1 (102.0) |
+| ff, low R and C | 97.0 (94.7) / 95.6 (96.3) / 96.4 (94.6) | 99.0 (99.8) / 97.3 (97.7) / 97.2 (100.3) | 103.0 (103.0) / 101.0 (103.4) / 99.8 (99.9) |
 
-Slow devices at 1.98 V and -40 C with high R and C, the lowest, are held in CI by the project
-row zin_ss_hiv_cold at both steps (94.5 and 94.4 ohm in R15). Where the passives run against the
-devices the trimmed value lies between 97.9 and 104.9 ohm, except at slow devices, 1.62 V and
-85 C with fast passives, where M1's V_DS falls to 0.18 V and Re(Zin) reads 109.6 and 110.7 ohm at
-3 and 6 ps, over the specification's 110 ohm at one step (X13; listed in signoff/pending).
+Slow devices at 1.98 V and -40 C with high R and C are held in CI by the project row
+zin_ss_hiv_cold at both steps (92.5 and 92.4 ohm in X16). The match is lowest cold, because R0
+follows the bias resistor's temperature coefficient: at 1.8 V the LO-static value falls 3.4 to
+6.1% from 27 C to -40 C and rises 0.8 to 3.2% at 85 C; from 1.62 to 1.98 V it moves by -3.2 to
++0.5%. Where the passives run
+against the devices (X16) the codes are 7 (ss with fast passives) and 24 (ff with slow
+passives), and the trimmed Re(Zin) lies between 97.3 and 103.2 ohm except at slow devices,
+1.62 V and 85 C with fast passives, where it reads 111.7 ohm, over the specification's 110 ohm
+(listed in signoff/pending).
 
 ## 7. Power modes
 
@@ -216,7 +217,7 @@ The table below gives the two states.
 
 | en | bias core | currents of the stack | IF port | outputs rf_p, rf_n | supply current |
 |---|---|---|---|---|---|
-| 0 | held off | off | held at vss | held at vdd | 0.18 to 0.27 uA |
+| 0 | held off | off | held at vss | held at vdd | 0.18 to 0.25 uA |
 | 1 | running | on | about 0.34 V, set by M2 | about 0.66 V at typical | 11.6 mA at typical, LO static |
 
 The wake is judged in CI from an LO-static transient: the macro runs, en falls, it stays off for
@@ -224,24 +225,24 @@ The wake is judged in CI from an LO-static transient: the macro runs, en falls, 
 and measured window, whose gain at 3.8 GHz and Re(Zin) are compared with the same bench's settled
 values. The run through the off state leaves out the four p-well to deep n-well junctions, whose
 model draws a false current in ngspice at small reverse bias; the settled run and the measured
-windows keep them. The table below gives the wake by corner in R15.
+windows keep them. The table below gives the wake by corner in X16.
 
 | corner | settled gain, dB | gain at 2 us, from settled, dB | Re(Zin) settled, ohm | Re(Zin) at 2 us, ohm | Re(Zin) at 2 us, from settled, ohm | gain at 0.5 us, from settled, dB | Re(Zin) at 0.5 us, ohm | energy, nJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.02 | 0.005 | 98.7 | 98.8 | 0.16 | 2.6 | 97.6 | 31.2 |
-| ss_hot | -1.26 | 0.002 | 102.1 | 101.7 | 0.39 | 1.4 | 96.9 | 23.0 |
-| ss_cold | -0.79 | 0.002 | 100.6 | 100.7 | 0.04 | 2.2 | 77.9 | 15.0 |
-| ff_hot | -2.78 | 0.021 | 102.7 | 103.6 | 0.87 | 4.6 | 108.2 | 23.8 |
-| ff_cold | 0.89 | 0.005 | 97.6 | 97.6 | 0.01 | 2.1 | 88.2 | 37.4 |
+| tt | 0.04 | 0.007 | 98.0 | 98.1 | 0.11 | 2.8 | 94.5 | 31.6 |
+| ss_hot | -1.08 | 0.016 | 104.8 | 104.8 | 0.05 | 1.4 | 99.4 | 23.4 |
+| ss_cold | -0.98 | 0.001 | 95.2 | 95.3 | 0.09 | 1.8 | 77.6 | 15.7 |
+| ff_hot | -2.60 | 0.015 | 103.1 | 103.7 | 0.64 | 4.8 | 104.2 | 24.5 |
+| ff_cold | 0.75 | 0.010 | 96.3 | 96.4 | 0.08 | 2.1 | 87.2 | 37.2 |
 
-At 2 us the gain lies within 0.021 dB of its settled value and Re(Zin) within 0.87 ohm at every
-corner (row wake_zin_settled, at most 1.5 ohm), so the part is the part that was trimmed. Before
-the LO-leakage DAC (R9) Re(Zin) came within 0.12 ohm; the DAC's turn-on at M1's drains reaches M2's
-gates through C2 and settles after the wake switches open at the hot corners (design failures
-note, entry 61, open). At 0.5 us the wake pulse is still on at every
-corner, so the 0.5 us rows (stretch) miss. At the eight crossings of the ranges the wake lies
-within 0.31 ohm of settled (X10 on the design before the trim DAC's shunt, characterisation
-note, section 12). With the LO and IF running
+At 2 us the gain lies within 0.016 dB of its settled value and Re(Zin) within 0.64 ohm at every
+corner (row wake_zin_settled, at most 1.5 ohm), so the part is the part that was trimmed. The
+LO-leakage DAC's turn-on at M1's drains reaches M2's gates through C2 and settles after the wake
+switches open at the hot corners (design failures note, entry 61, open). At 0.5 us the wake pulse
+is still on at every corner, so the 0.5 us rows (stretch) miss. At the eight crossings of the
+ranges with the passives against the devices the wake lies within 0.64 ohm of settled, and at
+slow nfets with fast pfets, 1.62 V and -40 C within 2.46 ohm, over the 1.5 ohm row (X16, listed
+in signoff/pending). With the LO and IF running
 from just before the pulse ends at typical (X9, section 10 of that note) the gain and Re(Zin)
 lie within 0.012 dB and 0.28 ohm of their settled values from 1.25 us on.
 
@@ -250,46 +251,46 @@ the project's own.
 
 | row | limit | least | typical | greatest | unit | from | bench |
 |---|---|---|---|---|---|---|---|
-| Supply current with en low, typical | (at most 1) | 0.192 | 0.192 | 0.192 | uA | extracted core, R15 | off |
-| Supply current with en low, other corners | (at most 20) | 0.179 |  | 0.251 | uA | extracted core, R15 | off |
-| Supply current from 1 us after en falls | (at most 10) | 0.89 | 0.983 | 1.55 | uA | extracted core, R15 | off |
-| Output at 3.8 GHz with en low | (at most -60) | -121.3 | -120.9 | -119.9 | dBm | extracted core, R15 | off |
-| Output at 3.7 GHz (LO) with en low | (at most -60) | -96.4 | -96 | -95.2 | dBm | extracted core, R15 | off |
-| IF port common mode with en low |  | 3.9e-05 | 5.98e-05 | 8.81e-05 | V | extracted core, R15 | off |
-| Output common mode with en low |  | 1.6200 | 1.8000 | 1.9800 | V | extracted core, R15 | off |
-| Gain 2 us after en rises, from settled | (within 1) | 0.00153 | 0.00503 | 0.0212 | dB | extracted core, R15 | wake |
-| Re(Zin) 2 us after en rises | (90 to 110) | 97.6 | 98.8 | 103.6 | ohm | extracted core, R15 | wake |
-| Re(Zin) 2 us after en rises, from settled | (within 1.5) | 0.00741 | 0.159 | 0.866 | ohm | extracted core, R15 | wake |
-| Gain 0.5 us after en rises (stretch) | (within 1) | 1.35 | 2.63 | 4.63 | dB | extracted core, R15 | wake |
-| Re(Zin) 0.5 us after en rises (stretch) | (90 to 110) | 77.9 | 97.6 | 108.2 | ohm | extracted core, R15 | wake |
-| Re(Zin) 0.5 us after en rises, from settled (stretch) | (within 1.5) | 1.04 | 1.04 | 22.8 | ohm | extracted core, R15 | wake |
-| Energy from vdd over 2 us from en rising |  | 15 | 31.2 | 37.4 | nJ | extracted core, R15 | wake |
-| Bias settled after en rises | (at most 2) | 0.625 | 0.808 | 1.08 | us | schematic, R15 | startup |
-| Wake pulse from en rising |  | 0.981 | 1.22 | 1.7 | us | schematic, R15 | startup |
-| Largest V_GS, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R15 | conv |
-| Largest V_GD, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, R15 | conv |
-| Largest V_DS, conversion window | (at most 1.98) | 1.6166 | 1.7973 | 1.7973 | V | extracted core, R15 | conv |
-| Largest V_GB, conversion window |  | 2.0278 | 2.2042 | 2.3795 | V | extracted core, R15 | conv |
-| Largest V_GS, off runs | (at most 1.98) | 1.6384 | 1.8222 | 1.8222 | V | extracted core, R15 | off |
-| Largest V_GD, off runs | (at most 1.98) | 1.6435 | 1.8261 | 1.8261 | V | extracted core, R15 | off |
-| Largest V_DS, off runs | (at most 1.98) | 1.6392 | 1.8220 | 1.8220 | V | extracted core, R15 | off |
-| Largest V_GS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, R15 | wake |
-| Largest V_GD, wake run | (at most 1.98) | 1.6626 | 1.8469 | 1.8469 | V | extracted core, R15 | wake |
-| Largest V_DS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, R15 | wake |
-| Largest V_GS, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, R15 | conv |
-| Largest V_GD, conversion window, ff_cold | (at most 1.98) | 1.9805 |  | 1.9805 | V | extracted core, R15 | conv |
-| Largest V_DS, conversion window, ff_cold | (at most 1.98) | 1.9789 |  | 1.9789 | V | extracted core, R15 | conv |
-| Largest V_GS, off runs, ff_cold | (at most 1.98) | 2.0114 |  | 2.0114 | V | extracted core, R15 | off |
-| Largest V_GD, off runs, ff_cold | (at most 1.98) | 2.0086 |  | 2.0086 | V | extracted core, R15 | off |
-| Largest V_DS, off runs, ff_cold | (at most 1.98) | 2.0114 |  | 2.0114 | V | extracted core, R15 | off |
-| Largest V_GS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, R15 | wake |
-| Largest V_GD, wake run, ff_cold | (at most 1.98) | 2.0341 |  | 2.0341 | V | extracted core, R15 | wake |
-| Largest V_DS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, R15 | wake |
-| Largest device voltage over the supply, conversion window | (at most 0.1) | 0.000194 | 0.000349 | 0.000467 | V | extracted core, R15 | conv |
-| Largest device voltage over the supply, off runs | (at most 0.1) | 0.0235 | 0.0261 | 0.0585 | V | extracted core, R15 | off |
-| Largest device voltage over the supply, wake run | (at most 0.1) | 0.0426 | 0.0469 | 0.0585 | V | extracted core, R15 | wake |
-| Largest V_GB, off runs |  | 2.0357 | 2.2127 | 2.3890 | V | extracted core, R15 | off |
-| Largest V_GB, wake run |  | 1.6475 | 1.8317 | 2.0228 | V | extracted core, R15 | wake |
+| Supply current with en low, typical | (at most 1) | 0.192 | 0.192 | 0.192 | uA | extracted core, X16 | off |
+| Supply current with en low, other corners | (at most 20) | 0.179 |  | 0.251 | uA | extracted core, X16 | off |
+| Supply current from 1 us after en falls | (at most 10) | 0.893 | 0.981 | 1.55 | uA | extracted core, X16 | off |
+| Output at 3.8 GHz with en low | (at most -60) | -121.3 | -120.9 | -119.9 | dBm | extracted core, X16 | off |
+| Output at 3.7 GHz (LO) with en low | (at most -60) | -96.4 | -96 | -95.2 | dBm | extracted core, X16 | off |
+| IF port common mode with en low |  | 3.9e-05 | 5.98e-05 | 8.81e-05 | V | extracted core, X16 | off |
+| Output common mode with en low |  | 1.6200 | 1.8000 | 1.9800 | V | extracted core, X16 | off |
+| Gain 2 us after en rises, from settled | (within 1) | 0.00137 | 0.00746 | 0.0155 | dB | extracted core, X16 | wake |
+| Re(Zin) 2 us after en rises | (90 to 110) | 95.3 | 98.1 | 104.8 | ohm | extracted core, X16 | wake |
+| Re(Zin) 2 us after en rises, from settled | (within 1.5) | 0.0481 | 0.11 | 0.636 | ohm | extracted core, X16 | wake |
+| Gain 0.5 us after en rises (stretch) | (within 1) | 1.37 | 2.81 | 4.75 | dB | extracted core, X16 | wake |
+| Re(Zin) 0.5 us after en rises (stretch) | (90 to 110) | 77.6 | 94.5 | 104.2 | ohm | extracted core, X16 | wake |
+| Re(Zin) 0.5 us after en rises, from settled (stretch) | (within 1.5) | 1.1 | 3.44 | 17.6 | ohm | extracted core, X16 | wake |
+| Energy from vdd over 2 us from en rising |  | 15.7 | 31.6 | 37.2 | nJ | extracted core, X16 | wake |
+| Bias settled after en rises | (at most 2) | 0.645 | 0.819 | 1.09 | us | schematic, X16 | startup |
+| Wake pulse from en rising |  | 0.987 | 1.21 | 1.7 | us | schematic, X16 | startup |
+| Largest V_GS, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, X16 | conv |
+| Largest V_GD, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, X16 | conv |
+| Largest V_DS, conversion window | (at most 1.98) | 1.6166 | 1.7972 | 1.7972 | V | extracted core, X16 | conv |
+| Largest V_GB, conversion window |  | 2.0273 | 2.2040 | 2.3794 | V | extracted core, X16 | conv |
+| Largest V_GS, off runs | (at most 1.98) | 1.6384 | 1.8221 | 1.8221 | V | extracted core, X16 | off |
+| Largest V_GD, off runs | (at most 1.98) | 1.6437 | 1.8261 | 1.8261 | V | extracted core, X16 | off |
+| Largest V_DS, off runs | (at most 1.98) | 1.6390 | 1.8219 | 1.8219 | V | extracted core, X16 | off |
+| Largest V_GS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, X16 | wake |
+| Largest V_GD, wake run | (at most 1.98) | 1.6626 | 1.8469 | 1.8469 | V | extracted core, X16 | wake |
+| Largest V_DS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, X16 | wake |
+| Largest V_GS, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, X16 | conv |
+| Largest V_GD, conversion window, ff_cold | (at most 1.98) | 1.9805 |  | 1.9805 | V | extracted core, X16 | conv |
+| Largest V_DS, conversion window, ff_cold | (at most 1.98) | 1.9789 |  | 1.9789 | V | extracted core, X16 | conv |
+| Largest V_GS, off runs, ff_cold | (at most 1.98) | 2.0118 |  | 2.0118 | V | extracted core, X16 | off |
+| Largest V_GD, off runs, ff_cold | (at most 1.98) | 2.0090 |  | 2.0090 | V | extracted core, X16 | off |
+| Largest V_DS, off runs, ff_cold | (at most 1.98) | 2.0118 |  | 2.0118 | V | extracted core, X16 | off |
+| Largest V_GS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, X16 | wake |
+| Largest V_GD, wake run, ff_cold | (at most 1.98) | 2.0341 |  | 2.0341 | V | extracted core, X16 | wake |
+| Largest V_DS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, X16 | wake |
+| Largest device voltage over the supply, conversion window | (at most 0.1) | 0.000197 | 0.000352 | 0.00046 | V | extracted core, X16 | conv |
+| Largest device voltage over the supply, off runs | (at most 0.1) | 0.0237 | 0.0261 | 0.0583 | V | extracted core, X16 | off |
+| Largest device voltage over the supply, wake run | (at most 0.1) | 0.0426 | 0.0469 | 0.0582 | V | extracted core, X16 | wake |
+| Largest V_GB, off runs |  | 2.0357 | 2.2127 | 2.3890 | V | extracted core, X16 | off |
+| Largest V_GB, wake run |  | 1.6475 | 1.8317 | 2.0228 | V | extracted core, X16 | wake |
 
 No transistor's |V_GS|, |V_GD| or |V_DS| exceeds its corner's supply by more than 0.059 V in the
 conversion window, the off runs or the wake run. The kit's 1.8 V device models are valid to
@@ -298,12 +299,12 @@ specification's 1.98 V, so at ff_cold, where the supply is 1.98 V itself, every 
 to rail sits at the supply plus its ripple and the 1.98 V rows stand unmet by analysis
 (signoff/pending).
 
-At typical the macro draws 21.4 mW awake (conv, LO and IF running) and 0.18 uA (0.33 uW) off, so
-a part awake 1% of the time averages 0.217 mW and one awake 10% 2.14 mW. Each wake draws 17.2 nC
-from vdd over the 2 us from en rising (30.9 nJ), less than 2 us at full current (43 nJ), because
-the currents rise through the pulse; bursts at 1 kHz would add 31 uW for the wakes. With en low
-the output at 3.8 GHz lies at -119 dBm or less and the LO's own leakage at -72.5 dBm or less,
-over 30 dB under the UWB emission limit of -41.3 dBm/MHz.
+At typical the macro draws 22.0 mW awake (conv, LO and IF running) and 0.19 uA (0.34 uW) off, so a
+part awake 1% of the time averages 0.220 mW and one awake 10% 2.20 mW. Each wake draws 17.6 nC from
+vdd over the 2 us from en rising (31.6 nJ), less than 2 us at full current (44 nJ), because the
+currents rise through the pulse; bursts at 1 kHz would add 32 uW for the wakes (X16). With en low
+the output at 3.8 GHz lies at -119 dBm or less and the LO's own leakage at -72.5 dBm or less, over
+30 dB under the UWB emission limit of -41.3 dBm/MHz.
 
 ## 8. Register
 
@@ -327,7 +328,7 @@ The register map is given below. Reserved bits read 0.
 
 | address | field | bits | reset | access | meaning |
 |---|---|---|---|---|---|
-| 0 | TRIM | 4:0 | 16 (10000b) | read, write | M2's current, I_0 + code x I_lsb a side (1.02 mA + code x 43.5 uA at typical) |
+| 0 | TRIM | 4:0 | 16 (10000b) | read, write | M2's current, I_0 + code x I_lsb a side (0.99 mA + code x 42 uA at typical) |
 | 1 | CTRL | 0 (EN) | 0 | read, write | 1 enables the macro; bits 4:1 read 0 |
 | 2 | LOTRIM | 4:0 | 16 (10000b) | read, write | LO-leakage trim, offset binary, 16 = none |
 | 3 | none | 4:0 | | read 0 | writes are ignored |
@@ -353,7 +354,7 @@ code x I_lsb, and its sum within 0.25 LSB of its static whole current. The regis
 fast (ff, 1.95 V, -40 C) Liberty views of the kit. The flow's own `make lvs` fails as installed
 (a pin-count mismatch in the platform's CDL) and is not run.
 
-The table below gives the logic's figures in R15.
+The table below gives the logic's figures in X16.
 
 | figure | value | limit |
 |---|---|---|
@@ -366,7 +367,7 @@ The table below gives the logic's figures in R15.
 | hold slack, fast corner, 5% derate | 0.16 ns | at least 0 |
 | register into DAC, wrong codes, every corner | 0 | 0 |
 
-At typical the co-simulation read 1023.8 uA at code 0 and 43.52 uA a code; after reset each sink carried under 0.0001% of I_0 at every corner, and the written codes lay within 0.004 LSB of their currents (R15).
+At typical the co-simulation read 1058.8 uA at code 0 and 44.98 uA a code; after reset each sink carried under 0.0001% of I_0 at every corner, and the written codes lay within 0.038 LSB of their currents (X16).
 
 The worst setup path runs from addr to rdata (8 ns of input delay and 4 ns of output delay leave
 8 ns for the read multiplexer). The flow's parasitics are one nominal extraction for both
@@ -377,24 +378,24 @@ sky130hd unless padded.
 ## 9. Output spectrum and LO leakage
 
 The table below gives the output spectrum at typical with a -27 dBm, 100 MHz IF and the LO at
-3.7 GHz, over a 100 ns window, with both trims applied (X14, `make spectra`, extracted core with
+3.7 GHz, over a 100 ns window, with both trims applied (X19, `make spectra`, extracted core with
 the other blocks as schematics: at the balun's
 output into 50 ohm, and at the followers' outputs as the differential part, in dBm into the
 balun's 100 ohm, and the common-mode part in dBV).
 
 | product | frequency | out, dBm | rf_p - rf_n, dBm | (rf_p + rf_n)/2, dBV |
 |---|---|---|---|---|
-| wanted, f_LO + f_IF | 3.8 GHz | -27.0 | -26.4 | -62.8 |
-| lower sideband, f_LO - f_IF | 3.6 GHz | -26.8 | -26.1 | -62.7 |
-| LO leakage, f_LO | 3.7 GHz | -59.4 | -58.7 | -90.3 |
-| 2 f_LO | 7.4 GHz | -18.5 | -22.0 | -29.4 |
-| 3 f_LO - f_IF | 11.0 GHz | -42.6 | -41.7 | -66.8 |
-| 3 f_LO + f_IF | 11.2 GHz | -42.7 | -41.9 | -67.1 |
-| IF feedthrough | 100 MHz | -72.9 | -64.5 | -86.1 |
+| wanted, f_LO + f_IF | 3.8 GHz | -26.9 | -26.3 | -62.8 |
+| lower sideband, f_LO - f_IF | 3.6 GHz | -26.7 | -26.1 | -62.6 |
+| LO leakage, f_LO | 3.7 GHz | -59.3 | -58.6 | -90.4 |
+| 2 f_LO | 7.4 GHz | -18.4 | -22.0 | -29.3 |
+| 3 f_LO - f_IF | 11.0 GHz | -42.6 | -41.8 | -66.9 |
+| 3 f_LO + f_IF | 11.2 GHz | -42.8 | -42.0 | -67.1 |
+| IF feedthrough | 100 MHz | -73.0 | -64.4 | -86.3 |
 
 The mixer is double-sideband, so the lower sideband is as strong as the wanted one; the
 single-sideband output comes with the quadrature pair of a later version. Over the ten
-fixed-seed mismatch samples (X14) the LO leakage at the output lies between -68.6 and -55.8 dBm
+fixed-seed mismatch samples (X19) the LO leakage at the output lies between -78.4 and -54.0 dBm
 with both trims applied and the IF running.
 
 ![Output spectrum at typical](spectrum.png)
@@ -403,7 +404,7 @@ with both trims applied and the IF running.
 
 A part's own mismatch (M1's pair, the cascodes, the bleeds and the switches) leaves a DC
 difference between the quad's two input currents, and the quad commutates it to f_LO. Before the
-trim the ten samples leak -63.2 to -35.3 dBm at the output (R15). The LO-leakage DAC (lo_dac,
+trim the ten samples leak -58.7 to -35.4 dBm at the output (X16). The LO-leakage DAC (lo_dac,
 register field LOTRIM) sinks a differential current of (code - 16) x 6.5 uA at typical from M1's
 drains, -104 to +97 uA over the codes, with its sum constant at 104 uA so that no code moves the
 match or the gain. It is fed from pbl through its own pfet unit, so it is off with the macro.
@@ -423,25 +424,25 @@ and no IF (trim/lo_leak.py, `python -m trim lo FILE`). It proceeds as follows:
 
 The reads file is refused when truncated, garbled, holding a duplicated code, a code outside 0 to
 31, a non-finite or repeated value, first reads at other codes, or reads whose parabola bends the
-wrong way. The table below gives the result over the ten samples at typical (R15, zin bench).
+wrong way. The table below gives the result over the ten samples at typical (X16, zin bench).
 
 | figure | limit | value |
 |---|---|---|
-| LO leakage after both trims, ten samples | at most -50 dBm (stretch -55 dBm) | -71.2 to -58.2 dBm |
-| LO leakage before the LO trim, ten samples | printed | -63.2 to -35.3 dBm |
-| nominal part, five corners | at most -60 dBm (stretch) | -69.6 to -62.0 dBm |
-| code held at ss_hot, three samples | printed | -63.5 to -56.8 dBm |
-| code held at ff_hot, three samples | printed | -70.1 to -54.7 dBm |
-| Re(Zin) moved by the LO trim | at most 1 ohm | 0.012 ohm |
+| LO leakage after both trims, ten samples | at most -50 dBm (stretch -55 dBm) | -66.3 to -56.2 dBm |
+| LO leakage before the LO trim, ten samples | printed | -58.7 to -35.4 dBm |
+| nominal part, five corners | at most -60 dBm (stretch) | -69.6 to -62.9 dBm |
+| code held at ss_hot, three samples | printed | -64.0 to -55.2 dBm |
+| code held at ff_hot, three samples | printed | -68.3 to -55.5 dBm |
+| Re(Zin) moved by the LO trim | at most 1 ohm | 0.010 ohm |
 
 ### 9.2 Emissions
 
 A UWB transmitter must keep every emission under -41.3 dBm/MHz (FCC Part 15, subpart F), and a
-tone puts all its power into one MHz. After the trim the LO tone lies 15 dB or more under that
+tone puts all its power into one MHz. After the trim the LO tone lies 12.7 dB or more under that
 limit at typical over the samples, and the 3 f_LO products at 11 GHz lie near it (-42.6 dBm).
 2 f_LO does not: the quad's sources follow the higher of the two gates, so they swing at 2 f_LO in
 common mode, the gm stage's capacitance there draws that current through the loads, and the
-lattice balun passes the common mode at 7.4 GHz. The output at 2 f_LO is -18.5 dBm, 8.5 dB over
+lattice balun passes the common mode at 7.4 GHz. The output at 2 f_LO is -18.4 dBm, 8.5 dB over
 the wanted sideband and 23 dB over the emission limit, so a transmitter built on fatmix needs a
 band filter that takes at least 25 dB out at 7.4 GHz. The 2 f_LO row (at most 0 dBc) is pending.
 
@@ -500,28 +501,30 @@ The table below gives the terms and results at each corner.
 
 | corner | code | model gain, dB | transistors, dB | error, dB | flatness, dB | P1dB, dBm | eta | lo_factor | sf_factor | R0, ohm | AC Re(Zin), ohm | noise (estimate), dBm/Hz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | -0.51 | -0.45 | 0.059 | 0.77 | -7.8 | 1.021 | 1.032 | 0.937 | 102.9 | 100.7 | -155.6 |
-| ss_hot | 25 | -1.87 | -1.84 | 0.030 | 0.89 | -9.5 | 1.035 | 1.038 | 0.937 | 107.0 | 103.2 | -156.4 |
-| ss_cold | 25 | -1.35 | -1.29 | 0.058 | 0.91 | -10.9 | 1.182 | 1.030 | 0.882 | 104.8 | 101.5 | -157.2 |
-| ff_hot | 26 | -3.44 | -3.37 | 0.061 | 0.89 | -7.0 | 1.000 | 1.047 | 0.945 | 109.0 | 106.3 | -156.7 |
-| ff_cold | 9 | 0.42 | 0.51 | 0.091 | 0.59 | -6.1 | 1.014 | 1.048 | 0.923 | 100.3 | 98.4 | -154.6 |
+| tt | 15 | -0.51 | -0.45 | 0.061 | 0.77 | -7.7 | 1.017 | 1.030 | 0.938 | 102.5 | 100.2 | -155.6 |
+| ss_hot | 23 | -1.68 | -1.66 | 0.021 | 0.89 | -9.5 | 1.024 | 1.053 | 0.939 | 107.1 | 103.4 | -156.4 |
+| ss_cold | 23 | -1.54 | -1.48 | 0.067 | 0.90 | -10.6 | 1.178 | 1.032 | 0.882 | 99.3 | 95.6 | -157.2 |
+| ff_hot | 24 | -3.25 | -3.19 | 0.066 | 0.88 | -7.0 | 0.983 | 1.048 | 0.949 | 109.1 | 106.6 | -156.6 |
+| ff_cold | 8 | 0.25 | 0.38 | 0.124 | 0.59 | -6.4 | 1.017 | 1.044 | 0.921 | 99.5 | 97.5 | -154.7 |
 
-(Run R15.)
+(Run X16.)
 
 The transistors' column is the model bench's own whole-circuit run at -27 dBm, which the model
-is judged against. In R15 it reads 0.38 to 0.58 dB under the conv bench's gain at the same corner
-(conv reads 0.02 dB at tt, section 4), so the model lies within 0.65 dB of conv's figures. The two
+is judged against. In X16 it reads 0.37 to 0.59 dB under the conv bench's gain at the same corner
+(conv reads 0.04 dB at tt, section 4), so the model lies within 0.65 dB of conv's figures. The two
 runs share the netlist and code. On the previous design the model bench's run read 0.22 dB under
 conv at ff_cold with the port's voltage and current equal within 0.04% (S1, characterisation
 note, section 11), and within 0.03 dB in M8. The cause was not found.
 
-eta is taken against the load of the held phase (one switch of each pair on at its gate bias)
-and reads 1.02 to 1.20, so the commutating quad loads op and on less than the held one does; the
-product eta Z_L is what the gain uses. R0 from the equation lies 2 to 4% over the AC Re(Zin) of
-the corner; the equation has no term for the port's other paths, such as the DAC's output
-conductance and the gate couplings, and the trim reads the AC value, not R0. Over the RF
-band the model holds eta, lo_factor and sf_factor at their values for the 3.7 GHz LO, so it reads
-up to 0.4 dB off the transistors at the band's edges (section 5).
+eta is taken against the load of the held phase (one switch of each pair on at its gate bias) and
+reads 0.98 to 1.18, so at every corner but ff_hot the commutating quad loads op and on less than
+the held one does; the product eta Z_L is what the gain uses. R0 from the equation lies 2 to 4%
+over the AC Re(Zin) of the corner; the equation has no term for the port's other paths, such as the
+DAC's output conductance and the gate couplings, and the trim reads the AC value, not R0. Over the
+RF band the model holds eta, lo_factor and sf_factor at their values for the 3.7 GHz LO: against
+the RF sweep's whole-circuit runs (X20) it reads 0.50 to 0.65 dB low at 3.8 GHz, as against conv,
+and its slope over the band differs from theirs by up to 0.66 dB at 3.1 GHz and 0.32 dB at 4.2 GHz
+(section 5).
 
 ## 12. Layout
 

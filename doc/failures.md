@@ -471,7 +471,6 @@ of entry 46. W16 is the design that landed.
     the row is met with 0.21 ohm to spare, and the remedy (the DAC's current settled before the
     switches open, or its reference taken from a line that rises with the pulse) needs a CI run
     of its own.
-    With the trim DAC's shunt (entry 63) R15 reads 0.39 ohm at ss_hot and 0.87 ohm at ff_hot.
 62. **The planted DAC fault was not counted as caught.** In R11 the fault lo_dac_sign_inverted
     made the LO-leakage procedure refuse the reads, and the zin bench stopped without figures, so
     its row had no value; the sign-off tool counts a fault as caught only where a row goes from
@@ -483,35 +482,67 @@ of entry 46. W16 is the design that landed.
 
 63. **The trimmed match sat on its 90 ohm limit at slow devices, 1.98 V and -40 C.** Z1: zin at
     ss_cold with the supply at 1.98 V read 89.5, 89.7, 90.1, 90.7 and 90.8 ohm at steps of 2 to
-    6 ps (code 26); the five corners hold no slow corner at 1.98 V, and the target had been
-    centred on them alone. Over the 27 crossings of tt, ss and ff on their own passives with
-    1.62, 1.8 and 1.98 V and -40, 27 and 85 C (Z0) the trimmed value ran from 89.7 to 105.7 ohm.
-    Cause, split with the LO-static value at each crossing (Z0, Z3): from its 1.8 V, 27 C trim R0
-    fell 4 to 7% at -40 C and rose 1 to 4% at 85 C (6% at ff with high R and C), because gm02 follows 1/R_B and R0 follows
-    R_B's temperature coefficient (+0.05%/K, the body of res_high_po), and it fell 3 to 4% from
-    1.62 to 1.98 V, because I_ref rises 10% over the supply: the core's output pfet (xm3) sees
-    vdd - V(nb) while its diode sees its own V_SG, so the mirror's ratio moves by 3.5%. The
-    LO-running value then scatters by up to 4 ohm with the transient step (Z2), so a crossing
-    within 1 ohm of the limit misses at some step.
-    Attempt (Z3, schematic blocks on the extracted core, operating points only): the core's pfet
-    pair at L = 1 and 2 um, its gate line apart from pb, and pb made again by a diode fed from an
-    nfet unit on nb. I_ref's supply term fell from 9.8% to 5.6%, but the new branch's nfet added
-    its own channel-length modulation to every pfet mirror, the DAC's among them, and Re(Zin)'s
-    supply term at tt grew from 4.0 to 6.2 ohm. Left out. A cascoded core does not fit: at ss_cold
-    and 1.62 V the pfet's V_SG is 1.29 V and pb sits at 0.33 V.
-    Fix: a res_high_po of 139 kohm across the trim DAC's reference diode, with xmd widened to 1.35
-    units (26 uA) so that the diode keeps 20 uA at tt. The shunt takes V_GS/R, which falls with
-    temperature while the constant-gm current rises, so the DAC's current and gm02 rise faster
-    with temperature than I_ref and cancel most of R_B's term. Shunt currents of 20 to 40% of the
-    diode's were scanned (Z3): the LO-static spread over the crossings fell from 16.8 ohm to 13.8,
-    11.4 and 10.1 ohm at 20, 30 and 40%, and the codes of ss and ff with high R and C rose to 28
-    from 30% on, so 30% was kept, with xmd at 1.35 units to bring the codes back to 9 to 26 over
-    the corners. The shunt does not track the supply, so it amplifies the supply
-    term by about 1.3 (ss, -40 C: 6.3 ohm from 1.62 to 1.98 V, against 4.2), which the smaller
-    temperature term more than pays for (ss, 1.8 V: 2.7 ohm from 27 C to -40 C, against 6.8).
-    After it (X12, X13) the trimmed value runs from 94.3 to 104.9 ohm over the 27 crossings and
-    ff_hot at 3 and 6 ps, and the new row zin_ss_hiv_cold reads 94.5 and 94.4 ohm (R15). The
-    target was kept at 100.45 ohm: `make trim-target` (T2) moved it to 100.11 ohm, with which T3
-    read the typical Re(Zin) at 98.1 ohm and the typical gain at -0.002 dB, under the stretch row's
-    0 dB that R12 met, while the crossings centre at 99.6 ohm with the target kept.
-
+    6 ps (code 26); the five corners hold no slow corner at 1.98 V. Over the 27 crossings of tt,
+    ss and ff on their own passives with 1.62, 1.8 and 1.98 V and -40, 27 and 85 C (Z0) the
+    trimmed value ran from 89.7 to 105.7 ohm. Cause, split with the LO-static value at each
+    crossing (Z0, Z3): from its 1.8 V, 27 C trim R0 fell 4 to 7% at -40 C and rose 1 to 4% at
+    85 C, because gm02 follows 1/R_B and R0 follows R_B's temperature coefficient (+0.05%/K, the
+    body of res_high_po); and it fell 3 to 4% from 1.62 to 1.98 V, because I_ref and with it
+    M2's current rise 10 to 11% over the supply (A1: at ss, -40 C, 13.10 to 14.47 uA and 1.40 to
+    1.55 mA, the LO-static value 95.6 to 91.4 ohm). The LO-running value then scatters by up to
+    4 ohm with the transient step (Z2), so a crossing within 1 ohm of the limit misses at some
+    step.
+    Attempt 1 (Z3, schematic blocks on the extracted core, operating points only): the core's
+    pfet pair at L = 1 and 2 um, its gate line apart from pb, and pb made again by a diode fed
+    from an nfet unit on nb. I_ref's supply term fell from 9.8% to 5.6%, but the new branch's
+    nfet added its own channel-length modulation to every pfet mirror, the DAC's among them, and
+    Re(Zin)'s supply term at tt grew from 4.0 to 6.2 ohm. Left out.
+    Attempt 2 (commit 223bebb, R15): a 139 kohm res_high_po across the trim DAC's reference
+    diode, with xmd at 1.35 units. The shunt takes V_GS/R, which falls with temperature, so the
+    DAC's current rose faster with temperature than I_ref and cancelled most of R_B's term: the
+    row read 94.5 and 94.4 ohm at 3 and 6 ps and the crossings 94.3 to 104.9 ohm (X12, X13). It
+    raised the settled match at ss_cold as well, from 95.9 to 100.7 ohm, while the 0.5 us reading
+    stayed near 78 ohm, so the listed stretch figure wake_zin_settled_fast grew from 17.0 to
+    22.8 ohm; and the shunt drew its share while xmd's current was still rising in the wake, so
+    at ff with slow passives, 1.62 V and -40 C Re(Zin) at 0.5 us read 159.1 ohm against 127.5
+    (X15 against Z4). A repair of this fault may not grow a listed miss's figure by over a tenth,
+    so the shunt was left out.
+    Fix (attempt 3): the supply term alone, which moves the cold crossings at 1.98 V without
+    moving ss_cold at 1.62 V, where the wake is read. Runs A1 to A6 are `signoff sim` or `signoff
+    run` of copies of signoff/fatmix.toml whose bias block is a copy under build/: A1 zin at tt
+    and ss_cold at 1.62, 1.8 and 1.98 V on the circuit before; A2 the same at 1.62 and 1.98 V
+    with an ideal source holding one mirror's V_DS (xm2's, xm3's or both); A3 the lvt cascodes
+    and their widths, and one pass of the 27 crossings; A4 and A5 `signoff run` of that copy with
+    the corners of sweeps/crossings.toml added, on the circuit before and on xmd at W = 4.3; A6
+    zin with mismatch samples at tt, ss_cold, ff_cold, ss_hot and ff_hot on the landed widths.
+    A2 split I_ref's 10.4% at ss, -40 C into xm2's drains on pb (6.0% left with xm3's V_DS held)
+    and xm3's drain on nb (4.3% left with xm2's held); with both held I_ref was flat and M2's
+    current still rose 3.2% through xmd. In each of the four cases the LO-static Re(Zin) moved
+    0.37 to 0.39 ohm for each percent of M2's current, so the supply term is M2's current. xm2
+    has no room for a cascode at ss_cold, 1.62 V (pb at 0.33 V); xm3 and xmd have. Each now feeds its diode
+    through an lvt pfet on its own gate line (xc3 on pb, xcd on pbl), so that its V_SD is
+    V_SG(xm4) - V_SG(lvt), 0.43 to 0.57 V at every supply, in place of vdd - 0.83 V. With the
+    widths brought back (xm3 to 4.23, so that I_ref is 20 uA at tt; xmd to 4.5, so that the codes
+    sit near the DAC's middle, where W = 4.3 left two of the six hot samples beyond the trim's
+    reach in A5; with 4.5 they trim to codes 20 to 30 in A6, and one of ten samples at ss_cold,
+    which CI does not run, lies beyond it) I_ref rises 4.8% from 1.62 to 1.98 V at ss, -40 C and
+    M2's current 5.5%, and the LO-static match there falls 2.1 ohm over the supply where it fell
+    4.2 ohm. The bias block and the DAC are schematic cells, so the core, its layout and its
+    extraction are unchanged.
+    X16 (`signoff run sweeps/crossings.toml`, the five corners and the twelve crossings of that
+    file) against A4 (the same run on the circuit before): zin_ss_hiv_cold 92.5 and 92.4 ohm at
+    3 and 6 ps against 89.7 and 90.8; no other row changes its verdict at any of the seventeen
+    corners; the five corners trim to 95.2 to 104.9 ohm (93.9 to 105.7 before). The listed
+    figures: 2 f_LO +7.4 to +9.8 dBc (+7.3 to +9.9), the passives-against crossing 111.7 ohm
+    (112.7 in A4), wake_gain_fast 1.4 to 4.8 dB (1.4 to 4.8), wake_zin_fast 77.6 ohm at ss_cold
+    (78.6), wake_zin_settled_fast 17.6 ohm (17.0), the ff_cold 1.98 V rows within 0.4 mV of
+    before. Outside the listed figures, at ff with slow passives, 1.62 V and -40 C, Re(Zin) at
+    0.5 us reads 130.9 ohm (127.5) and 33.8 ohm from settled (29.1). Over the 27 crossings of
+    `make crossings-match` (X17) the trimmed value runs from 92.0 to 104.9 ohm (89.7 to 105.7
+    before).
+    A4 and X16 also judged the four crossings of slow and fast nfets with the pfets against them
+    for the first time, and both miss wake_zin_settled at sf, 1.62 V, -40 C (3.82 ohm in A4, 2.46
+    in X16) and register_drives_dac at fs, 1.62 V, -40 C (3 codes in both); they are listed in
+    signoff/pending, their causes not investigated.
+    The row's fix raises the cold end at 1.98 V by only the supply term: R_B's temperature term
+    (-4 to -7% at -40 C) is left as it was.
