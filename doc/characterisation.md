@@ -571,26 +571,26 @@ and 85 C); the row zin_ss_hiv_cold holds ss at 1.98 V and -40 C in CI at both st
 to 1.98 V it moves by -3.2 to +0.5% (M2's current rises 5.5% over the supply at ss and -40 C,
 I_ref 4.8%).
 
-The LO-running figure scatters with the transient step: the two steps differ by up to 5.1 ohm
-(tt at 1.62 V and 85 C) with no trend. Z1 and Z2, made on the design before the cascodes with
-the same benches, showed the scatter to come from the measured window's step alone: at ff_hot
-3, 4, 5, 6 and 7 ps read 103.1, 107.1, 105.2, 104.7 and 105.3 ohm, and with the LO-only run and
-the window at different steps the figure followed the window's step, while M2's mean current
-stayed within 0.4%. The project row zin_ss_hiv_cold therefore judges its crossing at the benches'
-6 ps and at 3 ps.
+The LO-running figure scatters with the transient step: the two steps differ by up to 5.1 ohm (tt
+at 1.62 V and 85 C) with no trend. Z1 and Z2 (design failures note, entry 63), made on the design
+before the cascodes with the same benches, showed the scatter to come from the measured window's
+step alone: at ff_hot 3, 4, 5, 6 and 7 ps read 103.1, 107.1, 105.2, 104.7 and 105.3 ohm, and with
+the LO-only run and the window at different steps the figure followed the window's step, while M2's
+mean current stayed within 0.4%. The project row zin_ss_hiv_cold therefore judges its crossing at
+the benches' 6 ps and at 3 ps.
 
-With the passives against the devices (X16) the codes are 7 (ss with fast passives) and 24 (ff
-with slow passives), and the trimmed value lies between 97.3 and 103.2 ohm except at slow
-devices, 1.62 V and 85 C with fast passives, where it reads 111.7 ohm and 111.7 ohm again 2 us
-after en rises; M1's V_DS there is 0.176 V (the figure of row m1_vds), because the pfet that
-feeds v_cas's replica runs out of headroom. That crossing stays listed in signoff/pending. At the
-four crossings of slow and fast nfets with the pfets against them and typical passives, X16
-finds two rows missed that no earlier run had judged there, both listed in signoff/pending and
-both missed on the design before the cascodes as well (A4): Re(Zin) 2 us after en rises lies 2.46 ohm
-from settled at slow nfets, fast pfets, 1.62 V and -40 C (3.82 ohm in A4; row wake_zin_settled,
-at most 1.5 ohm), and with the register driving the DAC in co-simulation 3 of the trim DAC's
-codes land off their currents, by up to 2.2 LSB (3 codes and 1.6 LSB in A4), at fast nfets, slow
-pfets, 1.62 V and -40 C (row register_drives_dac, 0 wrong codes). Neither cause was investigated.
+With the passives against the devices (X16) the codes are 7 (ss with fast passives) and 24 (ff with
+slow passives), and the trimmed value lies between 97.3 and 103.2 ohm except at slow devices, 1.62
+V and 85 C with fast passives, where it reads 111.7 ohm and 111.7 ohm again 2 us after en rises;
+M1's V_DS there is 0.176 V (the figure of row m1_vds), because the pfet that feeds v_cas's replica
+runs out of headroom. That crossing stays listed in signoff/pending. At the four crossings of slow
+and fast nfets with the pfets against them and typical passives, X16 finds two rows missed that no
+earlier run had judged there, both listed in signoff/pending and both missed on the design before
+the cascodes as well (A4): Re(Zin) 2 us after en rises lies 2.46 ohm from settled at slow nfets,
+fast pfets, 1.62 V and -40 C (3.82 ohm in A4; row wake_zin_settled, at most 1.5 ohm), and with the
+register driving the DAC in co-simulation 3 of the trim DAC's codes land off their currents, by up
+to 2.2 LSB (3 codes and 1.6 LSB in A4), at fast nfets, slow pfets, 1.62 V and -40 C (row
+register_drives_dac, 0 wrong codes). Neither cause was investigated.
 
 X19 repeats X11 on this design: at typical the wanted sideband reads -26.9 dBm, the lower
 sideband -26.7, the LO -59.3, 2 f_LO -18.4, 3 f_LO - f_IF and + f_IF -42.6 and -42.8, and the IF

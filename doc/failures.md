@@ -480,6 +480,19 @@ of entry 46. W16 is the design that landed.
 
 ## Input match over the binding crossings
 
+The runs of entry 63 were made on 2026-12-22 with the benches that take a row's transient step.
+On the circuit of commit ceafad2: **Z0** is `make crossings-match` together with zin at slow
+devices, 1.62 V and 85 C with fast passives; **Z1** zin at ss_cold with the supply at 1.98 V at
+2, 3, 4, 5 and 6 ps; **Z2** zin at tt, ss_hot and ff_hot at 3 to 7 ps, with the ff_hot run
+repeated with the LO-only run's step and the measured window's step set apart; **Z3** a design
+script on the benches' own driver (benches/mixer.py, outside the project): the production trim,
+then the LO-static AC Re(Zin) and I_ref at the 45 crossings of tt, ss and ff with high and low R
+and C; **Z4** `make crossings-power`. On the circuit of commit 223bebb (the trim DAC's shunt):
+**R15** is `.ci/run` on a fresh clone on two cores; **X12** `make crossings-match`; **X13** zin at
+ff_hot, ss_hot and the crossings of sweeps/crossings.toml with the passives against the devices,
+at 3 and 6 ps; **X15** `make crossings-power`. Runs A1 to A6 are described under the fix, and X16
+to X20 in the characterisation note, section 14.
+
 63. **The trimmed match sat on its 90 ohm limit at slow devices, 1.98 V and -40 C.** Z1: zin at
     ss_cold with the supply at 1.98 V read 89.5, 89.7, 90.1, 90.7 and 90.8 ohm at steps of 2 to
     6 ps (code 26); the five corners hold no slow corner at 1.98 V. Over the 27 crossings of tt,
@@ -507,28 +520,27 @@ of entry 46. W16 is the design that landed.
     at ff with slow passives, 1.62 V and -40 C Re(Zin) at 0.5 us read 159.1 ohm against 127.5
     (X15 against Z4). A repair of this fault may not grow a listed miss's figure by over a tenth,
     so the shunt was left out.
-    Fix (attempt 3): the supply term alone, which moves the cold crossings at 1.98 V without
-    moving ss_cold at 1.62 V, where the wake is read. Runs A1 to A6 are `signoff sim` or `signoff
-    run` of copies of signoff/fatmix.toml whose bias block is a copy under build/: A1 zin at tt
-    and ss_cold at 1.62, 1.8 and 1.98 V on the circuit before; A2 the same at 1.62 and 1.98 V
-    with an ideal source holding one mirror's V_DS (xm2's, xm3's or both); A3 the lvt cascodes
-    and their widths, and one pass of the 27 crossings; A4 and A5 `signoff run` of that copy with
-    the corners of sweeps/crossings.toml added, on the circuit before and on xmd at W = 4.3; A6
-    zin with mismatch samples at tt, ss_cold, ff_cold, ss_hot and ff_hot on the landed widths.
-    A2 split I_ref's 10.4% at ss, -40 C into xm2's drains on pb (6.0% left with xm3's V_DS held)
-    and xm3's drain on nb (4.3% left with xm2's held); with both held I_ref was flat and M2's
-    current still rose 3.2% through xmd. In each of the four cases the LO-static Re(Zin) moved
-    0.37 to 0.39 ohm for each percent of M2's current, so the supply term is M2's current. xm2
-    has no room for a cascode at ss_cold, 1.62 V (pb at 0.33 V); xm3 and xmd have. Each now feeds its diode
-    through an lvt pfet on its own gate line (xc3 on pb, xcd on pbl), so that its V_SD is
-    V_SG(xm4) - V_SG(lvt), 0.43 to 0.57 V at every supply, in place of vdd - 0.83 V. With the
-    widths brought back (xm3 to 4.23, so that I_ref is 20 uA at tt; xmd to 4.5, so that the codes
-    sit near the DAC's middle, where W = 4.3 left two of the six hot samples beyond the trim's
-    reach in A5; with 4.5 they trim to codes 20 to 30 in A6, and one of ten samples at ss_cold,
-    which CI does not run, lies beyond it) I_ref rises 4.8% from 1.62 to 1.98 V at ss, -40 C and
-    M2's current 5.5%, and the LO-static match there falls 2.1 ohm over the supply where it fell
-    4.2 ohm. The bias block and the DAC are schematic cells, so the core, its layout and its
-    extraction are unchanged.
+    Fix (attempt 3): the supply term alone, which moves the cold crossings at 1.98 V without moving
+    ss_cold at 1.62 V, where the wake is read. Runs A1 to A6 are `signoff sim` or `signoff run` of
+    copies of signoff/fatmix.toml whose bias block is a copy under build/: A1 zin at tt and ss_cold
+    at 1.62, 1.8 and 1.98 V on the circuit before; A2 the same at 1.62 and 1.98 V with an ideal
+    source holding one mirror's V_DS (xm2's, xm3's or both); A3 the lvt cascodes and their widths,
+    and one pass of the 27 crossings; A4 and A5 `signoff run` of that copy with the corners of
+    sweeps/crossings.toml added, on the circuit before and on xmd at W = 4.3; A6 zin with mismatch
+    samples at tt, ss_cold, ff_cold, ss_hot and ff_hot on the landed widths. A2 split I_ref's 10.4%
+    at ss, -40 C into xm2's drains on pb (6.0% left with xm3's V_DS held) and xm3's drain on nb
+    (4.3% left with xm2's held); with both held I_ref was flat and M2's current still rose 3.2%
+    through xmd. In each of the four cases the LO-static Re(Zin) moved 0.37 to 0.39 ohm for each
+    percent of M2's current, so the supply term is M2's current. xm2 has no room for a cascode at
+    ss_cold, 1.62 V (pb at 0.33 V); xm3 and xmd have. Each now feeds its diode through an lvt pfet
+    on its own gate line (xc3 on pb, xcd on pbl), so that its V_SD is V_SG(xm4) - V_SG(lvt), 0.43 to
+    0.57 V at every supply, in place of vdd - 0.83 V. With the widths brought back (xm3 to 4.23, so
+    that I_ref is 20 uA at tt; xmd to 4.5, so that the codes sit near the DAC's middle, where W =
+    4.3 left two of the six hot samples beyond the trim's reach in A5; with 4.5 they trim to codes
+    20 to 30 in A6, and one of ten samples at ss_cold, which CI does not run, lies beyond it) I_ref
+    rises 4.8% from 1.62 to 1.98 V at ss, -40 C and M2's current 5.5%, and the LO-static match there
+    falls 2.1 ohm over the supply where it fell 4.2 ohm. The bias block and the DAC are schematic
+    cells, so the core, its layout and its extraction are unchanged.
     X16 (`signoff run sweeps/crossings.toml`, the five corners and the twelve crossings of that
     file) against A4 (the same run on the circuit before): zin_ss_hiv_cold 92.5 and 92.4 ohm at
     3 and 6 ps against 89.7 and 90.8; no other row changes its verdict at any of the seventeen
