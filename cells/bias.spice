@@ -36,17 +36,9 @@ xm2p pb nb ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 * R_B, 20 uA a unit. The width of 2.85 keeps its mismatch small
 xrb ns vss vss sky130_fd_pr__res_high_po w=2.85 l=25.7
 
-* pfet mirror, two units a side. xm3 feeds nb through the cascode xc3, so that its V_SD is
-* V_SG(xm4) - V_SG(xc3), about 0.5 V at every supply: straight into nb it was vdd - 0.83 V, and
-* its channel-length modulation lifted I_ref by 10% from 1.62 to 1.98 V (5% with xc3; the rest is
-* xm2's drain on pb, which has no room for a cascode at ss_cold and 1.62 V). W=4.23 brings I_ref
-* back to 20 uA at tt at the lower V_SD.
-xm3a d3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.23 l=0.5 ad=1.23 as=1.23 pd=9.04 ps=9.04
-xm3b d3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.23 l=0.5 ad=1.23 as=1.23 pd=9.04 ps=9.04
-* xc3: lvt, on pb itself, so that xm3's V_SD follows vdd and needs no bias line of its own. Twice
-* the pair's width for the same current keeps its V_SG low: at 1.62 V xm3 keeps 0.43 V (ss_cold)
-* and xc3 0.28 V (ff_hot) of V_SD.
-xc3 nb pb d3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pfet mirror, two units a side
+xm3a nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3b nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4a pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4b pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -165,11 +157,8 @@ xcon  on  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ---- outputs ----
 * xmd: I_ref into the trim DAC's diode (i_dac near 0.83 V), from pbl so that the DAC rises with
-* the other mirrors. Cascoded by xcd as xm3 by xc3, so that the DAC's current, which sets M2's
-* gm, follows vdd only as I_ref does. W=4.5 makes up for the lower V_SD and puts the codes of the
-* corners and samples back near the middle of the DAC.
-xmd dd    pbl vdd vdd sky130_fd_pr__pfet_01v8     w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xcd i_dac pbl dd  vdd sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the other mirrors
+xmd i_dac pbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- replica gate biases ----
 * Each replica sits on a copy of I_ref through a res_high_po, so its level moves as I_ref x R,

@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------------------------
 * trim_dac: 5-bit current DAC for the feedback followers M2
 * ----------------------------------------------------------------------------------------------
-* One sink a side, I_0 + code x I_lsb with trim4 the MSB. I_0 = 1.06 mA and I_lsb = 45 uA.
+* One sink a side, I_0 + code x I_lsb with trim4 the MSB. I_0 = 0.99 mA and I_lsb = 42 uA.
 * Sizes at tt, 1.8 V, 27 C. W and L in um.
 .subckt trim_dac trim4 trim3 trim2 trim1 trim0 i_ref ifb_p ifb_n vdd vss
 
-* reference diode, 21.3 uA from the bias block (xmd, 1.06 I_ref at tt)
+* reference diode, I_ref of 20 uA from the bias block
 xmref i_ref i_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The sinks are switched at their gates, so no switch carries sink current and every unit keeps
@@ -20,10 +20,11 @@ xmref i_ref i_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * ---- side p ----
 
-* I_0, 33 units of 32 uA (W=3.1, 1.5 reference units) on i_ref. With 27 the fast hot corner
-* trimmed to code 31, the DAC's last; 33 puts every corner and sample inside codes 2 to 29
+* I_0, 33 units of 30 uA (W=3.1, 1.5 reference units) on i_ref. With 27 the fast hot corner
+* trimmed to code 31, the DAC's last; 33 puts every corner and the samples at tt inside codes 2
+* to 29 (the hot corners' samples reach code 30)
 xu0p   ifb_p i_ref vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.9 as=0.9 pd=6.78 ps=6.78 mult=33 m=33
-* bit 0 (trim0), 1 unit on g0. Bit units are 45 uA (W=4.13, 2 reference units)
+* bit 0 (trim0), 1 unit on g0. Bit units are 42 uA (W=4.13, 2 reference units)
 xb0p   ifb_p g0 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84
 * bit 1 (trim1), 2 units on g1
 xb1p   ifb_p g1 vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=0.5 ad=1.2 as=1.2 pd=8.84 ps=8.84 mult=2 m=2

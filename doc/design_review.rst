@@ -242,10 +242,10 @@ The table below holds the repairs asked of the cut that draws the core.
      - Taken after trim at the corner's own supply and temperature.
      - zin's s11_db (R3).
    * - F-9
-     - Trimmed Re(Zin) sat on 90 ohm at ss, 1.98 V, -40 C.
+     - Trimmed Re(Zin) misses 90 ohm at ss, 1.98 V, -40 C.
      - medium
-     - lvt cascodes on the bias core's output pfet and the DAC's reference halve M2's supply term (attempt 3).
-     - Row zin_ss_hiv_cold at 3 and 6 ps (X16); ``make crossings-match`` (X17).
+     - None landed: four attempts left out (design failures note, entry 63); the row is pending.
+     - Row zin_ss_hiv_cold at 3 and 6 ps (X24); tests/test_devices.py.
 
 4. Version 2: power modes
 -------------------------

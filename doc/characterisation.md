@@ -155,14 +155,6 @@ from R12) on 8 cores under `/usr/bin/time -v` with an empty HOME, was green in 1
 111.0 min of user and system time, under the 170 minutes allowed there, and its values equal
 R12's row for row.
 
-**R17**, `.ci/run` on a fresh clone of commit f51a825 (the bias block's lvt cascodes, section 14)
-with ../shared beside it and an empty HOME, under `taskset -c 0,1 /usr/bin/time -v`, is green in
-24 min 47 s with 47.4 min of user and system time: fatmix SIGNOFF OPEN (spec 57 of 66, the nine
-failing items exactly the colon rows of signoff/pending; faults 5 of 5) and fatmix_core SIGNOFF
-PASS. Its values.csv equals, row for row, the five corners of X16 (section 14), from which the
-README and the datasheet take their figures. R17 took less than half of R12's 53 min 28 s with
-the same benches and two zin runs more; the cause of the difference was not investigated.
-
 ## 5. Input P1dB on the transistors
 
 X4 ran the whole circuit at 3.8 GHz at IF powers of -27, -15, -11, -8, -5, -2 and +1 dBm at
@@ -520,86 +512,85 @@ F1: with the sign bit inverted the first reads are -35.3, -28.8 and -34.7 dBm at
 
 The trim is taken at 1.8 V and 27 C and its code is held wherever the part runs, so the trimmed
 Re(Zin) must hold 90 to 110 ohm at every crossing of the supply and temperature ranges, on every
-process corner with its own passives. The runs of this section were made on 2026-12-22 on the
-design with the lvt cascodes in the bias block (xc3, xcd; design failures note, entry 63).
-**X16** is `signoff run sweeps/crossings.toml`: every bench, row, sample and planted fault of
-signoff/fatmix.toml at the five corners and at the twelve crossings of that file (SIGNOFF FAIL
-on that configuration's name, which no pending row covers; at the five corners only the rows of
-signoff/pending fail, and the planted faults are caught 5 of 5). **X17** is `make
-crossings-match` (zin at tt, ss with high R and C and ff with low R and C, each at 1.62, 1.8 and
-1.98 V and -40, 27 and 85 C, at transient steps of 3 and 6 ps). **X18** is `signoff run
-signoff/fatmix_core.toml` (SIGNOFF PASS) and **X19** `make spectra`. The design runs A1 to A6
-of entry 63 are described there.
+process corner with its own passives. The runs of this section were made on 2026-12-23 on the
+design that ships, whose bias block and trim DAC are those of commit ceafad2 (design failures
+note, entry 63, where the four attempts at the cold crossing at 1.98 V and their runs are
+described). **X24** is `signoff run sweeps/crossings.toml`: every bench, row, sample and planted
+fault of signoff/fatmix.toml at the five corners and at the twelve crossings of that file
+(SIGNOFF FAIL on that configuration's name, which no pending row covers; at the five corners
+only the rows of signoff/pending fail, and the planted faults are caught 5 of 5). **X25** is
+`make crossings-match` (zin at tt, ss with high R and C and ff with low R and C, each at 1.62,
+1.8 and 1.98 V and -40, 27 and 85 C, at transient steps of 3 and 6 ps). **X26** is `make
+spectra`, **X27** `make rf-band` and **X28** `signoff run signoff/fatmix_core.toml` (SIGNOFF
+PASS).
 
 The table below gives the code, the LO-static value at the crossing and the trimmed LO-running
-Re(Zin) at both steps, in ohm (X17).
+Re(Zin) at both steps, in ohm (X25).
 
 | devices and passives | supply, V | temperature, C | code | LO static | 3 ps | 6 ps |
 |---|---|---|---|---|---|---|
-| tt | 1.62 | -40 | 15 | 97.6 | 94.9 | 99.1 |
-| tt | 1.80 | -40 | 15 | 96.2 | 96.2 | 94.0 |
-| tt | 1.98 | -40 | 15 | 95.3 | 94.5 | 94.0 |
-| tt | 1.62 | 27 | 15 | 101.0 | 99.5 | 99.5 |
-| tt | 1.80 | 27 | 15 | 100.2 | 98.9 | 98.0 |
-| tt | 1.98 | 27 | 15 | 99.5 | 97.8 | 98.0 |
-| tt | 1.62 | 85 | 15 | 101.7 | 99.0 | 104.1 |
-| tt | 1.80 | 85 | 15 | 101.0 | 99.3 | 99.4 |
-| tt | 1.98 | 85 | 15 | 100.7 | 96.0 | 99.0 |
-| ss, high R and C | 1.62 | -40 | 23 | 95.6 | 93.7 | 95.2 |
-| ss, high R and C | 1.80 | -40 | 23 | 94.5 | 93.6 | 92.0 |
-| ss, high R and C | 1.98 | -40 | 23 | 93.5 | 92.5 | 92.4 |
-| ss, high R and C | 1.62 | 27 | 23 | 100.8 | 101.0 | 100.9 |
-| ss, high R and C | 1.80 | 27 | 23 | 100.7 | 100.3 | 100.0 |
-| ss, high R and C | 1.98 | 27 | 23 | 100.1 | 99.1 | 101.4 |
-| ss, high R and C | 1.62 | 85 | 23 | 103.4 | 104.9 | 104.9 |
-| ss, high R and C | 1.80 | 85 | 23 | 103.8 | 101.2 | 100.4 |
-| ss, high R and C | 1.98 | 85 | 23 | 104.0 | 102.0 | 103.1 |
-| ff, low R and C | 1.62 | -40 | 8 | 97.8 | 94.7 | 97.0 |
-| ff, low R and C | 1.80 | -40 | 8 | 97.3 | 96.3 | 95.6 |
-| ff, low R and C | 1.98 | -40 | 8 | 97.5 | 94.6 | 96.4 |
-| ff, low R and C | 1.62 | 27 | 8 | 102.0 | 99.8 | 99.0 |
-| ff, low R and C | 1.80 | 27 | 8 | 100.7 | 97.7 | 97.3 |
-| ff, low R and C | 1.98 | 27 | 8 | 100.5 | 100.3 | 97.2 |
-| ff, low R and C | 1.62 | 85 | 8 | 106.5 | 103.0 | 103.0 |
-| ff, low R and C | 1.80 | 85 | 8 | 103.9 | 103.4 | 101.0 |
-| ff, low R and C | 1.98 | 85 | 8 | 103.1 | 99.9 | 99.8 |
+| tt | 1.62 | -40 | 17 | 98.8 | 95.3 | 100.1 |
+| tt | 1.80 | -40 | 17 | 96.1 | 96.0 | 93.8 |
+| tt | 1.98 | -40 | 17 | 94.0 | 92.9 | 93.0 |
+| tt | 1.62 | 27 | 17 | 103.0 | 101.2 | 101.2 |
+| tt | 1.80 | 27 | 17 | 100.8 | 99.3 | 98.8 |
+| tt | 1.98 | 27 | 17 | 99.0 | 97.1 | 96.3 |
+| tt | 1.62 | 85 | 17 | 103.7 | 102.1 | 105.5 |
+| tt | 1.80 | 85 | 17 | 101.8 | 100.2 | 100.1 |
+| tt | 1.98 | 85 | 17 | 100.5 | 96.1 | 98.4 |
+| ss, high R and C | 1.62 | -40 | 26 | 95.6 | 93.1 | 95.7 |
+| ss, high R and C | 1.80 | -40 | 26 | 93.3 | 92.5 | 90.9 |
+| ss, high R and C | 1.98 | -40 | 26 | 91.4 | 89.7 | 90.8 |
+| ss, high R and C | 1.62 | 27 | 26 | 101.5 | 101.1 | 101.7 |
+| ss, high R and C | 1.80 | 27 | 26 | 100.1 | 98.6 | 99.1 |
+| ss, high R and C | 1.98 | 27 | 26 | 98.6 | 97.4 | 100.0 |
+| ss, high R and C | 1.62 | 85 | 26 | 104.4 | 105.7 | 105.7 |
+| ss, high R and C | 1.80 | 85 | 26 | 103.6 | 101.5 | 100.0 |
+| ss, high R and C | 1.98 | 85 | 26 | 102.7 | 100.3 | 102.1 |
+| ff, low R and C | 1.62 | -40 | 11 | 97.9 | 97.2 | 98.7 |
+| ff, low R and C | 1.80 | -40 | 11 | 96.0 | 94.7 | 94.8 |
+| ff, low R and C | 1.98 | -40 | 11 | 94.9 | 92.1 | 93.9 |
+| ff, low R and C | 1.62 | 27 | 11 | 102.7 | 97.1 | 99.5 |
+| ff, low R and C | 1.80 | 27 | 11 | 100.2 | 97.4 | 96.8 |
+| ff, low R and C | 1.98 | 27 | 11 | 98.7 | 96.0 | 100.1 |
+| ff, low R and C | 1.62 | 85 | 11 | 107.1 | 103.5 | 103.5 |
+| ff, low R and C | 1.80 | 85 | 11 | 103.6 | 101.7 | 100.8 |
+| ff, low R and C | 1.98 | 85 | 11 | 101.8 | 98.6 | 98.3 |
 
-The trimmed value runs from 92.0 ohm (ss at 1.8 V and -40 C, 6 ps) to 104.9 ohm (ss at 1.62 V
-and 85 C); the row zin_ss_hiv_cold holds ss at 1.98 V and -40 C in CI at both steps (92.5 and
-92.4 ohm). At 1.8 V the LO-static value falls 3.4 to 6.1% from 27 C to -40 C and rises 0.8 to
-3.2% at 85 C, because gm02 follows 1/R_B and R0 follows R_B's temperature coefficient; from 1.62
-to 1.98 V it moves by -3.2 to +0.5% (M2's current rises 5.5% over the supply at ss and -40 C,
-I_ref 4.8%).
+The trimmed value runs from 89.7 ohm (ss at 1.98 V and -40 C, 3 ps) to 105.7 ohm (ss at 1.62 V
+and 85 C), and misses 90 ohm at that one crossing and step: the row zin_ss_hiv_cold, which
+judges it in CI at both steps, reads 89.7 and 90.8 ohm and is listed in signoff/pending. At
+1.8 V the LO-static value falls 4.2 to 6.8% from 27 C to -40 C and rises 1.0 to 3.5% at 85 C,
+because gm02 follows 1/R_B and R0 follows R_B's temperature coefficient; from 1.62 to 1.98 V it
+falls by 1.7 to 5.0%, because M2's current rises with the supply (11.1% at ss and -40 C, 1.40 to
+1.55 mA, with I_ref 10.4%).
 
-The LO-running figure scatters with the transient step: the two steps differ by up to 5.1 ohm (tt
-at 1.62 V and 85 C) with no trend. Z1 and Z2 (design failures note, entry 63), made on the design
-before the cascodes with the same benches, showed the scatter to come from the measured window's
-step alone: at ff_hot 3, 4, 5, 6 and 7 ps read 103.1, 107.1, 105.2, 104.7 and 105.3 ohm, and with
-the LO-only run and the window at different steps the figure followed the window's step, while M2's
-mean current stayed within 0.4%. The project row zin_ss_hiv_cold therefore judges its crossing at
-the benches' 6 ps and at 3 ps.
+The LO-running figure scatters with the transient step: the two steps differ by up to 4.8 ohm (tt at
+1.62 V and -40 C) with no trend. Z1 and Z2 (design failures note, entry 63) showed the scatter to
+come from the measured window's step alone: at ff_hot 3, 4, 5, 6 and 7 ps read 103.1, 107.1, 105.2,
+104.7 and 105.3 ohm, and with the LO-only run and the window at different steps the figure followed
+the window's step, while M2's mean current stayed within 0.4%. The project row zin_ss_hiv_cold
+therefore judges its crossing at the benches' 6 ps and at 3 ps, and the wake row's 2 us figure, the
+difference of two such readings, scatters as well (entry 63).
 
-With the passives against the devices (X16) the codes are 7 (ss with fast passives) and 24 (ff with
-slow passives), and the trimmed value lies between 97.3 and 103.2 ohm except at slow devices, 1.62
-V and 85 C with fast passives, where it reads 111.7 ohm and 111.7 ohm again 2 us after en rises;
-M1's V_DS there is 0.176 V (the figure of row m1_vds), because the pfet that feeds v_cas's replica
-runs out of headroom. That crossing stays listed in signoff/pending. At the four crossings of slow
-and fast nfets with the pfets against them and typical passives, X16 finds two rows missed that no
-earlier run had judged there, both listed in signoff/pending and both missed on the design before
-the cascodes as well (A4): Re(Zin) 2 us after en rises lies 2.46 ohm from settled at slow nfets,
-fast pfets, 1.62 V and -40 C (3.82 ohm in A4; row wake_zin_settled, at most 1.5 ohm), and with the
-register driving the DAC in co-simulation 3 of the trim DAC's codes land off their currents, by up
-to 2.2 LSB (3 codes and 1.6 LSB in A4), at fast nfets, slow pfets, 1.62 V and -40 C (row
-register_drives_dac, 0 wrong codes). Neither cause was investigated.
+With the passives against the devices (X24) the codes are 9 (ss with fast passives) and 27 (ff
+with slow passives), and the trimmed value lies between 95.5 and 104.7 ohm except at slow
+devices, 1.62 V and 85 C with fast passives, where it reads 112.7 ohm and 112.6 ohm 2 us after en
+rises; M1's V_DS there is 0.180 V (the figure of row m1_vds), because the pfet that feeds
+v_cas's replica runs out of headroom. That crossing stays listed in signoff/pending. At 1.62 V and
+-40 C three further rows miss, each listed in signoff/pending with its cause not investigated:
+Re(Zin) 2 us after en rises lies 3.82 ohm from settled at slow nfets, fast pfets (row
+wake_zin_settled, at most 1.5 ohm), and with the register driving the DAC in co-simulation 3 of
+the trim DAC's codes land off their currents, by up to 1.6 LSB, at fast nfets, slow pfets, and 2,
+by up to 0.8 LSB, at slow devices with fast passives (row register_drives_dac, 0 wrong codes).
 
-X19 repeats X11 on this design: at typical the wanted sideband reads -26.9 dBm, the lower
-sideband -26.7, the LO -59.3, 2 f_LO -18.4, 3 f_LO - f_IF and + f_IF -42.6 and -42.8, and the IF
-feedthrough -73.0 dBm, and over the ten samples the LO leakage with the IF running lies between
--78.4 and -54.0 dBm (X11: -74.6 to -56.8 dBm).
+X26 repeats X11 on this design: at typical the wanted sideband reads -27.0 dBm, the lower
+sideband -26.8, the LO -59.4, 2 f_LO -18.5, 3 f_LO - f_IF and + f_IF -42.6 and -42.7, and the IF
+feedthrough -72.9 dBm, and over the ten samples the LO leakage with the IF running lies between
+-74.6 and -56.8 dBm, as in X11.
 
-**X20** is `make rf-band` on this design, made beside X16 to X19: the gain at 3.1 and 4.2 GHz
-reads 0.46 and -0.30 dB at tt, -0.53 and -1.51 at ss_hot, -0.64 and -1.33 at ss_cold, -2.06 and
--3.00 at ff_hot and 1.04 and 0.52 dB at ff_cold, falling monotonically across the band by 0.52
-to 0.97 dB (X6, on an earlier core: 0.35 to 0.85 dB). The link model of X16 reads 0.50 to
-0.65 dB under these runs at 3.8 GHz and its slope over the band differs from theirs by up to
-0.66 dB.
+X27 (`make rf-band`): the gain at 3.1 and 4.2 GHz reads 0.45 and -0.31 dB at tt, -0.58 and
+-1.53 at ss_hot, -0.68 and -1.37 at ss_cold, -2.17 and -3.11 at ff_hot and 1.00 and 0.48 dB at
+ff_cold, falling monotonically across the band by 0.52 to 0.95 dB (X6, on an earlier core: 0.35
+to 0.85 dB). The link model of X24 reads 0.49 to 0.66 dB under these runs at 3.8 GHz, and its
+slope over the band differs from theirs by up to 0.67 dB at 3.1 GHz and 0.32 dB at 4.2 GHz.

@@ -37,7 +37,7 @@ lumped LC lattice with inductors of Q = 10, outside the macro; every figure belo
                         d1p, d1n --140 ohm, 3 pF--> M2 gates
  if_p, if_n --MIM--> M1 pair, 2.8 mA tail          M2 followers --RF 10 ohm--> if_p, if_n
  trim[4:0], lotrim[4:0], en <-- register (clk, rst_n, we, addr[1:0], wdata[4:0] -> rdata[4:0])
- trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (M2's current, 1.06 mA + code x 45 uA)
+ trim[4:0] --> 5-bit DAC --> sinks at if_p, if_n (M2's current, 0.99 mA + code x 42 uA)
  lotrim[4:0] --> 5-bit steering DAC --> sinks at d1p, d1n ((code - 16) x 6.5 uA differential, 104 uA in all)
  en --> constant-gm bias and start-up --> nb, pb, DAC reference, v_g1, v_b2, v_cas
         wake pulse (1.0 to 1.7 us) --> wkb: switches across M1's and M2's gate resistors
@@ -48,9 +48,9 @@ lumped LC lattice with inductors of Q = 10, outside the macro; every figure belo
 Each side of the input presents R0 = (1/gm02)(1 + RF gm02)/(1 + k RL' gm01), where gm01 and gm02
 are the transconductances of M1 and M2, RL' is the resistance at M1's drain (the cascode's
 input) and k is the share of M1's drain swing that the sense path passes to M2's gate. R0 falls
-0.38 ohm for each percent of M2's current, so the bias core's output pfet and the DAC's reference
-pfet feed their diodes through lvt cascodes: M2's current then rises 5.5% from 1.62 to 1.98 V
-(ss, -40 C), where it rose 11% without them.
+0.38 ohm for each percent of M2's current, and M2's current rises 10 to 11% from 1.62 to 1.98 V,
+so the trimmed match falls with the supply as well as in the cold: at slow devices, 1.98 V and
+-40 C it misses 90 ohm (section 6).
 
 ## 3. Ports
 
@@ -88,53 +88,53 @@ with low R and C; ff at 1.62 V and 85 C with high R and C) and, where marked, ov
 fixed-seed mismatch samples at tt, each trimmed on its own. Typical is the tt corner. Rows marked
 extracted core run on Magic's extraction of the drawn core with the bias block, both DACs and the clamps
 as schematics (the sign-off tool's own table labels these runs schematic, because of those
-blocks); model rows come from the link model, whose bench runs the same netlists. X16 is
+blocks); model rows come from the link model, whose bench runs the same netlists. X24 is
 `signoff run sweeps/crossings.toml` on the tree of this design, which holds CI's whole run at the
 five corners (README, Results). The limits in parentheses are the project's own. The row at ss,
 1.98 V and -40 C is a crossing of the ranges that the five corners do not hold, judged at the
-benches' 6 ps transient step and at 3 ps (section 6).
+benches' 6 ps transient step and at 3 ps, where the trimmed match misses 90 ohm (section 6).
 
 | row | limit | least | typical | greatest | unit | from | bench |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.6 | 0.0407 | 0.75 | dB | extracted core, X16 | conv |
-| Conversion gain at typical (stretch) | at least 0 | 0.0407 | 0.0407 | 0.0407 | dB | extracted core, X16 | conv |
-| Gain flatness, IF 10 to 510 MHz | within 2 | 0.594 | 0.769 | 0.897 | dB | model, X16 | model |
-| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 95.2 | 98 | 104.9 | ohm | extracted core, X16 | zin |
-| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 97.8 |  | 99.2 | ohm | extracted core, X16 | zin |
-| Re(Zin) after trim, ss at 1.98 V and -40 C, 3 and 6 ps | (90 to 110) | 92.4 |  | 92.5 | ohm | extracted core, X16 | zin |
-| Input reflection to 510 MHz (stretch) | at most -10 | -28.8 | -24.8 | -20.1 | dB | extracted core, X16 | zin |
-| Input 1 dB compression | at least -15 | -10.6 | -7.69 | -6.41 | dBm | model, X16 | model |
-| Model gain against transistors at 3.8 GHz | within 1 | 0.0211 | 0.0612 | 0.124 | dB | model, X16 | model |
-| Supply-tone spur rejection | at least 30 | 36.1 | 40.2 | 40.3 | dB | extracted core, X16 | spur |
-| Supply-tone spur rejection, mismatch | at least 30 | 39.1 |  | 40.9 | dB | extracted core, X16 | spur |
-| Supply power at typical | at most 25 | 22 | 22 | 22 | mW | extracted core, X16 | conv |
-| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, X16 | stab |
-| Feedback loop gain margin | at least 10 | 33.3 | 34.5 | 35.1 | dB | extracted core, X16 | stab |
-| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 | 0 | 0 | us | schematic, X16 | startup |
-| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, X16 | cosim |
-| Compression at -15 dBm, transistors | (at most 1) | 0.0147 | 0.103 | 0.401 | dB | extracted core, X16 | model |
-| Compression at -15 dBm, model |  | 0.0536 | 0.129 | 0.323 | dB | model, X16 | model |
-| Output noise floor at 3.8 GHz, estimate |  | -157.2 | -155.6 | -154.7 | dBm/Hz | model, X16 | model |
-| LO leakage after both trims, ten samples | (at most -50) | -66.3 |  | -56.2 | dBm | extracted core, X16 | zin |
-| LO leakage before the LO trim, ten samples |  | -58.7 |  | -35.4 | dBm | extracted core, X16 | zin |
-| LO leakage of the nominal part (stretch) | (at most -60) | -69.6 | -62.9 | -62.9 | dBm | extracted core, X16 | zin |
-| Re(Zin) moved by the LO trim | (at most 1) | 0 | 0 | 0 | ohm | extracted core, X16 | zin |
-| 2 f_LO at the output, from the wanted | (at most 0) | 7.39 | 8.52 | 9.78 | dBc | extracted core, X16 | conv |
-| 2 f_LO common mode at rf_p, rf_n |  | 35.5 | 48.2 | 65.9 | mV | extracted core, X16 | conv |
+| Conversion gain at 3.8 GHz, -27 dBm IF | at least -5 | -2.71 | 0.0294 | 0.711 | dB | extracted core, X24 | conv |
+| Conversion gain at typical (stretch) | at least 0 | 0.0294 | 0.0294 | 0.0294 | dB | extracted core, X24 | conv |
+| Gain flatness, IF 10 to 510 MHz | within 2 | 0.59 | 0.771 | 0.899 | dB | model, X24 | model |
+| Re(Zin) at 100 MHz after trim, LO running | 90 to 110 | 93.9 | 98.8 | 105.7 | ohm | extracted core, X24 | zin |
+| Re(Zin) after trim, ten mismatch samples | 90 to 110 | 97.9 |  | 99.5 | ohm | extracted core, X24 | zin |
+| Re(Zin) after trim, ss at 1.98 V and -40 C, 3 and 6 ps | (90 to 110) | 89.7 |  | 90.8 | ohm | extracted core, X24 | zin |
+| Input reflection to 510 MHz (stretch) | at most -10 | -28.3 | -24.6 | -19.7 | dB | extracted core, X24 | zin |
+| Input 1 dB compression | at least -15 | -10.8 | -7.81 | -6.28 | dBm | model, X24 | model |
+| Model gain against transistors at 3.8 GHz | within 1 | 0.0572 | 0.0583 | 0.112 | dB | model, X24 | model |
+| Supply-tone spur rejection | at least 30 | 35.9 | 40 | 40 | dB | extracted core, X24 | spur |
+| Supply-tone spur rejection, mismatch | at least 30 | 39.3 |  | 40.6 | dB | extracted core, X24 | spur |
+| Supply power at typical | at most 25 | 21.8 | 21.8 | 21.8 | mW | extracted core, X24 | conv |
+| Feedback loop phase margin | at least 45 | 180.0 | 180.0 | 180.0 | deg | extracted core, X24 | stab |
+| Feedback loop gain margin | at least 10 | 13.8 | 34.8 | 35.5 | dB | extracted core, X24 | stab |
+| Bias start-up, 10 us and 1 ms ramps | at most 5 | 0 | 0 | 0 | us | schematic, X24 | startup |
+| Register into DAC, wrong codes | 0 | 0 | 0 | 0 |  | schematic, X24 | cosim |
+| Compression at -15 dBm, transistors | (at most 1) | 0.0252 | 0.114 | 0.428 | dB | extracted core, X24 | model |
+| Compression at -15 dBm, model |  | 0.0594 | 0.165 | 0.373 | dB | model, X24 | model |
+| Output noise floor at 3.8 GHz, estimate |  | -157.2 | -155.6 | -154.6 | dBm/Hz | model, X24 | model |
+| LO leakage after both trims, ten samples | (at most -50) | -63.6 |  | -58.8 | dBm | extracted core, X24 | zin |
+| LO leakage before the LO trim, ten samples |  | -59.1 |  | -35.3 | dBm | extracted core, X24 | zin |
+| LO leakage of the nominal part (stretch) | (at most -60) | -69.6 | -62.1 | -62.1 | dBm | extracted core, X24 | zin |
+| Re(Zin) moved by the LO trim | (at most 1) | 0 | 0 | 0 | ohm | extracted core, X24 | zin |
+| 2 f_LO at the output, from the wanted | (at most 0) | 7.31 | 8.48 | 9.91 | dBc | extracted core, X24 | conv |
+| 2 f_LO common mode at rf_p, rf_n |  | 35.1 | 47.9 | 66.8 | mV | extracted core, X24 | conv |
 
 The register's bench, reset test and flow are judged once, with no corners (section 8).
-The project's own rows gate the stack at every corner; their least values in X16 are v_b2 0.402 V
-under vdd (ss_hot, at least 0.3 V), the DAC sinks' V_DS at code 31 0.209 V (ss_cold, at least
-0.2 V), M1's V_DS 0.201 V, the cascode's 0.188 V and the tail's 0.173 V (at least 0.15 V each),
+The project's own rows gate the stack at every corner; their least values in X24 are v_b2 0.408 V
+under vdd (ss_hot, at least 0.3 V), the DAC sinks' V_DS at code 31 0.214 V (ss_cold, at least
+0.2 V), M1's V_DS 0.200 V, the cascode's 0.192 V and the tail's 0.172 V (at least 0.15 V each),
 and M2's least current with a -15 dBm IF 0.63 mA (ss_cold). The return ratio never reaches 0 dB
-(its peak is -11.4 to -12.2 dB over the corners at code 31); the gain margin is read where its
+(its peak is -11.5 to -12.3 dB over the corners at code 31); the gain margin is read where its
 phase crosses -180 degrees, at codes 0, 16 and 31. The power modes' rows are in section 7.
 
 ## 5. Typical performance
 
 The curves below come from the link model of each corner, with the transistors' figures as dots
-where a run made them (the model curves and dots at 3.8 GHz are X16's model bench at the five
-corners; the RF sweep's dots are X20 in doc/characterisation.md, section 14).
+where a run made them (the model curves and dots at 3.8 GHz are X24's model bench at the five
+corners; the RF sweep's dots are X27 in doc/characterisation.md, section 14).
 
 ![Gain against IF frequency](gain_if.png)
 
@@ -156,41 +156,42 @@ than given an end code. The benches trim each corner and each mismatch sample th
 1.8 V and 27 C and hold the code at the corner's own supply and temperature.
 
 The table below gives the spreads of Re(Zin), untrimmed as the trim reads it (code 16, LO
-static, at the corner's supply and temperature) and trimmed with the LO running (X16, `make
+static, at the corner's supply and temperature) and trimmed with the LO running (X24, `make
 spreads`).
 
 | set | untrimmed (code 16), ohm | trimmed, ohm | trimmed, worst margin to 90 or 110 ohm |
 |---|---|---|---|
-| five corners | 87.6 (ff_cold) to 116.1 (ff_hot) | 95.2 (ss_cold) to 104.9 (ss_hot) | 5.1 ohm |
-| ten mismatch samples at tt | 94.4 to 105.5 | 97.8 to 99.2 | 7.8 ohm |
+| five corners | 89.1 (ff_cold) to 121.4 (ff_hot) | 93.9 (ff_cold) to 105.7 (ss_hot) | 3.9 ohm |
+| ten mismatch samples at tt | 97.3 to 104.1 | 97.9 to 99.5 | 7.9 ohm |
 
-The codes picked run from 8 (ff_cold) to 24 (ff_hot), 15 at tt and 11 to 21 over the samples at
-tt, so every corner and sample at tt trims inside codes 2 to 29 and the DAC keeps at least two
+The codes picked run from 11 (ff_cold) to 27 (ff_hot), 17 at tt and 13 to 19 over the samples
+at tt, so every corner and sample at tt trims inside codes 2 to 29 and the DAC keeps at least two
 codes of reach at each end; the three samples run at each hot corner for the LO-leakage rows
-trim to codes 21 to 29. With I_0 at 0.81 mA the fast hot corner had trimmed to code 31, the DAC's
-last; I_0 is now 1.06 mA.
+trim to codes 21 to 30. With I_0 at 0.81 mA the fast hot corner had trimmed to code 31, the DAC's
+last; I_0 is now 0.99 mA.
 
 The code is held wherever the part runs, so the trimmed value moves with the supply and the
 temperature. The table below gives it at every crossing of 1.62, 1.8 and 1.98 V with -40, 27 and
 85 C, for each process corner on its own passives, at the benches' 6 ps transient step and, in
-parentheses, at 3 ps; the two differ by up to 5.1 ohm with no trend (X17 in doc/characterisation.md,
+parentheses, at 3 ps; the two differ by up to 4.8 ohm with no trend (X25 in doc/characterisation.md,
 section 14).
 
 | devices and passives | -40 C, 1.62 / 1.8 / 1.98 V | 27 C, 1.62 / 1.8 / 1.98 V | 85 C, 1.62 / 1.8 / 1.98 V |
 |---|---|---|---|
-| tt | 99.1 (94.9) / 94.0 (96.2) / 94.0 (94.5) | 99.5 (99.5) / 98.0 (98.9) / 98.0 (97.8) | 104.1 (99.0) / 99.4 (99.3) / 99.0 (96.0) |
-| ss, high R and C | 95.2 (93.7) / 92.0 (93.6) / 92.4 (92.5) | 100.9 (101.0) / 100.0 (100.3) / 101.4 (99.1) | 104.9 (104.9) / 100.4 (101.2) / 103.1 (102.0) |
-| ff, low R and C | 97.0 (94.7) / 95.6 (96.3) / 96.4 (94.6) | 99.0 (99.8) / 97.3 (97.7) / 97.2 (100.3) | 103.0 (103.0) / 101.0 (103.4) / 99.8 (99.9) |
+| tt | 100.1 (95.3) / 93.8 (96.0) / 93.0 (92.9) | 101.2 (101.2) / 98.8 (99.3) / 96.3 (97.1) | 105.5 (102.1) / 100.1 (100.2) / 98.4 (96.1) |
+| ss, high R and C | 95.7 (93.1) / 90.9 (92.5) / 90.8 (89.7) | 101.7 (101.1) / 99.1 (98.6) / 100.0 (97.4) | 105.7 (105.7) / 100.0 (101.5) / 102.1 (100.3) |
+| ff, low R and C | 98.7 (97.2) / 94.8 (94.7) / 93.9 (92.1) | 99.5 (97.1) / 96.8 (97.4) / 100.1 (96.0) | 103.5 (103.5) / 100.8 (101.7) / 98.3 (98.6) |
 
-Slow devices at 1.98 V and -40 C with high R and C are held in CI by the project row
-zin_ss_hiv_cold at both steps (92.5 and 92.4 ohm in X16). The match is lowest cold, because R0
-follows the bias resistor's temperature coefficient: at 1.8 V the LO-static value falls 3.4 to
-6.1% from 27 C to -40 C and rises 0.8 to 3.2% at 85 C; from 1.62 to 1.98 V it moves by -3.2 to
-+0.5%. Where the passives run
-against the devices (X16) the codes are 7 (ss with fast passives) and 24 (ff with slow
-passives), and the trimmed Re(Zin) lies between 97.3 and 103.2 ohm except at slow devices,
-1.62 V and 85 C with fast passives, where it reads 111.7 ohm, over the specification's 110 ohm
-(listed in signoff/pending).
+Slow devices at 1.98 V and -40 C with high R and C are judged in CI by the project row
+zin_ss_hiv_cold at both steps, and the trimmed match misses 90 ohm there: 89.7 ohm at 3 ps and 90.8
+ohm at 6 ps (X24; listed in signoff/pending after four recorded attempts, design failures note,
+entry 63). The match is lowest cold, because R0 follows the bias resistor's temperature coefficient,
+and falls with the supply, because M2's current rises with it: at 1.8 V the LO-static value falls
+4.2 to 6.8% from 27 C to -40 C and rises 1.0 to 3.5% at 85 C, and from 1.62 to 1.98 V it falls by
+1.7 to 5.0% (X25). Where the passives run against the devices (X24) the codes are 9 (ss with fast
+passives) and 27 (ff with slow passives), and the trimmed Re(Zin) lies between 95.5 and 104.7 ohm
+except at slow devices, 1.62 V and 85 C with fast passives, where it reads 112.7 ohm, over the
+specification's 110 ohm (listed in signoff/pending).
 
 ## 7. Power modes
 
@@ -218,79 +219,80 @@ The table below gives the two states.
 | en | bias core | currents of the stack | IF port | outputs rf_p, rf_n | supply current |
 |---|---|---|---|---|---|
 | 0 | held off | off | held at vss | held at vdd | 0.18 to 0.25 uA |
-| 1 | running | on | about 0.34 V, set by M2 | about 0.66 V at typical | 11.6 mA at typical, LO static |
+| 1 | running | on | about 0.34 V, set by M2 | about 0.66 V at typical | 12.0 mA at typical, LO static |
 
 The wake is judged in CI from an LO-static transient: the macro runs, en falls, it stays off for
 5 us, en rises, and the state reached 0.5 us and 2 us later is carried into the usual LO-only run
 and measured window, whose gain at 3.8 GHz and Re(Zin) are compared with the same bench's settled
 values. The run through the off state leaves out the four p-well to deep n-well junctions, whose
 model draws a false current in ngspice at small reverse bias; the settled run and the measured
-windows keep them. The table below gives the wake by corner in X16.
+windows keep them. The table below gives the wake by corner in X24.
 
 | corner | settled gain, dB | gain at 2 us, from settled, dB | Re(Zin) settled, ohm | Re(Zin) at 2 us, ohm | Re(Zin) at 2 us, from settled, ohm | gain at 0.5 us, from settled, dB | Re(Zin) at 0.5 us, ohm | energy, nJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.04 | 0.007 | 98.0 | 98.1 | 0.11 | 2.8 | 94.5 | 31.6 |
-| ss_hot | -1.08 | 0.016 | 104.8 | 104.8 | 0.05 | 1.4 | 99.4 | 23.4 |
-| ss_cold | -0.98 | 0.001 | 95.2 | 95.3 | 0.09 | 1.8 | 77.6 | 15.7 |
-| ff_hot | -2.60 | 0.015 | 103.1 | 103.7 | 0.64 | 4.8 | 104.2 | 24.5 |
-| ff_cold | 0.75 | 0.010 | 96.3 | 96.4 | 0.08 | 2.1 | 87.2 | 37.2 |
+| tt | 0.03 | 0.003 | 98.7 | 98.8 | 0.11 | 2.8 | 95.0 | 31.4 |
+| ss_hot | -1.11 | 0.044 | 105.6 | 104.3 | 1.29 | 1.4 | 99.3 | 23.0 |
+| ss_cold | -1.02 | 0.002 | 95.6 | 95.9 | 0.21 | 2.0 | 78.6 | 15.6 |
+| ff_hot | -2.71 | 0.026 | 104.5 | 104.2 | 0.38 | 4.8 | 105.8 | 23.7 |
+| ff_cold | 0.71 | 0.000 | 93.8 | 93.8 | 0.03 | 2.1 | 85.5 | 38.2 |
 
-At 2 us the gain lies within 0.016 dB of its settled value and Re(Zin) within 0.64 ohm at every
-corner (row wake_zin_settled, at most 1.5 ohm), so the part is the part that was trimmed. The
-LO-leakage DAC's turn-on at M1's drains reaches M2's gates through C2 and settles after the wake
-switches open at the hot corners (design failures note, entry 61, open). At 0.5 us the wake pulse
-is still on at every corner, so the 0.5 us rows (stretch) miss. At the eight crossings of the
-ranges with the passives against the devices the wake lies within 0.64 ohm of settled, and at
-slow nfets with fast pfets, 1.62 V and -40 C within 2.46 ohm, over the 1.5 ohm row (X16, listed
-in signoff/pending). With the LO and IF running
-from just before the pulse ends at typical (X9, section 10 of that note) the gain and Re(Zin)
-lie within 0.012 dB and 0.28 ohm of their settled values from 1.25 us on.
+At 2 us the gain lies within 0.044 dB of its settled value and Re(Zin) within 1.29 ohm at every
+corner (row wake_zin_settled, at most 1.5 ohm), so the part is the part that was trimmed; at ss_hot
+that figure lies within the bench's scatter with the transient step (design failures note, entry
+63). The LO-leakage DAC's turn-on at M1's drains reaches M2's gates through C2 and settles after the
+wake switches open at the hot corners (design failures note, entry 61, open). At 0.5 us the wake
+pulse is still on at every corner, so the 0.5 us rows (stretch) miss. At the eight crossings of the
+ranges with the passives against the devices the wake lies within 0.47 ohm of settled, and at slow
+nfets with fast pfets, 1.62 V and -40 C within 3.82 ohm, over the 1.5 ohm row (X24, listed in
+signoff/pending). With the LO and IF running from just before the pulse ends at typical (X9, section
+10 of that note) the gain and Re(Zin) lie within 0.012 dB and 0.28 ohm of their settled values from
+1.25 us on.
 
 The table below gives the power modes' figures over the five corners. Limits in parentheses are
 the project's own.
 
 | row | limit | least | typical | greatest | unit | from | bench |
 |---|---|---|---|---|---|---|---|
-| Supply current with en low, typical | (at most 1) | 0.192 | 0.192 | 0.192 | uA | extracted core, X16 | off |
-| Supply current with en low, other corners | (at most 20) | 0.179 |  | 0.251 | uA | extracted core, X16 | off |
-| Supply current from 1 us after en falls | (at most 10) | 0.893 | 0.981 | 1.55 | uA | extracted core, X16 | off |
-| Output at 3.8 GHz with en low | (at most -60) | -121.3 | -120.9 | -119.9 | dBm | extracted core, X16 | off |
-| Output at 3.7 GHz (LO) with en low | (at most -60) | -96.4 | -96 | -95.2 | dBm | extracted core, X16 | off |
-| IF port common mode with en low |  | 3.9e-05 | 5.98e-05 | 8.81e-05 | V | extracted core, X16 | off |
-| Output common mode with en low |  | 1.6200 | 1.8000 | 1.9800 | V | extracted core, X16 | off |
-| Gain 2 us after en rises, from settled | (within 1) | 0.00137 | 0.00746 | 0.0155 | dB | extracted core, X16 | wake |
-| Re(Zin) 2 us after en rises | (90 to 110) | 95.3 | 98.1 | 104.8 | ohm | extracted core, X16 | wake |
-| Re(Zin) 2 us after en rises, from settled | (within 1.5) | 0.0481 | 0.11 | 0.636 | ohm | extracted core, X16 | wake |
-| Gain 0.5 us after en rises (stretch) | (within 1) | 1.37 | 2.81 | 4.75 | dB | extracted core, X16 | wake |
-| Re(Zin) 0.5 us after en rises (stretch) | (90 to 110) | 77.6 | 94.5 | 104.2 | ohm | extracted core, X16 | wake |
-| Re(Zin) 0.5 us after en rises, from settled (stretch) | (within 1.5) | 1.1 | 3.44 | 17.6 | ohm | extracted core, X16 | wake |
-| Energy from vdd over 2 us from en rising |  | 15.7 | 31.6 | 37.2 | nJ | extracted core, X16 | wake |
-| Bias settled after en rises | (at most 2) | 0.645 | 0.819 | 1.09 | us | schematic, X16 | startup |
-| Wake pulse from en rising |  | 0.987 | 1.21 | 1.7 | us | schematic, X16 | startup |
-| Largest V_GS, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, X16 | conv |
-| Largest V_GD, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, X16 | conv |
-| Largest V_DS, conversion window | (at most 1.98) | 1.6166 | 1.7972 | 1.7972 | V | extracted core, X16 | conv |
-| Largest V_GB, conversion window |  | 2.0273 | 2.2040 | 2.3794 | V | extracted core, X16 | conv |
-| Largest V_GS, off runs | (at most 1.98) | 1.6384 | 1.8221 | 1.8221 | V | extracted core, X16 | off |
-| Largest V_GD, off runs | (at most 1.98) | 1.6437 | 1.8261 | 1.8261 | V | extracted core, X16 | off |
-| Largest V_DS, off runs | (at most 1.98) | 1.6390 | 1.8219 | 1.8219 | V | extracted core, X16 | off |
-| Largest V_GS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, X16 | wake |
-| Largest V_GD, wake run | (at most 1.98) | 1.6626 | 1.8469 | 1.8469 | V | extracted core, X16 | wake |
-| Largest V_DS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, X16 | wake |
-| Largest V_GS, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, X16 | conv |
-| Largest V_GD, conversion window, ff_cold | (at most 1.98) | 1.9805 |  | 1.9805 | V | extracted core, X16 | conv |
-| Largest V_DS, conversion window, ff_cold | (at most 1.98) | 1.9789 |  | 1.9789 | V | extracted core, X16 | conv |
-| Largest V_GS, off runs, ff_cold | (at most 1.98) | 2.0118 |  | 2.0118 | V | extracted core, X16 | off |
-| Largest V_GD, off runs, ff_cold | (at most 1.98) | 2.0090 |  | 2.0090 | V | extracted core, X16 | off |
-| Largest V_DS, off runs, ff_cold | (at most 1.98) | 2.0118 |  | 2.0118 | V | extracted core, X16 | off |
-| Largest V_GS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, X16 | wake |
-| Largest V_GD, wake run, ff_cold | (at most 1.98) | 2.0341 |  | 2.0341 | V | extracted core, X16 | wake |
-| Largest V_DS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, X16 | wake |
-| Largest device voltage over the supply, conversion window | (at most 0.1) | 0.000197 | 0.000352 | 0.00046 | V | extracted core, X16 | conv |
-| Largest device voltage over the supply, off runs | (at most 0.1) | 0.0237 | 0.0261 | 0.0583 | V | extracted core, X16 | off |
-| Largest device voltage over the supply, wake run | (at most 0.1) | 0.0426 | 0.0469 | 0.0582 | V | extracted core, X16 | wake |
-| Largest V_GB, off runs |  | 2.0357 | 2.2127 | 2.3890 | V | extracted core, X16 | off |
-| Largest V_GB, wake run |  | 1.6475 | 1.8317 | 2.0228 | V | extracted core, X16 | wake |
+| Supply current with en low, typical | (at most 1) | 0.192 | 0.192 | 0.192 | uA | extracted core, X24 | off |
+| Supply current with en low, other corners | (at most 20) | 0.179 |  | 0.251 | uA | extracted core, X24 | off |
+| Supply current from 1 us after en falls | (at most 10) | 0.89 | 0.983 | 1.55 | uA | extracted core, X24 | off |
+| Output at 3.8 GHz with en low | (at most -60) | -121.3 | -120.9 | -119.9 | dBm | extracted core, X24 | off |
+| Output at 3.7 GHz (LO) with en low | (at most -60) | -96.4 | -96 | -95.2 | dBm | extracted core, X24 | off |
+| IF port common mode with en low |  | 3.9e-05 | 5.98e-05 | 8.81e-05 | V | extracted core, X24 | off |
+| Output common mode with en low |  | 1.6200 | 1.8000 | 1.9800 | V | extracted core, X24 | off |
+| Gain 2 us after en rises, from settled | (within 1) | 0.000109 | 0.00325 | 0.0437 | dB | extracted core, X24 | wake |
+| Re(Zin) 2 us after en rises | (90 to 110) | 93.8 | 98.8 | 104.3 | ohm | extracted core, X24 | wake |
+| Re(Zin) 2 us after en rises, from settled | (within 1.5) | 0.0311 | 0.114 | 1.29 | ohm | extracted core, X24 | wake |
+| Gain 0.5 us after en rises (stretch) | (within 1) | 1.43 | 2.77 | 4.8 | dB | extracted core, X24 | wake |
+| Re(Zin) 0.5 us after en rises (stretch) | (90 to 110) | 78.6 | 95 | 105.8 | ohm | extracted core, X24 | wake |
+| Re(Zin) 0.5 us after en rises, from settled (stretch) | (within 1.5) | 1.31 | 3.66 | 17 | ohm | extracted core, X24 | wake |
+| Energy from vdd over 2 us from en rising |  | 15.6 | 31.4 | 38.2 | nJ | extracted core, X24 | wake |
+| Bias settled after en rises | (at most 2) | 0.625 | 0.808 | 1.08 | us | schematic, X24 | startup |
+| Wake pulse from en rising |  | 0.981 | 1.22 | 1.7 | us | schematic, X24 | startup |
+| Largest V_GS, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, X24 | conv |
+| Largest V_GD, conversion window | (at most 1.98) | 1.6202 | 1.8003 | 1.8003 | V | extracted core, X24 | conv |
+| Largest V_DS, conversion window | (at most 1.98) | 1.6166 | 1.7973 | 1.7973 | V | extracted core, X24 | conv |
+| Largest V_GB, conversion window |  | 2.0278 | 2.2040 | 2.3792 | V | extracted core, X24 | conv |
+| Largest V_GS, off runs | (at most 1.98) | 1.6384 | 1.8221 | 1.8221 | V | extracted core, X24 | off |
+| Largest V_GD, off runs | (at most 1.98) | 1.6435 | 1.8261 | 1.8261 | V | extracted core, X24 | off |
+| Largest V_DS, off runs | (at most 1.98) | 1.6392 | 1.8220 | 1.8220 | V | extracted core, X24 | off |
+| Largest V_GS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, X24 | wake |
+| Largest V_GD, wake run | (at most 1.98) | 1.6626 | 1.8469 | 1.8469 | V | extracted core, X24 | wake |
+| Largest V_DS, wake run | (at most 1.98) | 1.6475 | 1.8317 | 1.8317 | V | extracted core, X24 | wake |
+| Largest V_GS, conversion window, ff_cold | (at most 1.98) | 1.9804 |  | 1.9804 | V | extracted core, X24 | conv |
+| Largest V_GD, conversion window, ff_cold | (at most 1.98) | 1.9805 |  | 1.9805 | V | extracted core, X24 | conv |
+| Largest V_DS, conversion window, ff_cold | (at most 1.98) | 1.9788 |  | 1.9788 | V | extracted core, X24 | conv |
+| Largest V_GS, off runs, ff_cold | (at most 1.98) | 2.0115 |  | 2.0115 | V | extracted core, X24 | off |
+| Largest V_GD, off runs, ff_cold | (at most 1.98) | 2.0086 |  | 2.0086 | V | extracted core, X24 | off |
+| Largest V_DS, off runs, ff_cold | (at most 1.98) | 2.0115 |  | 2.0115 | V | extracted core, X24 | off |
+| Largest V_GS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, X24 | wake |
+| Largest V_GD, wake run, ff_cold | (at most 1.98) | 2.0341 |  | 2.0341 | V | extracted core, X24 | wake |
+| Largest V_DS, wake run, ff_cold | (at most 1.98) | 2.0228 |  | 2.0228 | V | extracted core, X24 | wake |
+| Largest device voltage over the supply, conversion window | (at most 0.1) | 0.000194 | 0.000349 | 0.000467 | V | extracted core, X24 | conv |
+| Largest device voltage over the supply, off runs | (at most 0.1) | 0.0235 | 0.0261 | 0.0584 | V | extracted core, X24 | off |
+| Largest device voltage over the supply, wake run | (at most 0.1) | 0.0426 | 0.0469 | 0.0584 | V | extracted core, X24 | wake |
+| Largest V_GB, off runs |  | 2.0357 | 2.2127 | 2.3890 | V | extracted core, X24 | off |
+| Largest V_GB, wake run |  | 1.6475 | 1.8317 | 2.0228 | V | extracted core, X24 | wake |
 
 No transistor's |V_GS|, |V_GD| or |V_DS| exceeds its corner's supply by more than 0.059 V in the
 conversion window, the off runs or the wake run. The kit's 1.8 V device models are valid to
@@ -299,10 +301,10 @@ specification's 1.98 V, so at ff_cold, where the supply is 1.98 V itself, every 
 to rail sits at the supply plus its ripple and the 1.98 V rows stand unmet by analysis
 (signoff/pending).
 
-At typical the macro draws 22.0 mW awake (conv, LO and IF running) and 0.19 uA (0.34 uW) off, so a
-part awake 1% of the time averages 0.220 mW and one awake 10% 2.20 mW. Each wake draws 17.6 nC from
-vdd over the 2 us from en rising (31.6 nJ), less than 2 us at full current (44 nJ), because the
-currents rise through the pulse; bursts at 1 kHz would add 32 uW for the wakes (X16). With en low
+At typical the macro draws 21.8 mW awake (conv, LO and IF running) and 0.19 uA (0.34 uW) off, so a
+part awake 1% of the time averages 0.218 mW and one awake 10% 2.18 mW. Each wake draws 17.4 nC from
+vdd over the 2 us from en rising (31.4 nJ), less than 2 us at full current (44 nJ), because the
+currents rise through the pulse; bursts at 1 kHz would add 31 uW for the wakes (X24). With en low
 the output at 3.8 GHz lies at -119 dBm or less and the LO's own leakage at -72.5 dBm or less, over
 30 dB under the UWB emission limit of -41.3 dBm/MHz.
 
@@ -354,7 +356,7 @@ code x I_lsb, and its sum within 0.25 LSB of its static whole current. The regis
 fast (ff, 1.95 V, -40 C) Liberty views of the kit. The flow's own `make lvs` fails as installed
 (a pin-count mismatch in the platform's CDL) and is not run.
 
-The table below gives the logic's figures in X16.
+The table below gives the logic's figures in X24.
 
 | figure | value | limit |
 |---|---|---|
@@ -367,7 +369,7 @@ The table below gives the logic's figures in X16.
 | hold slack, fast corner, 5% derate | 0.16 ns | at least 0 |
 | register into DAC, wrong codes, every corner | 0 | 0 |
 
-At typical the co-simulation read 1058.8 uA at code 0 and 44.98 uA a code; after reset each sink carried under 0.0001% of I_0 at every corner, and the written codes lay within 0.038 LSB of their currents (X16).
+At typical the co-simulation read 995.3 uA at code 0 and 42.33 uA a code; after reset each sink carried under 0.0001% of I_0 at every corner, and the written codes lay within 0.017 LSB of their currents (X24).
 
 The worst setup path runs from addr to rdata (8 ns of input delay and 4 ns of output delay leave
 8 ns for the read multiplexer). The flow's parasitics are one nominal extraction for both
@@ -378,24 +380,24 @@ sky130hd unless padded.
 ## 9. Output spectrum and LO leakage
 
 The table below gives the output spectrum at typical with a -27 dBm, 100 MHz IF and the LO at
-3.7 GHz, over a 100 ns window, with both trims applied (X19, `make spectra`, extracted core with
+3.7 GHz, over a 100 ns window, with both trims applied (X26, `make spectra`, extracted core with
 the other blocks as schematics: at the balun's
 output into 50 ohm, and at the followers' outputs as the differential part, in dBm into the
 balun's 100 ohm, and the common-mode part in dBV).
 
 | product | frequency | out, dBm | rf_p - rf_n, dBm | (rf_p + rf_n)/2, dBV |
 |---|---|---|---|---|
-| wanted, f_LO + f_IF | 3.8 GHz | -26.9 | -26.3 | -62.8 |
-| lower sideband, f_LO - f_IF | 3.6 GHz | -26.7 | -26.1 | -62.6 |
-| LO leakage, f_LO | 3.7 GHz | -59.3 | -58.6 | -90.4 |
-| 2 f_LO | 7.4 GHz | -18.4 | -22.0 | -29.3 |
-| 3 f_LO - f_IF | 11.0 GHz | -42.6 | -41.8 | -66.9 |
-| 3 f_LO + f_IF | 11.2 GHz | -42.8 | -42.0 | -67.1 |
-| IF feedthrough | 100 MHz | -73.0 | -64.4 | -86.3 |
+| wanted, f_LO + f_IF | 3.8 GHz | -27.0 | -26.4 | -62.8 |
+| lower sideband, f_LO - f_IF | 3.6 GHz | -26.8 | -26.1 | -62.7 |
+| LO leakage, f_LO | 3.7 GHz | -59.4 | -58.7 | -90.4 |
+| 2 f_LO | 7.4 GHz | -18.5 | -22.0 | -29.4 |
+| 3 f_LO - f_IF | 11.0 GHz | -42.6 | -41.7 | -66.8 |
+| 3 f_LO + f_IF | 11.2 GHz | -42.7 | -41.9 | -67.1 |
+| IF feedthrough | 100 MHz | -72.9 | -64.4 | -86.2 |
 
 The mixer is double-sideband, so the lower sideband is as strong as the wanted one; the
 single-sideband output comes with the quadrature pair of a later version. Over the ten
-fixed-seed mismatch samples (X19) the LO leakage at the output lies between -78.4 and -54.0 dBm
+fixed-seed mismatch samples (X26) the LO leakage at the output lies between -74.6 and -56.8 dBm
 with both trims applied and the IF running.
 
 ![Output spectrum at typical](spectrum.png)
@@ -404,7 +406,7 @@ with both trims applied and the IF running.
 
 A part's own mismatch (M1's pair, the cascodes, the bleeds and the switches) leaves a DC
 difference between the quad's two input currents, and the quad commutates it to f_LO. Before the
-trim the ten samples leak -58.7 to -35.4 dBm at the output (X16). The LO-leakage DAC (lo_dac,
+trim the ten samples leak -59.1 to -35.3 dBm at the output (X24). The LO-leakage DAC (lo_dac,
 register field LOTRIM) sinks a differential current of (code - 16) x 6.5 uA at typical from M1's
 drains, -104 to +97 uA over the codes, with its sum constant at 104 uA so that no code moves the
 match or the gain. It is fed from pbl through its own pfet unit, so it is off with the macro.
@@ -424,25 +426,25 @@ and no IF (trim/lo_leak.py, `python -m trim lo FILE`). It proceeds as follows:
 
 The reads file is refused when truncated, garbled, holding a duplicated code, a code outside 0 to
 31, a non-finite or repeated value, first reads at other codes, or reads whose parabola bends the
-wrong way. The table below gives the result over the ten samples at typical (X16, zin bench).
+wrong way. The table below gives the result over the ten samples at typical (X24, zin bench).
 
 | figure | limit | value |
 |---|---|---|
-| LO leakage after both trims, ten samples | at most -50 dBm (stretch -55 dBm) | -66.3 to -56.2 dBm |
-| LO leakage before the LO trim, ten samples | printed | -58.7 to -35.4 dBm |
-| nominal part, five corners | at most -60 dBm (stretch) | -69.6 to -62.9 dBm |
-| code held at ss_hot, three samples | printed | -64.0 to -55.2 dBm |
-| code held at ff_hot, three samples | printed | -68.3 to -55.5 dBm |
+| LO leakage after both trims, ten samples | at most -50 dBm (stretch -55 dBm) | -63.6 to -58.8 dBm |
+| LO leakage before the LO trim, ten samples | printed | -59.1 to -35.3 dBm |
+| nominal part, five corners | at most -60 dBm (stretch) | -69.6 to -62.1 dBm |
+| code held at ss_hot, three samples | printed | -60.6 to -52.8 dBm |
+| code held at ff_hot, three samples | printed | -67.8 to -53.5 dBm |
 | Re(Zin) moved by the LO trim | at most 1 ohm | 0.010 ohm |
 
 ### 9.2 Emissions
 
 A UWB transmitter must keep every emission under -41.3 dBm/MHz (FCC Part 15, subpart F), and a
-tone puts all its power into one MHz. After the trim the LO tone lies 12.7 dB or more under that
+tone puts all its power into one MHz. After the trim the LO tone lies 15.5 dB or more under that
 limit at typical over the samples, and the 3 f_LO products at 11 GHz lie near it (-42.6 dBm).
 2 f_LO does not: the quad's sources follow the higher of the two gates, so they swing at 2 f_LO in
 common mode, the gm stage's capacitance there draws that current through the loads, and the
-lattice balun passes the common mode at 7.4 GHz. The output at 2 f_LO is -18.4 dBm, 8.5 dB over
+lattice balun passes the common mode at 7.4 GHz. The output at 2 f_LO is -18.5 dBm, 8.5 dB over
 the wanted sideband and 23 dB over the emission limit, so a transmitter built on fatmix needs a
 band filter that takes at least 25 dB out at 7.4 GHz. The 2 f_LO row (at most 0 dBc) is pending.
 
@@ -501,29 +503,29 @@ The table below gives the terms and results at each corner.
 
 | corner | code | model gain, dB | transistors, dB | error, dB | flatness, dB | P1dB, dBm | eta | lo_factor | sf_factor | R0, ohm | AC Re(Zin), ohm | noise (estimate), dBm/Hz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | -0.51 | -0.45 | 0.061 | 0.77 | -7.7 | 1.017 | 1.030 | 0.938 | 102.5 | 100.2 | -155.6 |
-| ss_hot | 23 | -1.68 | -1.66 | 0.021 | 0.89 | -9.5 | 1.024 | 1.053 | 0.939 | 107.1 | 103.4 | -156.4 |
-| ss_cold | 23 | -1.54 | -1.48 | 0.067 | 0.90 | -10.6 | 1.178 | 1.032 | 0.882 | 99.3 | 95.6 | -157.2 |
-| ff_hot | 24 | -3.25 | -3.19 | 0.066 | 0.88 | -7.0 | 0.983 | 1.048 | 0.949 | 109.1 | 106.6 | -156.6 |
-| ff_cold | 8 | 0.25 | 0.38 | 0.124 | 0.59 | -6.4 | 1.017 | 1.044 | 0.921 | 99.5 | 97.5 | -154.7 |
+| tt | 17 | -0.51 | -0.45 | 0.058 | 0.77 | -7.8 | 1.021 | 1.031 | 0.937 | 103.1 | 100.8 | -155.6 |
+| ss_hot | 26 | -1.75 | -1.69 | 0.057 | 0.90 | -9.5 | 1.033 | 1.049 | 0.937 | 108.0 | 104.4 | -156.5 |
+| ss_cold | 26 | -1.59 | -1.52 | 0.067 | 0.90 | -10.8 | 1.181 | 1.033 | 0.883 | 99.2 | 95.6 | -157.2 |
+| ff_hot | 27 | -3.36 | -3.29 | 0.069 | 0.89 | -7.1 | 1.000 | 1.047 | 0.945 | 110.5 | 108.1 | -156.7 |
+| ff_cold | 11 | 0.22 | 0.33 | 0.112 | 0.59 | -6.3 | 1.011 | 1.045 | 0.924 | 96.9 | 94.9 | -154.6 |
 
-(Run X16.)
+(Run X24.)
 
 The transistors' column is the model bench's own whole-circuit run at -27 dBm, which the model
-is judged against. In X16 it reads 0.37 to 0.59 dB under the conv bench's gain at the same corner
-(conv reads 0.04 dB at tt, section 4), so the model lies within 0.65 dB of conv's figures. The two
+is judged against. In X24 it reads 0.38 to 0.58 dB under the conv bench's gain at the same corner
+(conv reads 0.03 dB at tt, section 4), so the model lies within 0.65 dB of conv's figures. The two
 runs share the netlist and code. On the previous design the model bench's run read 0.22 dB under
 conv at ff_cold with the port's voltage and current equal within 0.04% (S1, characterisation
 note, section 11), and within 0.03 dB in M8. The cause was not found.
 
 eta is taken against the load of the held phase (one switch of each pair on at its gate bias) and
-reads 0.98 to 1.18, so at every corner but ff_hot the commutating quad loads op and on less than
-the held one does; the product eta Z_L is what the gain uses. R0 from the equation lies 2 to 4%
+reads 1.00 to 1.18, so at every corner but ff_hot (1.00) the commutating quad loads op and on less
+than the held one does; the product eta Z_L is what the gain uses. R0 from the equation lies 2 to 4%
 over the AC Re(Zin) of the corner; the equation has no term for the port's other paths, such as the
 DAC's output conductance and the gate couplings, and the trim reads the AC value, not R0. Over the
-RF band the model holds eta, lo_factor and sf_factor at their values for the 3.7 GHz LO: against
-the RF sweep's whole-circuit runs (X20) it reads 0.50 to 0.65 dB low at 3.8 GHz, as against conv,
-and its slope over the band differs from theirs by up to 0.66 dB at 3.1 GHz and 0.32 dB at 4.2 GHz
+RF band the model holds eta, lo_factor and sf_factor at their values for the 3.7 GHz LO: against the
+RF sweep's whole-circuit runs (X27) it reads 0.49 to 0.66 dB low at 3.8 GHz, as against conv, and
+its slope over the band differs from theirs by up to 0.67 dB at 3.1 GHz and 0.32 dB at 4.2 GHz
 (section 5).
 
 ## 12. Layout

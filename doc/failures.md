@@ -490,10 +490,20 @@ then the LO-static AC Re(Zin) and I_ref at the 45 crossings of tt, ss and ff wit
 and C; **Z4** `make crossings-power`. On the circuit of commit 223bebb (the trim DAC's shunt):
 **R15** is `.ci/run` on a fresh clone on two cores; **X12** `make crossings-match`; **X13** zin at
 ff_hot, ss_hot and the crossings of sweeps/crossings.toml with the passives against the devices,
-at 3 and 6 ps; **X15** `make crossings-power`. Runs A1 to A6 are described under the fix, and X16
-to X20 in the characterisation note, section 14.
+at 3 and 6 ps; **X15** `make crossings-power`. On the circuit of commit f51a825 (the lvt
+cascodes): **X16** is `signoff run sweeps/crossings.toml`. The runs of attempt 4 were made on
+2026-12-23 on the tree of commit f5147d8 with its bias block changed, or on copies of the
+configuration whose bias block and DAC lie under build/: **B0** zin at ss_cold, 1.98 V, 6 ps
+with ten mismatch samples on the circuit of commit ceafad2, **B1** zin at ss_cold, 1.98 V,
+3 and 6 ps with ten samples on attempt 4's first cut; **B2** `signoff run` of a copy with the
+circuit of commit ceafad2 and the corners of sweeps/crossings.toml; **B3** wake runs at ss_hot
+and slow nfets, fast pfets, 1.62 V, 85 C on copies; **B4** operating points of the bias block
+alone; **B5** tests/test_devices.py on the tree of commit f5147d8; **B6** B1 at 6 ps on the last
+cut; **X21** and **X22** `signoff run sweeps/crossings.toml` on the first and the last cut and
+**X23** `make crossings-match` on the last. Runs A1 to A6 are described under attempt 3, and X24
+to X28 (the circuit of commit ceafad2, which ships) in the characterisation note, section 14.
 
-63. **The trimmed match sat on its 90 ohm limit at slow devices, 1.98 V and -40 C.** Z1: zin at
+63. **Open: the trimmed match misses 90 ohm at slow devices, 1.98 V and -40 C.** Z1: zin at
     ss_cold with the supply at 1.98 V read 89.5, 89.7, 90.1, 90.7 and 90.8 ohm at steps of 2 to
     6 ps (code 26); the five corners hold no slow corner at 1.98 V. Over the 27 crossings of tt,
     ss and ff on their own passives with 1.62, 1.8 and 1.98 V and -40, 27 and 85 C (Z0) the
@@ -520,41 +530,52 @@ to X20 in the characterisation note, section 14.
     at ff with slow passives, 1.62 V and -40 C Re(Zin) at 0.5 us read 159.1 ohm against 127.5
     (X15 against Z4). A repair of this fault may not grow a listed miss's figure by over a tenth,
     so the shunt was left out.
-    Fix (attempt 3): the supply term alone, which moves the cold crossings at 1.98 V without moving
-    ss_cold at 1.62 V, where the wake is read. Runs A1 to A6 are `signoff sim` or `signoff run` of
-    copies of signoff/fatmix.toml whose bias block is a copy under build/: A1 zin at tt and ss_cold
-    at 1.62, 1.8 and 1.98 V on the circuit before; A2 the same at 1.62 and 1.98 V with an ideal
-    source holding one mirror's V_DS (xm2's, xm3's or both); A3 the lvt cascodes and their widths,
-    and one pass of the 27 crossings; A4 and A5 `signoff run` of that copy with the corners of
+    Attempt 3 (commit f51a825, X16): the supply term alone, which moves the cold crossings at 1.98 V
+    without moving ss_cold at 1.62 V, where the wake is read. Runs A1 to A6 are `signoff sim` or
+    `signoff run` of copies of signoff/fatmix.toml whose bias block is a copy under build/: A1 zin
+    at tt and ss_cold at 1.62, 1.8 and 1.98 V on the circuit before; A2 the same at 1.62 and 1.98 V
+    with an ideal source holding one mirror's V_DS (xm2's, xm3's or both); A3 the cascodes of this
+    attempt and their widths; A4 and A5 `signoff run` of that copy with the corners of
     sweeps/crossings.toml added, on the circuit before and on xmd at W = 4.3; A6 zin with mismatch
-    samples at tt, ss_cold, ff_cold, ss_hot and ff_hot on the landed widths. A2 split I_ref's 10.4%
-    at ss, -40 C into xm2's drains on pb (6.0% left with xm3's V_DS held) and xm3's drain on nb
-    (4.3% left with xm2's held); with both held I_ref was flat and M2's current still rose 3.2%
-    through xmd. In each of the four cases the LO-static Re(Zin) moved 0.37 to 0.39 ohm for each
-    percent of M2's current, so the supply term is M2's current. xm2 has no room for a cascode at
-    ss_cold, 1.62 V (pb at 0.33 V); xm3 and xmd have. Each now feeds its diode through an lvt pfet
-    on its own gate line (xc3 on pb, xcd on pbl), so that its V_SD is V_SG(xm4) - V_SG(lvt), 0.43 to
-    0.57 V at every supply, in place of vdd - 0.83 V. With the widths brought back (xm3 to 4.23, so
-    that I_ref is 20 uA at tt; xmd to 4.5, so that the codes sit near the DAC's middle, where W =
-    4.3 left two of the six hot samples beyond the trim's reach in A5; with 4.5 they trim to codes
-    20 to 30 in A6, and one of ten samples at ss_cold, which CI does not run, lies beyond it) I_ref
-    rises 4.8% from 1.62 to 1.98 V at ss, -40 C and M2's current 5.5%, and the LO-static match there
-    falls 2.1 ohm over the supply where it fell 4.2 ohm. The bias block and the DAC are schematic
-    cells, so the core, its layout and its extraction are unchanged.
-    X16 (`signoff run sweeps/crossings.toml`, the five corners and the twelve crossings of that
-    file) against A4 (the same run on the circuit before): zin_ss_hiv_cold 92.5 and 92.4 ohm at
-    3 and 6 ps against 89.7 and 90.8; no other row changes its verdict at any of the seventeen
-    corners; the five corners trim to 95.2 to 104.9 ohm (93.9 to 105.7 before). The listed
-    figures: 2 f_LO +7.4 to +9.8 dBc (+7.3 to +9.9), the passives-against crossing 111.7 ohm
-    (112.7 in A4), wake_gain_fast 1.4 to 4.8 dB (1.4 to 4.8), wake_zin_fast 77.6 ohm at ss_cold
-    (78.6), wake_zin_settled_fast 17.6 ohm (17.0), the ff_cold 1.98 V rows within 0.4 mV of
-    before. Outside the listed figures, at ff with slow passives, 1.62 V and -40 C, Re(Zin) at
-    0.5 us reads 130.9 ohm (127.5) and 33.8 ohm from settled (29.1). Over the 27 crossings of
-    `make crossings-match` (X17) the trimmed value runs from 92.0 to 104.9 ohm (89.7 to 105.7
-    before).
-    A4 and X16 also judged the four crossings of slow and fast nfets with the pfets against them
-    for the first time, and both miss wake_zin_settled at sf, 1.62 V, -40 C (3.82 ohm in A4, 2.46
-    in X16) and register_drives_dac at fs, 1.62 V, -40 C (3 codes in both); they are listed in
-    signoff/pending, their causes not investigated.
-    The row's fix raises the cold end at 1.98 V by only the supply term: R_B's temperature term
-    (-4 to -7% at -40 C) is left as it was.
+    samples at five corners. A2 split I_ref's 10.4% at ss, -40 C into xm2's drains on pb (6.0% left
+    with xm3's V_DS held) and xm3's drain on nb (4.3% left with xm2's held); with both held I_ref
+    was flat and M2's current still rose 3.2% through xmd. In each case the LO-static Re(Zin) moved
+    0.37 to 0.39 ohm for each percent of M2's current, so the supply term is M2's current. xm2 has
+    no room for a cascode at ss_cold, 1.62 V (pb at 0.33 V); xm3 and xmd have. Each fed its diode
+    through a pfet_01v8_lvt cascode on its own mirror's gate line (xc3 on pb, xcd on pbl), whose
+    lower threshold left xm3 0.43 to 0.57 V of V_SD; M2's current then rose 5.5% over the supply,
+    and the row read 92.5 and 92.4 ohm at 3 and 6 ps (X16) with no other row changing its verdict at
+    the seventeen corners. Left out: pfet_01v8_lvt is not one of the four devices that the
+    specification names (nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1), and no check read the
+    devices that a cell instantiates. tests/test_devices.py now does, and on the tree of commit
+    f5147d8 it failed on xc3 and xcd (B5).
+    Attempt 4: the same cascodes as pfet_01v8, whose threshold falls at short channel lengths. B4
+    (the bias block with the trim DAC's diode in plain ngspice on the kit's corner files, at the
+    five corners' devices, passives and temperatures and at seven crossings, at 1.62, 1.8 and 1.98
+    V) set the sizes. With xc3 on pb, xm3's V_SD is V_SG(xm4) - V_SG(xc3): at L = 0.2 um and 128 um
+    of width it is 0.25 to 0.42 V, and I_ref rose 4.9% from 1.62 to 1.98 V at ss, -40 C (10.4%
+    before, 4.7% with the lvt pair). At L = 0.15 um xc3's own V_SD moved its threshold (DIBL) and
+    left 5.5%; at L = 0.25 um xm3's V_SD fell to 0.22 V at ss_cold and the term grew to 5.4%. xm3
+    went to 4.4 um so that I_ref was 20 uA at tt, xmd to 4.65 and then 4.8 um so that the DAC's
+    reference was 21.3 uA. A long-channel cascode on a bias line of its own (a pfet diode over a
+    resistor, fed by an nfet unit on nb) was tried first in B4: at ss_cold, 1.62 V its gate must sit
+    near 0.1 V, where the line's nfet leaves saturation, and the line followed the supply's 0.36 V
+    step by 0.03 to 0.28 V, so I_ref's term grew to 7.5 to 15.6%.
+    In B1 and X21 xcd was 64 um wide: the row read 93.0 and 92.9 ohm, but the wake at ss_hot read
+    Re(Zin) 1.87 ohm from settled 2 us after en rose (row wake_zin_settled, at most 1.5 ohm; B2 1.29
+    ohm). Wake runs at ss_hot on copies (B3) read 0.09 ohm without xcd, 2.30 without xc3, 1.89 with
+    pbl's capacitor cut by xcd's gate, 1.25 with xcd at 32 um and 1.39 at 16 um. In X22, with xcd at
+    16 um, the row read 93.1 and 92.9 ohm, every row of the five corners held, and over the 27
+    crossings of `make crossings-match` (X23) the trimmed match lay between 92.5 and 106.8 ohm; but
+    wake_zin_settled read 1.61 ohm at slow nfets, fast pfets, 1.62 V and 85 C, where B2 read 0.48
+    ohm. The same wake runs at 4 and 5 ps (B3) read 0.16 and 1.85 ohm there (B2's circuit 0.80 and
+    0.02), and at ss_hot 0.56 and 1.19 ohm (without xcd 1.44 and 1.45; B2's circuit 0.86 and 0.80),
+    while the settled value moved by up to 3.9 ohm with the step alone: at the hot corners the 2 us
+    figure lies within the bench's step scatter, which these runs could not separate from the
+    cascodes' effect. Ten mismatch samples at ss_cold, 1.98 V, 6 ps (B6) left one beyond the trim's
+    reach, where B0, the same run on B2's circuit, trimmed all ten. A repair of this fault may land
+    only where every row holds wherever it held on the circuit of commit ceafad2, so attempt 4 was
+    left out as well.
+    Open: the bias block and the trim DAC are those of commit ceafad2, and the row zin_ss_hiv_cold
+    stands in signoff/pending with that circuit's figures, 89.7 ohm at 3 ps and 90.8 ohm at 6 ps
+    (X24). R_B's temperature term (-4 to -7% at -40 C) and the supply term are both as they were.
