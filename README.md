@@ -56,8 +56,12 @@ of that file; **X28** is `signoff run signoff/fatmix_core.toml` on the same tree
 Both run the extracted core (Magic's extraction with its parallel fingers merged) with the bias
 block, both DACs and the clamps as schematics, and the link model from block runs of the same
 netlists. Mismatch rows are ten fixed-seed samples at tt, each trimmed on its own. The datasheet
-gives least, typical and greatest for every row, and doc/characterisation.md, section 4, the
-time of CI's own run.
+gives least, typical and greatest for every row. **R18**, `.ci/run` on a fresh clone of commit
+941884e with ../shared beside it and an empty HOME, on two cores (`taskset -c 0,1`), is green
+(fatmix SIGNOFF OPEN with only the rows of signoff/pending open, fatmix_core SIGNOFF PASS, the
+five planted faults of the macro and the layout fault of the core caught) in 24 min 46 s, with
+47.5 min of user and system time, and its values equal X24's at the five corners row for row
+(doc/characterisation.md, section 4).
 
 | row | limit | worst (where) | range | from | bench |
 |---|---|---|---|---|---|

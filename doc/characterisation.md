@@ -155,6 +155,15 @@ from R12) on 8 cores under `/usr/bin/time -v` with an empty HOME, was green in 1
 111.0 min of user and system time, under the 170 minutes allowed there, and its values equal
 R12's row for row.
 
+**R18**, `.ci/run` on a fresh clone of commit 941884e (the circuit of commit ceafad2 with the
+device check and the row zin_ss_hiv_cold pending, section 14) with ../shared beside it and an
+empty HOME, under `taskset -c 0,1 /usr/bin/time -v`, is green in 24 min 46 s with 47.5 min of
+user and system time: fatmix SIGNOFF OPEN (spec 56 of 66, the ten failing items exactly the
+colon rows of signoff/pending; faults 5 of 5) and fatmix_core SIGNOFF PASS. Its values.csv
+equals, row for row, the five corners of X24 (section 14), from which the README and the
+datasheet take their figures. R18 took less than half of R12's 53 min 28 s on the same circuit,
+with two zin runs more; the cause of the difference was not investigated.
+
 ## 5. Input P1dB on the transistors
 
 X4 ran the whole circuit at 3.8 GHz at IF powers of -27, -15, -11, -8, -5, -2 and +1 dBm at

@@ -305,8 +305,8 @@ At typical the macro draws 21.8 mW awake (conv, LO and IF running) and 0.19 uA (
 part awake 1% of the time averages 0.218 mW and one awake 10% 2.18 mW. Each wake draws 17.4 nC from
 vdd over the 2 us from en rising (31.4 nJ), less than 2 us at full current (44 nJ), because the
 currents rise through the pulse; bursts at 1 kHz would add 31 uW for the wakes (X24). With en low
-the output at 3.8 GHz lies at -119 dBm or less and the LO's own leakage at -72.5 dBm or less, over
-30 dB under the UWB emission limit of -41.3 dBm/MHz.
+the output at 3.8 GHz lies at -119 dBm or less and the LO's own leakage at -95.2 dBm or less, over
+50 dB under the UWB emission limit of -41.3 dBm/MHz.
 
 ## 8. Register
 
