@@ -565,17 +565,17 @@ to X28 (the circuit of commit ceafad2, which ships) in the characterisation note
     Re(Zin) 1.87 ohm from settled 2 us after en rose (row wake_zin_settled, at most 1.5 ohm; B2 1.29
     ohm). Wake runs at ss_hot on copies (B3) read 0.09 ohm without xcd, 2.30 without xc3, 1.89 with
     pbl's capacitor cut by xcd's gate, 1.25 with xcd at 32 um and 1.39 at 16 um. In X22, with xcd at
-    16 um, the row read 93.1 and 92.9 ohm, every row of the five corners held, and over the 27
-    crossings of `make crossings-match` (X23) the trimmed match lay between 92.5 and 106.8 ohm; but
-    wake_zin_settled read 1.61 ohm at slow nfets, fast pfets, 1.62 V and 85 C, where B2 read 0.48
-    ohm. The same wake runs at 4 and 5 ps (B3) read 0.16 and 1.85 ohm there (B2's circuit 0.80 and
-    0.02), and at ss_hot 0.56 and 1.19 ohm (without xcd 1.44 and 1.45; B2's circuit 0.86 and 0.80),
-    while the settled value moved by up to 3.9 ohm with the step alone: at the hot corners the 2 us
-    figure lies within the bench's step scatter, which these runs could not separate from the
-    cascodes' effect. Ten mismatch samples at ss_cold, 1.98 V, 6 ps (B6) left one beyond the trim's
-    reach, where B0, the same run on B2's circuit, trimmed all ten. A repair of this fault may land
-    only where every row holds wherever it held on the circuit of commit ceafad2, so attempt 4 was
-    left out as well.
+    16 um, the row read 93.1 and 93.2 ohm, at the five corners only the rows that miss on the
+    circuit of commit ceafad2 missed, and over the 27 crossings of `make crossings-match` (X23) the
+    trimmed match lay between 92.5 and 106.8 ohm; but wake_zin_settled read 1.61 ohm at slow nfets,
+    fast pfets, 1.62 V and 85 C, where B2 read 0.48 ohm. The same wake runs at 4 and 5 ps (B3) read
+    0.16 and 1.85 ohm there (B2's circuit 0.80 and 0.02), and at ss_hot 0.56 and 1.19 ohm (without
+    xcd 1.44 and 1.45; B2's circuit 0.86 and 0.80), while the settled value moved by up to 3.9 ohm
+    with the step alone: at the hot corners the 2 us figure lies within the bench's step scatter,
+    which these runs could not separate from the cascodes' effect. Ten mismatch samples at ss_cold,
+    1.98 V, 6 ps (B6) left one beyond the trim's reach, where B0, the same run on B2's circuit,
+    trimmed all ten. A repair of this fault may land only where every row holds wherever it held on
+    the circuit of commit ceafad2, so attempt 4 was left out as well.
     Open: the bias block and the trim DAC are those of commit ceafad2, and the row zin_ss_hiv_cold
     stands in signoff/pending with that circuit's figures, 89.7 ohm at 3 ps and 90.8 ohm at 6 ps
     (X24). R_B's temperature term (-4 to -7% at -40 C) and the supply term are both as they were.
