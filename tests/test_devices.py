@@ -8,11 +8,16 @@
 # widths (res_high_po_0p35 to res_high_po_5p73) is res_high_po. Any other element, an include
 # or a line that this reader can't place fails.
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+from reduce import joined  # noqa: E402
+
 KIT = "sky130_fd_pr__"
 ALLOWED = {"nfet_01v8", "pfet_01v8", "res_high_po", "cap_mim_m3_1"}
 STANDARD_WIDTHS = re.compile(r"res_high_po_(0p35|0p69|1p41|2p85|5p73)")
@@ -29,19 +34,10 @@ def allowed(model):
 
 
 def logical_lines(text):
-    """The netlist's lines with '+' continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise ValueError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
+    """The netlist's lines with '+' continuations joined (layout/reduce.py's joined) and comment
+    and blank lines dropped."""
+    return [line.strip() for line in joined(text)
+            if line.strip() and not line.lstrip().startswith("*")]
 
 
 def subcircuits(text):
